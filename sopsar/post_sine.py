@@ -1,0 +1,110 @@
+# ==========================================================================
+# post_sine.py: figures of the sine benches
+# ==========================================================================
+"""Reads a sine bench's run folder and prints its figures.
+
+Run as the bench's post, in the project root, with SIGNOFF_DIR set to the run
+folder (or the folder as the first argument).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sopsar import codeerror
+from sopsar.waves import (BenchDataError, average_power, column, conversions,
+                          crossings, read_params, read_waves, sample)
+
+LSB_V = 2.0 / 256
+
+
+def reference_deviation(waves, sampled, decisions):
+    """Largest change of vrefp - vrefn at the fine decisions, from its value at sampling."""
+    time = column(waves, "time")
+    reference = column(waves, "vref")
+    worst = 0.0
+    for start, stop in zip(sampled, list(sampled[1:]) + [time[-1]]):
+        inside = decisions[(decisions > start) & (decisions < stop)]
+        if inside.size:
+            quiet = sample(time, reference, start)
+            worst = max(worst, float(np.max(np.abs(sample(time, reference, inside) - quiet))))
+    return worst
+
+
+def decision_margin(waves, vdd, decisions):
+    """Least time from a fine decision settling to the next rising clock edge."""
+    time = column(waves, "time")
+    rising = crossings(time, column(waves, "clk"), vdd / 2, +1)
+    settled = np.sort(np.concatenate([crossings(time, column(waves, "fine_p"), vdd / 2, +1),
+                                      crossings(time, column(waves, "fine_n"), vdd / 2, +1)]))
+    margins = []
+    for fired in decisions:
+        after = settled[settled > fired]
+        edge = rising[rising > fired]
+        if after.size == 0 or edge.size == 0 or after[0] > edge[0]:
+            margins.append(-np.inf)
+        else:
+            margins.append(edge[0] - after[0])
+    if not margins:
+        raise BenchDataError("no fine decisions found")
+    return min(margins)
+
+
+def figures(folder):
+    folder = Path(folder)
+    params = read_params(folder / "params.txt")
+    waves = read_waves(folder / "waves.txt")
+    needed = ["vdd", "vrefp", "amplitude", "frequency", "phase", "period", "cycles", "warmup", "count"]
+    missing = [name for name in needed if name not in params]
+    if missing:
+        raise BenchDataError(f"params.txt lacks {', '.join(missing)}")
+    vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
+    warmup, count = int(params["warmup"]), int(params["count"])
+
+    sampled, codes = conversions(waves, vdd, period, cycles)
+    if len(codes) < warmup + count:
+        raise BenchDataError(f"{len(codes)} conversions, {warmup + count} needed")
+    sampled, codes = sampled[warmup:warmup + count], codes[warmup:warmup + count]
+
+    result = codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
+    start = sampled[0]
+    stop = start + count * cycles * period
+    power = average_power(waves, {"i_vdd": vdd, "i_vrefp": params["vrefp"]}, start, stop)
+
+    time = column(waves, "time")
+    fired = crossings(time, column(waves, "fine_clk"), vdd / 2, +1)
+    fired = fired[(fired > start) & (fired < stop)]
+    values = {
+        "code_err_lsb": result.code_error_lsb,
+        "code_dist_lsb": result.distance_lsb,
+        "aperture_ps": result.aperture_s * 1e12,
+        "gain": result.gain,
+        "power_mw": power * 1e3,
+        "ref_dev_mv": reference_deviation(waves, sampled, fired) * 1e3,
+        "decision_margin_ps": decision_margin(waves, vdd, fired) * 1e12,
+        "codes_counted": len(codes),
+    }
+    return values, codes
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post_sine: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
+        return 2
+    try:
+        values, codes = figures(folder)
+    except BenchDataError as error:
+        print(f"post_sine: {error}", file=sys.stderr)
+        return 1
+    print("codes: " + " ".join(str(code) for code in codes))
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+* ==========================================================================
+* harness.spice: package, sources and loads of the converter benches
+* ==========================================================================
+* The including deck sets fclk, fin, amp, offset, phase, trst, ripple, tripple
+* and lpin.
+
+.include $ROOT/cells/sopsar_ctrl.spice
+.include $ROOT/cells/sopsar.spice
+
+* --------------------------------------------------------------------------
+* Supplies and references through the package
+* --------------------------------------------------------------------------
+Vvdd   vdd_b   0 dc {vdd} sin({vdd} {ripple} 7e6 {tripple})
+Rp_vdd vdd_b   vdd_l   0.2
+Lp_vdd vdd_l   vdd     2n
+Rp_vss vss     vss_l   0.2
+Lp_vss vss_l   0       2n
+Vvrefp vrefp_b 0 {vrefp}
+Rp_rp  vrefp_b vrefp_l 0.2
+Lp_rp  vrefp_l vrefp   2n
+Vvrefn vrefn_b 0 {vrefn}
+Rp_rn  vrefn_b vrefn_l 0.2
+Lp_rn  vrefn_l vrefn   2n
+
+* --------------------------------------------------------------------------
+* Input, clock and controls through 50 ohm
+* --------------------------------------------------------------------------
+Vinp src_p 0 sin({0.5 + offset / 2} {amp / 2} {fin} 0 0 {phase})
+Rinp src_p vinp 50
+Vinn src_n 0 sin({0.5 - offset / 2} {-amp / 2} {fin} 0 0 {phase})
+Rinn src_n vinn 50
+
+Vclk clk_s 0 pulse(0 {vdd} 0 100p 100p {0.5 / fclk - 100p} {1 / fclk})
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 100p} {vdd})
+Rrst rst_s rst_n 50
+Vlp  lp_s 0 {lpin * vdd}
+Rlp  lp_s lp 50
+
+* --------------------------------------------------------------------------
+* Converter and output loads
+* --------------------------------------------------------------------------
+Xadc vinp vinn vrefp vrefn vdd vss clk rst_n lp d0 d1 d2 d3 d4 d5 d6 d7 valid sopsar
+Cd0 d0 0 20f
+Cd1 d1 0 20f
+Cd2 d2 0 20f
+Cd3 d3 0 20f
+Cd4 d4 0 20f
+Cd5 d5 0 20f
+Cd6 d6 0 20f
+Cd7 d7 0 20f
+Cvl valid 0 20f

@@ -1,0 +1,46 @@
+Sopsar sine bench, 28 MS/s
+* ==========================================================================
+* sine28.sp: whole converter at 28 MS/s, -1 dBFS at 7/16 fs
+* ==========================================================================
+.param fclk    = 280e6
+.param fin     = 12.25e6
+.param amp     = 0.8913
+.param offset  = 0
+.param phase   = 20
+.param trst    = 100n
+.param ripple  = 0
+.param tripple = 0
+.param lpin    = 0
+.include $ROOT/tb/harness.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd_b) v(vrefp_b) i(vvdd) i(vvrefp) v(vrefp) v(vrefn) v(xadc.smp) v(valid)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xadc.clk_buf) v(xadc.fine_clk)
++ v(xadc.fine_p) v(xadc.fine_n)
+tran 10p 800n 0 20p
+
+let vdd_mean   = mean(v(vdd_b))
+let vrefp_mean = mean(v(vrefp_b))
+echo "vdd = $&vdd_mean" > params.txt
+echo "vrefp = $&vrefp_mean" >> params.txt
+echo "amplitude = 0.8913" >> params.txt
+echo "frequency = 12.25e6" >> params.txt
+echo "phase = 0.34906585" >> params.txt
+echo "period = 3.5714286e-9" >> params.txt
+echo "cycles = 10" >> params.txt
+echo "warmup = 2" >> params.txt
+echo "count = 16" >> params.txt
+
+let smp      = v(xadc.smp)
+let i_vdd    = i(vvdd)
+let i_vrefp  = i(vvrefp)
+let vref     = v(vrefp) - v(vrefn)
+let clk      = v(xadc.clk_buf)
+let fine_clk = v(xadc.fine_clk)
+let fine_p   = v(xadc.fine_p)
+let fine_n   = v(xadc.fine_n)
+wrdata waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7 i_vdd i_vrefp vref clk fine_clk fine_p fine_n
+.endc
+.end

@@ -1,0 +1,46 @@
+Sopsar sine bench, 5 MS/s low-power speed
+* ==========================================================================
+* sine5.sp: whole converter at 5 MS/s with lp asserted
+* ==========================================================================
+.param fclk    = 50e6
+.param fin     = 2.1875e6
+.param amp     = 0.8913
+.param offset  = 0
+.param phase   = 20
+.param trst    = 200n
+.param ripple  = 0
+.param tripple = 0
+.param lpin    = 1
+.include $ROOT/tb/harness.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd_b) v(vrefp_b) i(vvdd) i(vvrefp) v(vrefp) v(vrefn) v(xadc.smp) v(valid)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xadc.clk_buf) v(xadc.fine_clk)
++ v(xadc.fine_p) v(xadc.fine_n)
+tran 10p 3900n 0 50p
+
+let vdd_mean   = mean(v(vdd_b))
+let vrefp_mean = mean(v(vrefp_b))
+echo "vdd = $&vdd_mean" > params.txt
+echo "vrefp = $&vrefp_mean" >> params.txt
+echo "amplitude = 0.8913" >> params.txt
+echo "frequency = 2.1875e6" >> params.txt
+echo "phase = 0.34906585" >> params.txt
+echo "period = 20e-9" >> params.txt
+echo "cycles = 10" >> params.txt
+echo "warmup = 2" >> params.txt
+echo "count = 16" >> params.txt
+
+let smp      = v(xadc.smp)
+let i_vdd    = i(vvdd)
+let i_vrefp  = i(vvrefp)
+let vref     = v(vrefp) - v(vrefn)
+let clk      = v(xadc.clk_buf)
+let fine_clk = v(xadc.fine_clk)
+let fine_p   = v(xadc.fine_p)
+let fine_n   = v(xadc.fine_n)
+wrdata waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7 i_vdd i_vrefp vref clk fine_clk fine_p fine_n
+.endc
+.end

@@ -1,0 +1,169 @@
+# ==========================================================================
+# test_post.py: known answers of the bench post-processing
+# ==========================================================================
+import numpy as np
+import pytest
+
+from sopsar import post_ripple, post_sine, waves
+
+VDD = 1.2
+PERIOD = 5e-9
+CYCLES = 10
+RATE = 1 / (PERIOD * CYCLES)
+FREQUENCY = 7 / 16 * RATE
+AMPLITUDE = 0.8913
+PHASE = 0.34906585
+LAG = 120e-12
+START = 100e-9
+
+
+def edge(time, start, stop, rise=50e-12):
+    """0..1 pulse from start to stop with linear edges."""
+    up = np.clip((time - start) / rise, 0, 1)
+    down = np.clip((time - stop) / rise, 0, 1)
+    return up - down
+
+
+def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None):
+    """A converter run: smp falls at c1, valid is high in c9, d changes at valid's rise."""
+    time = np.arange(0, START + (len(codes) + 1) * CYCLES * PERIOD, 10e-12)
+    smp = np.ones_like(time)
+    valid = np.zeros_like(time)
+    bits = np.zeros((8, time.size))
+    for index, code in enumerate(codes):
+        begin = START + index * CYCLES * PERIOD
+        smp -= edge(time, begin + PERIOD, begin + 8 * PERIOD)
+        valid += edge(time, begin + 9 * PERIOD, begin + 10 * PERIOD)
+        after = time >= begin + 9 * PERIOD
+        for bit in range(8):
+            bits[bit, after] = (code >> bit) & 1
+    clk = (np.mod(time, PERIOD) < PERIOD / 2).astype(float)
+    fine_clk = 1 - clk
+    fine_p = np.where(np.mod(time, PERIOD) > PERIOD / 2 + 0.4e-9, 1.0, 0.0) * fine_clk
+    columns = {
+        "time": time, "smp": VDD * smp, "valid": VDD * valid,
+        **{f"d{bit}": VDD * bits[bit] for bit in range(8)},
+        "i_vdd": np.full_like(time, currents[0]), "i_vrefp": np.full_like(time, currents[1]),
+        "vref": np.ones_like(time), "clk": VDD * clk, "fine_clk": VDD * fine_clk,
+        "fine_p": VDD * fine_p, "fine_n": np.zeros_like(time),
+    }
+    if drop:
+        columns.pop(drop)
+    names = list(columns)
+    data = np.stack([columns[name] for name in names], axis=1)
+    np.savetxt(folder / "waves.txt", data, header=" ".join(names), comments="")
+    values = {"vdd": VDD, "vrefp": 1.0, "amplitude": AMPLITUDE, "frequency": FREQUENCY,
+              "phase": PHASE, "period": PERIOD, "cycles": CYCLES, "warmup": 2, "count": 16}
+    values.update(params or {})
+    (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
+
+
+def ideal_codes(count=18):
+    sampled = START + PERIOD + np.arange(count) * CYCLES * PERIOD
+    level = AMPLITUDE / (2 / 256) * np.sin(2 * np.pi * FREQUENCY * (sampled - LAG) + PHASE) + 128
+    return np.floor(level).astype(int)
+
+
+def test_sine_figures_of_an_ideal_converter(tmp_path):
+    codes = ideal_codes()
+    write_bench(tmp_path, codes)
+    values, read = post_sine.figures(tmp_path)
+    assert list(read) == list(codes[2:])
+    assert values["code_err_lsb"] == 0
+    assert values["power_mw"] == pytest.approx(1.2 + 0.2, rel=1e-3)
+    # smp crosses mid-rail half its 50 ps edge after the ideal sampling instant
+    assert values["aperture_ps"] == pytest.approx(LAG * 1e12 + 25, abs=25)
+    assert values["codes_counted"] == 16
+
+
+def test_power_takes_each_supply_at_its_own_voltage(tmp_path):
+    write_bench(tmp_path, ideal_codes(), currents=(-0.2e-3, -1e-3))
+    values, _ = post_sine.figures(tmp_path)
+    assert values["power_mw"] == pytest.approx(0.24 + 1.0, rel=1e-3)
+
+
+def test_codes_are_read_after_they_settle(tmp_path):
+    codes = ideal_codes()
+    codes[5] = 0b10101010
+    codes[6] = 0b01010101
+    write_bench(tmp_path, codes)
+    _, read = post_sine.figures(tmp_path)
+    assert read[3] == 0b10101010 and read[4] == 0b01010101
+
+
+def test_a_wrong_code_is_scored(tmp_path):
+    codes = ideal_codes()
+    middle = 2 + int(np.argmin(np.abs(codes[2:] - 128)))
+    codes[middle] += 3
+    write_bench(tmp_path, codes)
+    values, _ = post_sine.figures(tmp_path)
+    assert values["code_err_lsb"] == 2
+
+
+@pytest.mark.parametrize("drop", ["valid", "d3", "i_vdd"])
+def test_missing_vector_fails(tmp_path, drop):
+    write_bench(tmp_path, ideal_codes(), drop=drop)
+    with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+
+
+def test_too_few_conversions_fail(tmp_path):
+    write_bench(tmp_path, ideal_codes(12))
+    with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+    write_bench(tmp_path, ideal_codes())
+    (tmp_path / "params.txt").write_text("vdd = 1.2\nperiod = five\n")
+    with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+    write_bench(tmp_path, ideal_codes())
+    text = (tmp_path / "waves.txt").read_text().splitlines()
+    text[40] = text[40].replace(text[40].split()[3], "nan", 1)
+    (tmp_path / "waves.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+
+
+def test_main_exits_non_zero_without_data(tmp_path, capsys):
+    assert post_sine.main([str(tmp_path)]) == 1
+    assert post_ripple.main([str(tmp_path)]) == 1
+
+
+# --------------------------------------------------------------------------
+# Ripple
+# --------------------------------------------------------------------------
+def ripple_bench(folder, clean, rippled):
+    codes = [128, 128] + clean + rippled
+    start = START + (2 + len(clean)) * CYCLES * PERIOD
+    write_bench(folder, np.array(codes), params={"clean": 10, "rippled": 10, "ripple_start": start})
+
+
+@pytest.mark.parametrize("rippled, expected", [
+    ([128] * 10, 0),
+    ([128] * 9 + [130], 2),
+    ([126] + [128] * 9, 2),
+    ([129, 127] + [128] * 8, 1),
+    ([127, 131] + [128] * 8, 3),
+    ([131, 127] + [128] * 8, 3),
+])
+def test_ripple_deviation(tmp_path, rippled, expected):
+    ripple_bench(tmp_path, [128] * 10, rippled)
+    values, _, _ = post_ripple.figures(tmp_path)
+    assert values["code_dev_lsb"] == expected
+
+
+def test_ripple_reference_is_the_clean_median(tmp_path):
+    ripple_bench(tmp_path, [127] * 6 + [128] * 4, [127] * 10)
+    values, _, _ = post_ripple.figures(tmp_path)
+    assert values["clean_code"] == 127 and values["code_dev_lsb"] == 0
+    assert values["clean_spread_lsb"] == 1
+
+
+def test_ripple_needs_its_conversions(tmp_path):
+    ripple_bench(tmp_path, [128] * 10, [128] * 4)
+    with pytest.raises(waves.BenchDataError):
+        post_ripple.figures(tmp_path)
