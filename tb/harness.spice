@@ -10,15 +10,18 @@
 * --------------------------------------------------------------------------
 * Supplies and references through the package
 * --------------------------------------------------------------------------
-Vvdd   vdd_b   0 dc {vdd} sin({vdd} {ripple} 7e6 {tripple})
+* Supplies ramp up from zero, because the operating point of the latches and
+* the co-simulated controller does not converge with the supplies already on.
+Vvdd   vdd_r   0 pwl(0 0 1n 0 21n {vdd})
+Vrip   vdd_b   vdd_r sin(0 {ripple} 7e6 {tripple})
 Rp_vdd vdd_b   vdd_l   0.2
 Lp_vdd vdd_l   vdd     2n
 Rp_vss vss     vss_l   0.2
 Lp_vss vss_l   0       2n
-Vvrefp vrefp_b 0 {vrefp}
+Vvrefp vrefp_b 0 pwl(0 0 1n 0 21n {vrefp})
 Rp_rp  vrefp_b vrefp_l 0.2
 Lp_rp  vrefp_l vrefp   2n
-Vvrefn vrefn_b 0 {vrefn}
+Vvrefn vrefn_b 0 pwl(0 {vrefn} 1n {vrefn})
 Rp_rn  vrefn_b vrefn_l 0.2
 Lp_rn  vrefn_l vrefn   2n
 
