@@ -9,9 +9,9 @@ Sopsar supply ripple bench
 .param amp     = 0
 .param offset  = {0.5 * 2 / 256}
 .param phase   = 0
-.param trst    = 100n
+.param trst    = 50n
 .param ripple  = 30m
-.param tripple = 700n
+.param tripple = 640n
 .param lpin    = 0
 .include $ROOT/tb/harness.spice
 
@@ -19,7 +19,7 @@ Sopsar supply ripple bench
 set wr_singlescale
 set wr_vecnames
 save v(vdd_b) v(xadc.smp) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-tran 10p 1250n 0 20p
+tran 10p 1200n 0 100p
 
 let vdd_mean = mean(v(vdd_b))
 echo "vdd = $&vdd_mean" > params.txt
@@ -28,7 +28,7 @@ echo "cycles = 10" >> params.txt
 echo "warmup = 2" >> params.txt
 echo "clean = 10" >> params.txt
 echo "rippled = 10" >> params.txt
-echo "ripple_start = 700e-9" >> params.txt
+echo "ripple_start = 640e-9" >> params.txt
 
 let smp = v(xadc.smp)
 wrdata waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7

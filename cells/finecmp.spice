@@ -1,0 +1,42 @@
+* ==========================================================================
+* finecmp.spice: fine comparator, PMOS input pair with tail source
+* ==========================================================================
+
+.subckt finecmp inp inn clk vbp outp outn vdd vss
+
+* clock inverter
+XM0  clkb clk  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ 30 ps into 5 fF (typ delay table)
+XM1  clkb clk  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ wp = 2 wn
+
+* tail source and clock switch
+XM2  tail vbp  vdd  vdd sg13_lv_pmos w=16u  l=2u    ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ twice the bias diode; long for supply rejection, gm/ID 11 at vsg 0.5, L 1.0 (typ table)
+XM3  s    clkb tail vdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ low drop to keep headroom at 0.30 V common mode
+
+* input pair, wells tied to the common source
+XM4  d1   inp  s    s   sg13_lv_pmos w=3u   l=0.3u  ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u  $ 0.9 um2, 3.3 mV sigma from threshold mismatch; gm/ID 14 at vsg 0.45, L 0.3 (typ table)
+XM5  d2   inn  s    s   sg13_lv_pmos w=3u   l=0.3u  ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u  $ matched to XM4
+
+* integrating nodes, discharged in reset
+XM6  d1   clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ ron 700 ohm*um at vin 0 (typ ron table)
+XM7  d2   clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ as XM6
+XM19 vdd  d1   vdd  vdd sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 9 fF MOS cap lengthens the integration for the noise budget
+XM20 vdd  d2   vdd  vdd sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ as XM19
+
+* latch with clocked tail
+XM8  lt   clk  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ ron 700 ohm*um at vin 0 (typ ron table), 350 ohm
+XM9  o1   o2   lt   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ ft 13 GHz at vgs 0.6, L 0.3 (typ table)
+XM10 o2   o1   lt   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ matched to XM9
+XM11 o1   o2   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ holds the winning side at vdd
+XM12 o2   o1   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ matched to XM11
+
+* latch precharge, released by the integrating nodes
+XM13 o1   d1   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ ron 2.6 kohm*um at vin 1.0 (typ ron table)
+XM14 o2   d2   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ matched to XM13
+
+* output inverters
+XM15 outp o2   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ wn 0.5 into 5 fF, 40 ps (typ delay table)
+XM16 outp o2   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ wp = 2 wn
+XM17 outn o1   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ as XM15
+XM18 outn o1   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ as XM16
+
+.ends finecmp
