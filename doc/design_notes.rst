@@ -1,0 +1,92 @@
+======================
+Sopsar design notes
+======================
+
+Each design failure met while building the converter is recorded here with
+its cause and its fix. Figures name the bench and corner that gave them.
+
+1. DAC drivers and decoupling
+=============================
+
+1.1 Driver residue at the slow corner
+-------------------------------------
+
+The first cdac_drv left 0.20 LSB (0.79 mV) of residue at the slow corner,
+over the 0.1 LSB budget. Groups held on vrefp are kicked down with the top
+plate when another group switches, and their PMOS had been sized only to
+reset the array during track. The PMOS was scaled to about 0.31 um a unit
+(10 um for a thermometer group), so both rails settle with the same 30 to
+40 ps time constant. ``tb/blocks/cdac_drv.sp`` now gives 0.015 LSB at slow.
+
+1.2 Half the vdd decoupling missing
+-----------------------------------
+
+decap_vdd measured 57 pF instead of 112 pF because the direct NMOS had its
+drain and gate swapped, which left it an off transistor. It was rewired with
+its gate on vdd and its channel and body on vss (``tb/blocks/decap.sp``).
+
+2. Controller
+=============
+
+2.1 Fine bits in the wrong result position
+------------------------------------------
+
+The controller first stored fine decision i in result bit 5-i instead of
+6-i, so the sixth decision overwrote the fifth. ``tb/blocks/ctrl.sp`` showed
+code 116 where 138 was expected. The result index is now 6-i and the switch
+index 5-i.
+
+2.2 Co-simulation library not found
+-----------------------------------
+
+d_cosim failed to load the Verilator library while sopsar_ctrl was listed as
+a cell of the sign-off configuration, because the project root is
+substituted only in decks and the files they include. The benches now
+include the controller's netlist instead of listing it.
+
+3. Comparators and bias
+=======================
+
+3.1 Fine comparator too slow at the slow corner
+-----------------------------------------------
+
+The first fine comparator, a StrongARM with a p-input pair, decided 1 mV in
+1.3 to 1.4 ns at ss, 1.08 V and -40 C. Four devices were stacked, so the
+latch balanced near 0.5 V with almost no current. The latch was moved to a
+second stage with its own NMOS tail, released by the integrating nodes, in
+the manner of a double-tail comparator. ``tb/blocks/finecmp.sp`` now gives
+0.53 to 0.56 ns at the slow corner over the whole common-mode range.
+
+3.2 Bias supply rejection
+-------------------------
+
+The first bias gave -1 dB of tail-current rejection at 7 MHz, because the
+beta-multiplier core and the weak-inversion output fingers follow vdd through
+drain-induced barrier lowering. The output fingers were cascoded and vbp was
+low-passed to vdd (100 kohm and 1.4 pF). ``tb/blocks/bias.sp`` gives 32 dB
+referred to vbp (tail current per volt of vbp over tail current per volt of
+ripple), but only 13 to 18 dB as a relative figure, (dI/I)/(dV/V). The
+relative figure stays on the pending list.
+
+3.3 StrongARM offset
+--------------------
+
+The StrongARM's raw offset sigma was 6.2 mV against 4 mV, with both the
+input pair and the latch NMOS contributing. An 8u/0.5u pair brought it to
+5.7 mV (ten samples at typ). A smaller latch made the losing output glitch
+above mid-rail and was reverted. The budget is still missed and listed.
+
+3.4 Fine comparator noise
+-------------------------
+
+The first fine comparator integrated for only 0.12 ns and gave 1.09 mV rms
+(a .noise estimate weighted by the integration window). A 9 fF MOS capacitor
+on each integrating node brought it to 0.75 mV at typ. The fast corner still
+gives 0.95 mV against 0.8 mV and is listed.
+
+3.5 Fine comparator gate capacitance
+------------------------------------
+
+The 0.9 um2 input pair needed for 3.5 mV of offset sigma shows 11.6 fF once
+inverted, against 8 fF (3.7 fF in reset). With the kit's PMOS threshold
+matching, both budgets cannot hold at once. The gate capacitance is listed.
