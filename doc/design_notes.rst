@@ -90,3 +90,79 @@ gives 0.95 mV against 0.8 mV and is listed.
 The 0.9 um2 input pair needed for 3.5 mV of offset sigma shows 11.6 fF once
 inverted, against 8 fF (3.7 fF in reset). With the kit's PMOS threshold
 matching, both budgets cannot hold at once. The gate capacitance is listed.
+
+4. Sampling front end and ladder
+================================
+
+4.1 Boost capacitor dip at the start of track
+---------------------------------------------
+
+Releasing the bootstrap capacitor's bottom plate at the start of track let it
+fall to -0.12 V, which put 1.37 V across two devices. The bottom-plate switch
+is now driven from smp delayed by three inverters and widened to 6 um, so it
+releases about 100 ps late. The worst oxide voltage at typ fell to 1.25 V
+(``tb/blocks/bootstrap.sp``). It is still above vdd for tens of picoseconds
+at each edge (1.04 to 1.07 times vdd) and stays listed.
+
+4.2 Coarse top plate above vdd at the start of track
+----------------------------------------------------
+
+The coarse bottom plates reached the new input before the top-plate switches
+clamped, lifting a comparator input to 1.098 V at the slow corner. The input
+switches are now enabled by smp and a delayed smpe together, the smpe and
+hold inverters are stronger, and the fixed top-plate capacitor went from 18.9
+to 20.6 fF. The slow corner now peaks at 1.074 V (``tb/blocks/coarse_fs.sp``).
+
+4.3 Tap kick from the hold switches
+-----------------------------------
+
+Channel and bottom-plate charge of the coarse hold switches raised the taps by
+28 mV at 1.5 ns with only tap-to-tap capacitors fitted. Capacitors to vss on
+every tap and single-device hold switches on the outer taps brought the kick
+to 4 to 5 mV (``tb/blocks/ladder.sp``). The 2 mV budget needs about 2.5 times
+the present 12 pF of tap capacitance and stays listed.
+
+4.4 Hold closing before the input switches open
+-----------------------------------------------
+
+With hold only 50 ps after smp, the input switches were still on when the
+hold switches closed and dumped input charge onto the taps (9 mV). The top
+level delays hold by a delay cell and a buffer, about 150 ps or more after
+smp at every corner.
+
+4.5 Attenuation below plan
+--------------------------
+
+The StrongARM pair loads each coarse top plate, so the attenuation is 0.30
+instead of 0.38 to 0.40. The comparator's offset referred to the input grows
+in proportion, which eats into the 125 mV redundancy, and is counted with the
+StrongARM offset on the pending list.
+
+5. Converter benches
+====================
+
+5.1 Operating point of the whole converter
+------------------------------------------
+
+The first whole-converter transient stopped at its operating point (gmin and
+source stepping both failed), with the latches and the co-simulated controller
+in the circuit. The harness now ramps vdd and vrefp from zero over 20 ns, so
+the operating point is taken with the supplies off and the reset holds the
+controller until the supplies are up.
+
+5.2 Run time
+------------
+
+A 1 us sine run took 21 minutes of CPU at reltol 1e-4, which would put CI far
+over its time. With reltol 1e-3 and a 100 ps step limit a 150 ns section ran
+in 65 s instead of 134 s, and the whole sine run at typical took 10.6
+minutes. Both settings scored a code error of 0 at typical, but the two runs
+differed in the ladder and the reset time, so their codes were not compared
+sample by sample. The configuration sets reltol 1e-3.
+
+5.3 One conversion short
+------------------------
+
+With reset held for 100 ns, 1 us held only 17 of the 18 conversions that the
+sine needs (two warm-up and sixteen counted), and the post-processing refused
+the run. Reset now ends at 50 ns (100 ns at 5 MS/s).
