@@ -166,3 +166,31 @@ sample by sample. The configuration sets reltol 1e-3.
 With reset held for 100 ns, 1 us held only 17 of the 18 conversions that the
 sine needs (two warm-up and sixteen counted), and the post-processing refused
 the run. Reset now ends at 50 ns (100 ns at 5 MS/s).
+
+6. Controller flow
+==================
+
+6.1 Decision decode at the slow corner
+--------------------------------------
+
+The coarse decisions reach the controller up to 4.0 ns after the launching
+edge (the assumed window of 2.7 to 4.0 ns), so the popcount and thermometer
+decode into tp, tn and k have about 1.2 ns at the slow Liberty corner. The
+routed block misses setup by 0.17 ns there (``tools/flow.sh``). It is listed
+until the arrival window is taken from the simulated comparators or the decode
+is moved.
+
+6.2 Adder chain without abc
+---------------------------
+
+Synthesis with ``-noabc`` turned the popcount into a chain of adders and gave
+-0.26 ns. The flow keeps Yosys's abc pass, which gave -0.17 ns.
+
+6.3 Controller clock power
+--------------------------
+
+The 47 flip-flops on a free-running 200 MHz clock take 0.62 mW with no data
+toggling, 0.48 mW of it in their clock pins. The routed figure of 0.84 mW is
+over the 400 uW share of the plan's power budget, although the 1.5 mW total
+holds with the analog power. Clock gating of the idle registers is the
+planned fix.

@@ -1,0 +1,48 @@
+# ==========================================================================
+# constraint.sdc: timing constraints of sopsar_ctrl
+# ==========================================================================
+current_design sopsar_ctrl
+
+# --------------------------------------------------------------------------
+# Clock
+# --------------------------------------------------------------------------
+# The report script sets ::ctrl_period to time other speeds.
+set clk_period 5.0
+if {[info exists ::ctrl_period]} {
+  set clk_period $::ctrl_period
+}
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+
+# --------------------------------------------------------------------------
+# Comparator decisions
+# --------------------------------------------------------------------------
+# th[5:0] and fine come from NOR latches that change only while the
+# comparators evaluate, 0.2 to 1.5 ns after the falling edge (2.7 to 4.0 ns
+# after the rising edge at 5 ns). Timing them from the falling edge keeps
+# that window right at other periods.
+set decisions [get_ports {th[*] fine}]
+set_input_delay -clock clk -clock_fall -min 0.2 $decisions
+set_input_delay -clock clk -clock_fall -max 1.5 $decisions
+set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y $decisions
+
+# --------------------------------------------------------------------------
+# Reset and speed select
+# --------------------------------------------------------------------------
+set static_inputs [get_ports {rst_n lp}]
+set_input_delay -clock clk 1.0 $static_inputs
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X $static_inputs
+
+# --------------------------------------------------------------------------
+# Outputs
+# --------------------------------------------------------------------------
+# Each output drives one sg13g2_buf_2 (about 3 fF) and its wire.
+set_output_delay -clock clk 1.0 [all_outputs]
+set_load 0.005 [all_outputs]
+
+# --------------------------------------------------------------------------
+# Derates
+# --------------------------------------------------------------------------
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05

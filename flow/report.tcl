@@ -1,0 +1,120 @@
+# ==========================================================================
+# report.tcl: routed timing, rule checks and power of sopsar_ctrl
+# ==========================================================================
+# Run by tools/flow.sh, which sets REPORT_STEP (timing or power),
+# RESULTS_DIR, REPORT_DIR and LAYOUT_FAULTS.
+
+set lib_dir   $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
+set rcx_rules $::env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+set sdc_file  [file join [file dirname [info script]] constraint.sdc]
+set results   $::env(RESULTS_DIR)
+set reports   $::env(REPORT_DIR)
+
+set libs(slow) $lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib
+set libs(fast) $lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib
+set libs(typ)  $lib_dir/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# Wire scaling of the slow and fast corners against the nominal rules.
+set rc_factor(slow) 1.11
+set rc_factor(fast) 0.89
+set rc_factor(typ)  1.00
+
+proc figure {name value} {
+  puts "$name = $value"
+}
+
+proc apply_constraints {period} {
+  set ::ctrl_period $period
+  read_sdc $::sdc_file
+  set_propagated_clock [all_clocks]
+}
+
+# --------------------------------------------------------------------------
+# Design and parasitics
+# --------------------------------------------------------------------------
+read_db $results/6_final.odb
+
+proc load_corners {corners} {
+  define_corners {*}$corners
+  foreach corner $corners {
+    read_liberty -corner $corner $::libs($corner)
+  }
+
+  define_process_corner -ext_model_index 0 X
+  extract_parasitics -ext_model_file $::rcx_rules
+  foreach corner $corners {
+    set factor $::rc_factor($corner)
+    adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor
+    write_spef $::reports/$corner.spef
+  }
+  foreach corner $corners {
+    read_spef -corner $corner $::reports/$corner.spef
+  }
+}
+
+# --------------------------------------------------------------------------
+# Timing and rule checks, slow and fast
+# --------------------------------------------------------------------------
+proc report_timing_step {} {
+  load_corners {slow fast}
+  apply_constraints 5.0
+
+  report_checks -path_delay max -group_path_count 5 -fields {fanout cap slew} \
+    > $::reports/setup.rpt
+  report_checks -path_delay min -group_path_count 5 -fields {fanout cap slew} \
+    > $::reports/hold.rpt
+  report_check_types -max_slew -max_capacitance -max_fanout -violators \
+    > $::reports/electrical.rpt
+
+  figure setup_slack_ns [format %.3f [sta::worst_slack -max]]
+  figure hold_slack_ns  [format %.3f [sta::worst_slack -min]]
+  figure period_ns      [format %.2f [get_property [get_clocks clk] period]]
+
+  # routing faults from the router's last report, one block per fault
+  set channel [open $::reports/5_route_drc.rpt]
+  set route_faults [regexp -all -line {^\s*violation type:} [read $channel]]
+  close $channel
+
+  set antenna_nets [check_antennas -report_file $::reports/antennas.rpt]
+  set electrical [expr {[sta::max_slew_violation_count] \
+                        + [sta::max_capacitance_violation_count] \
+                        + [sta::max_fanout_violation_count]}]
+  set layout_faults $::env(LAYOUT_FAULTS)
+  puts "route $route_faults, antenna $antenna_nets, electrical $electrical,\
+        layout $layout_faults"
+  figure violations [expr {$route_faults + $antenna_nets + $electrical + $layout_faults}]
+
+  apply_constraints 3.57
+  report_checks -path_delay max -fields {fanout cap slew} > $::reports/setup_357.rpt
+  figure slack_357_ns [format %.3f [sta::worst_slack -max]]
+}
+
+# --------------------------------------------------------------------------
+# Power, typical
+# --------------------------------------------------------------------------
+# Data pins default to 0.2 transitions a cycle. The clock makes two a cycle
+# along its propagated tree.
+proc report_power_step {} {
+  load_corners {typ}
+
+  foreach {name period} {power_20_mw 5.0 power_5_mw 20.0} {
+    apply_constraints $period
+    set_power_activity -input -activity 0.2
+    set_power_activity -global -activity 0.2
+    set report $::reports/$name.rpt
+    report_power > $report
+    set channel [open $report]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> total]} {
+      error "no total in $report"
+    }
+    figure $name [format %.4f [expr {$total * 1e3}]]
+  }
+}
+
+switch $::env(REPORT_STEP) {
+  timing  { report_timing_step }
+  power   { report_power_step }
+  default { error "unknown REPORT_STEP $::env(REPORT_STEP)" }
+}
