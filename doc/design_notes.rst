@@ -194,3 +194,34 @@ toggling, 0.48 mW of it in their clock pins. The routed figure of 0.84 mW is
 over the 400 uW share of the plan's power budget, although the 1.5 mW total
 holds with the analog power. Clock gating of the idle registers is the
 planned fix.
+
+7. Runs outside CI
+==================
+
+The following block runs were made with ``signoff sim`` on the development
+configurations under ``tb/`` and are not part of CI. They cover the review
+cases that need a block bench at a corner.
+
+The coarse track-and-hold with the ladder and six StrongARMs was driven at 0
+and -1 dBFS of both polarities (``signoff sim tb/frontend.toml coarse_fs
+--corner C``). The table gives its figures.
+
+=========================  ========  ========  ========
+Figure                     typ       slow      fast
+=========================  ========  ========  ========
+inputs_min_v               0.335     0.371     0.294
+inputs_max_v               1.077     1.074     1.081
+wrong_decisions            0         0         0
+=========================  ========  ========  ========
+
+The comparator inputs stay within the rails, with only 6 mV to spare under
+1.08 V at the slow corner.
+
+The fine comparator was run at ss, 1.08 V and -40 C with a 0.30 V common mode
+and 1 mV of input (``signoff sim tb/comparators.toml finecmp --corner slow``).
+It decided in 0.560 ns against the 1.2 ns budget, and in 0.530 to 0.548 ns at
+0.15 V and -0.02 V.
+
+The crossings that the ranges allow beyond the three locked corners (fast and
+hot at 1.08 V, passives against transistors) have not been run for any block.
+They are on the pending list.

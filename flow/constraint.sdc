@@ -19,12 +19,12 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 # Comparator decisions
 # --------------------------------------------------------------------------
 # th[5:0] and fine come from NOR latches that change only while the
-# comparators evaluate, 0.2 to 1.5 ns after the falling edge (2.7 to 4.0 ns
-# after the rising edge at 5 ns). Timing them from the falling edge keeps
-# that window right at other periods.
+# comparators evaluate. Timing them from the falling edge keeps that window
+# right at other periods.
+# Window of tb/blocks/arrival.sp, 0.30 ns (fast) to 1.15 ns (slow), 0.1 ns wider.
 set decisions [get_ports {th[*] fine}]
-set_input_delay -clock clk -clock_fall -min 0.2 $decisions
-set_input_delay -clock clk -clock_fall -max 1.5 $decisions
+set_input_delay -clock clk -clock_fall -min 0.19 $decisions
+set_input_delay -clock clk -clock_fall -max 1.25 $decisions
 set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y $decisions
 
 # --------------------------------------------------------------------------
