@@ -173,12 +173,15 @@ the run. Reset now ends at 50 ns (100 ns at 5 MS/s).
 6.1 Decision decode at the slow corner
 --------------------------------------
 
-The coarse decisions reach the controller up to 4.0 ns after the launching
-edge (the assumed window of 2.7 to 4.0 ns), so the popcount and thermometer
-decode into tp, tn and k have about 1.2 ns at the slow Liberty corner. The
-routed block misses setup by 0.17 ns there (``tools/flow.sh``). It is listed
-until the arrival window is taken from the simulated comparators or the decode
-is moved.
+The flow first assumed that the coarse decisions reach the controller up to
+4.0 ns after the launching edge, which left the popcount and thermometer
+decode into tp, tn and k about 1.2 ns at the slow Liberty corner, and the
+routed block missed setup by 0.17 ns. The window was then simulated with the
+real clock gating, comparators and latches (``tb/blocks/arrival.sp``): 0.30 ns
+(fast) to 1.15 ns (slow) after the falling edge of the controller's clock. The
+constraints now use that window widened by 0.1 ns, and setup holds by 0.049 ns
+at the slow corner. Note that the flow's slow Liberty is at 125 C while the
+converter's slow corner is at -40 C.
 
 6.2 Adder chain without abc
 ---------------------------
