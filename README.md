@@ -20,17 +20,57 @@ the coarse decision with the fine code (code = 96 + 32k + F).
 
 ## 1. Results
 
-The table gives the figures of the locked rows that have been simulated. Every
-figure comes from the transistor schematic (no block is drawn yet) and names
-the run that made it.
+The table gives every locked row with its result. Each figure comes from the
+transistor schematic (no block is drawn yet) unless it says otherwise. Unless
+a row names another run, it was made by `signoff run signoff/sopsar.toml` in a
+clean clone of commit b21d8f6 on this machine (the first whole CI run).
 
-| row | figure | limit | result | source and run |
-|---|---|---|---|---|
-| code_error_typ | sine.code_err_lsb | at most 1 LSB | 0 LSB | schematic, `signoff sim signoff/sopsar.toml sine --corner typ` |
-| power_20 | sine.power_mw | at most 1.5 mW | 0.183 mW | schematic, same run |
+| row | figure | limit | result (typ / slow / fast) |
+|---|---|---|---|
+| code_error_typ | sine.code_err_lsb | at most 1 LSB, typ | 0 LSB |
+| code_error | sine.code_err_lsb | at most 1.5 LSB | 0 / 0 / 0 LSB |
+| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | 1, 11, 17, 17, 2 LSB (unmet, pending) |
+| code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | 1 / 0 / 0 LSB |
+| supply_ripple | ripple.code_dev_lsb | at most 1 LSB | 0 / 0 / 0 LSB |
+| supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | 0, 2.5, 0, 0, 1 LSB (unmet, pending) |
+| bias_startup | startup.ibias_ratio | 0.9 to 1.1 | 0.9998 / 0.9995 / 0.9999 |
+| fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | 0 LSB |
+| power_20 | sine.power_mw | at most 1.5 mW, typ | 0.183 mW |
+| power_5 | sine5.power_mw | at most 0.5 mW, typ | 0.093 mW |
+| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | 0.838 mW (1) |
+| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | 0.210 mW (1) |
+| power_20_total_mw (goal) | sum | at most 1.5 mW | 1.021 mW (1) |
+| power_5_total_mw (goal) | sum | at most 0.5 mW | 0.303 mW (1) |
+| logic_mismatches | logic.mismatches | 0 | 0 |
+| logic_codes | logic.codes_checked | at least 256 | 1008 |
+| logic_reset | logic.reset_unknowns | 0 | 0 |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.049 ns (1) |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.179 ns (1) |
+| flow_violations | flow.violations | 0 | 0 (1) |
+| flow_period | flow.period_ns | at most 5 ns | 5.0 ns (1) |
+| model_enob, model_dnl, model_agreement | model, agree | | not built (pending) |
+
+(1) From `signoff sim signoff/sopsar.toml flow` after the flow constraints
+took the simulated decision window; the first CI run had no flow bench yet.
+The flow's figures are from the routed layout of the controller; its 15
+whole-chip density findings are printed apart and not counted.
+
+The typical sine run also printed an aperture delay of 35 ps
+(`sine.aperture_ps`), a peak vrefp-vrefn deviation of 0.44 mV at the fine
+decisions (`sine.ref_dev_mv`), and sine28 a margin of 1.18 ns from the fine
+decision to the register edge (`sine28.decision_margin_ps`).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints.
+CI prints, together with the block budgets that are still missed.
+
+### 1.1 Run time
+
+A sine run at one corner took 10.6 minutes of CPU on one core
+(`signoff sim signoff/sopsar.toml sine --corner typ --samples 0`, with other
+simulations on the machine), against an aim of 10 minutes. The first whole CI
+run took 45 minutes for the specification check on 8 cores, and about 13
+minutes more for the planted fault, against an aim of 30 minutes. Every
+whole-converter transient took 10 to 13 minutes of CPU in that run.
 
 ## 2. Getting started
 
