@@ -148,7 +148,20 @@ The first whole-converter transient stopped at its operating point (gmin and
 source stepping both failed), with the latches and the co-simulated controller
 in the circuit. The harness now ramps vdd and vrefp from zero over 20 ns, so
 the operating point is taken with the supplies off and the reset holds the
-controller until the supplies are up.
+controller until the supplies are up. The sign-off run still notes that the
+operating point of the sine, sine5 and ripple benches converged only through
+ngspice's transient fallback. The ramp and the reset settle every node before
+the first counted conversion in the nominal runs, but this has not been shown
+node by node.
+
+5.4 Bias settling under mismatch
+--------------------------------
+
+In the ripple run of mismatch sample 2 the clean codes drift from 99 to 114
+over the ten clean conversions, so that sample scores 2.5 LSB. The vbp filter
+of the bias (100 kohm and 1.4 pF, about 140 ns) is still settling after reset,
+and the fine comparator's offset under mismatch follows its tail current.
+This is open, with the mismatch rows.
 
 5.2 Run time
 ------------

@@ -119,9 +119,11 @@ The second reading of the plan gave three cases, listed in the following table.
        levels.
      - High
      - Each comparator drives a latch of two cross-coupled NOR gates that
-       holds its decision through the reset. Input delays in the flow are
-       still to be tied to the comparator timing.
-     - Whole-converter benches; flow constraint pending with the flow.
+       holds its decision through the reset. The flow constrains the
+       decisions to their simulated arrival window, 0.30 to 1.15 ns after the
+       falling clock edge, widened by 0.1 ns.
+     - Whole-converter benches; ``tb/blocks/arrival.sp``; the flow's setup
+       and hold rows.
    * - S2
      - The bias and ladder follow the raw lp pin, so a change during a
        conversion shortens the tap and tail settling.
