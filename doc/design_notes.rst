@@ -54,8 +54,9 @@ The first fine comparator, a StrongARM with a p-input pair, decided 1 mV in
 1.3 to 1.4 ns at ss, 1.08 V and -40 C. Four devices were stacked, so the
 latch balanced near 0.5 V with almost no current. The latch was moved to a
 second stage with its own NMOS tail, released by the integrating nodes, in
-the manner of a double-tail comparator. ``tb/blocks/finecmp.sp`` now gives
-0.53 to 0.56 ns at the slow corner over the whole common-mode range.
+the manner of a double-tail comparator. ``tb/blocks/finecmp.sp`` then gave
+0.53 to 0.56 ns at the slow corner, but section 3.6 shows that this latch
+decided on its own mismatch before the input stage had integrated.
 
 3.2 Bias supply rejection
 -------------------------
@@ -81,8 +82,9 @@ above mid-rail and was reverted. The budget is still missed and listed.
 
 The first fine comparator integrated for only 0.12 ns and gave 1.09 mV rms
 (a .noise estimate weighted by the integration window). A 9 fF MOS capacitor
-on each integrating node brought it to 0.75 mV at typ. The fast corner still
-gives 0.95 mV against 0.8 mV and is listed.
+on each integrating node brought it to 0.75 mV at typ and 0.95 mV at fast.
+After the change of section 3.6 the estimate is 0.61 mV at typ and 0.82 mV
+at fast, still over 0.8 mV there, and is listed.
 
 3.5 Fine comparator gate capacitance
 ------------------------------------
@@ -192,8 +194,11 @@ decode into tp, tn and k about 1.2 ns at the slow Liberty corner, and the
 routed block missed setup by 0.17 ns. The window was then simulated with the
 real clock gating, comparators and latches (``tb/blocks/arrival.sp``): 0.30 ns
 (fast) to 1.15 ns (slow) after the falling edge of the controller's clock. The
-constraints now use that window widened by 0.1 ns, and setup holds by 0.049 ns
-at the slow corner. Note that the flow's slow Liberty is at 125 C while the
+constraints now use that window widened by 0.1 ns, and setup held by 0.049 ns
+at the slow corner. After the fine comparator change of section 3.6 its
+decisions arrive up to 1.97 ns after the falling edge at slow, and setup
+misses by 0.074 ns (``signoff sim signoff/sopsar.toml flow``). The fine
+comparator's slow-corner speed is to be restored. Note that the flow's slow Liberty is at 125 C while the
 converter's slow corner is at -40 C.
 
 6.2 Adder chain without abc
@@ -241,3 +246,21 @@ It decided in 0.560 ns against the 1.2 ns budget, and in 0.530 to 0.548 ns at
 The crossings that the ranges allow beyond the three locked corners (fast and
 hot at 1.08 V, passives against transistors) have not been run for any block.
 They are on the pending list.
+
+3.6 Fine comparator deciding on its own latch
+---------------------------------------------
+
+With device mismatch the whole converter gave code errors of 11 to 17 LSB on
+three of five samples, with fine codes stuck or clipped. The latch tail was
+switched by the clock directly and the 1 um precharge devices could not hold
+the latch outputs, so the minimum-size latch regenerated on its own mismatch
+within 50 ps of the clock edge, before the input pair had moved the
+integrating nodes. Offsets beyond 130 mV followed in three of five samples
+(an offset servo on one instance at typ). The precharge devices were widened
+to 12 um, the latch tail cut to 1 um and the latch NMOS made 2u/0.3u, and
+the integrating-node capacitors were removed because the precharge gates now
+set the integration time. ``tb/blocks/finecmp_offset.sp`` then resolves
+1 mV around each sample's own offset in all five samples (offset sigma
+4.2 mV at -0.02 V and 2.8 mV at 0.30 V). The decision at the slow corner
+rose to 1.13 to 1.48 ns against 1.2 ns, and the offset change over the
+common-mode range is 1.0 to 4.5 mV against 0.5 mV. Both are listed.

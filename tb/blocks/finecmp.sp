@@ -127,6 +127,15 @@ meas tran tb when v(outp4)=$&half rise=1 from=610n
 if ta < 0 or tb < 0
   let failed = failed + 1
 end
+
+* an offset below the ramp shows as outp4 winning from the first evaluation
+let sa = -1
+let sb = -1
+meas tran sa find v(outp4) at=4n
+meas tran sb find v(outp4) at=608.5n
+if sa < -0.5 or sb < -0.5 or sa gt half or sb gt half
+  let failed = failed + 1
+end
 let offlo = (-12e-3 + 24e-3*ta/600e-9 - 0.1e-3)*1e3
 let offhi = (-12e-3 + 24e-3*(tb - 602e-9)/598e-9 - 0.1e-3)*1e3
 let offchange = abs(offhi - offlo)
