@@ -7,13 +7,12 @@ Conversions sampled before the ripple starts set the reference (their median
 code); the figure is the largest distance of a rippled conversion's code from it.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sopsar.waves import BenchDataError, conversions, read_params, read_waves
+from sopsar.waves import BenchDataError, conversions, read_params, read_waves, run_post
 
 
 def figures(folder):
@@ -42,21 +41,11 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_ripple: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
-        return 2
-    try:
+    def listed(folder):
         values, clean, rippled = figures(folder)
-    except BenchDataError as error:
-        print(f"post_ripple: {error}", file=sys.stderr)
-        return 1
-    print("clean codes: " + " ".join(str(code) for code in clean))
-    print("rippled codes: " + " ".join(str(code) for code in rippled))
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return values, {"clean codes": clean, "rippled codes": rippled}
+
+    return run_post("post_ripple", sys.argv[1:] if argv is None else argv, listed)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ Run as the bench's post, in the project root, with SIGNOFF_DIR set to the run
 folder (or the folder as the first argument).
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import numpy as np
 
 from sopsar import codeerror
 from sopsar.waves import (BenchDataError, average_power, column, conversions,
-                          crossings, read_params, read_waves, sample)
+                          crossings, read_params, read_waves, run_post, sample)
 
 LSB_V = 2.0 / 256
 
@@ -90,20 +89,11 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_sine: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
-        return 2
-    try:
+    def listed(folder):
         values, codes = figures(folder)
-    except BenchDataError as error:
-        print(f"post_sine: {error}", file=sys.stderr)
-        return 1
-    print("codes: " + " ".join(str(code) for code in codes))
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return values, {"codes": codes}
+
+    return run_post("post_sine", sys.argv[1:] if argv is None else argv, listed)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ A bench writes ``params.txt`` (lines ``name = value``) and ``waves.txt``
 column a vector, names in the first line).
 """
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -134,3 +136,24 @@ def average_power(waves, sources, start, stop):
         current = np.interp(grid, time, column(waves, name))
         total += -volts * np.trapezoid(current, grid) / (stop - start)
     return total
+
+
+def run_post(name, argv, figures):
+    """Print a bench's code listings and figures; figures(folder) returns both.
+
+    The run folder is argv[0] or SIGNOFF_DIR. Returns the exit status.
+    """
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
+        return 2
+    try:
+        values, listings = figures(folder)
+    except BenchDataError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for label, codes in listings.items():
+        print(f"{label}: " + " ".join(str(code) for code in codes))
+    for figure, value in values.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
