@@ -212,7 +212,7 @@ Synthesis with ``-noabc`` turned the popcount into a chain of adders and gave
 
 The 47 flip-flops on a free-running 200 MHz clock take 0.62 mW with no data
 toggling, 0.48 mW of it in their clock pins. The routed figure of 0.84 mW is
-over the 400 uW share of the plan's power budget, although the 1.5 mW total
+over the 400 uW budgeted for the controller, although the 1.5 mW total
 holds with the analog power. Clock gating of the idle registers is the
 planned fix.
 

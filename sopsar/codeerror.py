@@ -11,7 +11,7 @@ the switch's turn-off delay) and is fitted within 0..0.5 ns.
 The endpoint line maps x (in LSB) to a position in code space.  The lowest and
 highest samples anchor it anywhere inside their own codes' bins, and the
 anchors and aperture are chosen to minimise the worst distance of the other
-samples outside their codes' bins (the plan's fit), with the summed squared
+samples outside their codes' bins, with the summed squared
 distance from the bin centres as tie-break.  The reported peak code error is
 the largest difference between an output code and the code that an ideal
 quantiser gives on that line, so a perfect quantiser scores 0 and a code two
