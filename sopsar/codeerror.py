@@ -8,14 +8,16 @@ t_k, taken ``aperture`` seconds earlier: x_k = A sin(2 pi f (t_k - aperture) + p
 The aperture is the lag of the held value behind the source (input RC less
 the switch's turn-off delay) and is fitted within 0..0.5 ns.
 
-The endpoint line maps x (in LSB) to a position in code space.  The lowest and
-highest samples anchor it anywhere inside their own codes' bins, and the
-anchors and aperture are chosen to minimise the worst distance of the other
-samples outside their codes' bins, with the summed squared
-distance from the bin centres as tie-break.  The reported peak code error is
-the largest difference between an output code and the code that an ideal
-quantiser gives on that line, so a perfect quantiser scores 0 and a code two
-steps off scores 2 however close to a bin edge it lies.
+The aperture is first fitted by least squares (a free straight line from the
+sine to the bin centres), then trimmed within 25 ps of that value together
+with the endpoint line.  The endpoint line maps x (in LSB) to a position in
+code space; the lowest and highest samples anchor it anywhere inside their own
+codes' bins, and the anchors and the trim are chosen to minimise the worst
+distance of the other samples outside their codes' bins, with the summed
+squared distance from the bin centres as tie-break.  The reported peak code
+error is the largest difference between an output code and the code that an
+ideal quantiser gives on that line, so a perfect quantiser scores 0 and a code
+two steps off scores 2 however close to a bin edge it lies.
 """
 
 from dataclasses import dataclass
