@@ -30,8 +30,11 @@ The findings of the first review are listed in the following table.
      - The reference sine is evaluated at the smp edge less a fitted aperture
        delay (0 to 0.5 ns), and the bootstrap's track error is taken after a
        fitted delay and gain.
-     - ``tests/test_codeerror.py`` (ideal quantiser behind 150 ps scores 0);
-       every sine bench prints ``aperture_ps``.
+     - ``tests/test_codeerror.py`` (ideal quantiser behind 150 ps scores 0,
+       a two-code step at mid-scale scores at least 1); every sine bench
+       prints ``aperture_ps``. A step of one code at mid-scale scored 0 in
+       two of three phases tried, because sixteen samples and two floating
+       anchors absorb it, so the one-code step case was not adopted.
    * - R2
      - The coarse redundancy budget omitted the fine comparator offset, so an
        input near +703 mV with k = 2 clips the fine code.
