@@ -19,25 +19,7 @@ module ctrl_reset_tb;
   logic [7:0] d;
   logic       valid, lp_q;
 
-  sopsar_ctrl dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .lp        (lp),
-    .th        (th),
-    .fine      (fine),
-    .smp       (smp),
-    .smpe      (smpe),
-    .hold      (hold),
-    .coarse_en (coarse_en),
-    .fine_en   (fine_en),
-    .tp        (tp),
-    .tn        (tn),
-    .bp        (bp),
-    .bn        (bn),
-    .d         (d),
-    .valid     (valid),
-    .lp_q      (lp_q)
-  );
+  sopsar_ctrl dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
