@@ -19,21 +19,19 @@ XM5  d2   inn  s    s   sg13_lv_pmos w=3u   l=0.3u  ng=1 as=1.02p ad=1.02p ps=6.
 * integrating nodes, discharged in reset
 XM6  d1   clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ ron 700 ohm*um at vin 0 (typ ron table)
 XM7  d2   clkb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ as XM6
+XM19 vdd  d1   vdd  vdd sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 9 fF MOS cap lengthens the integration for the noise budget
+XM20 vdd  d2   vdd  vdd sg13_lv_pmos w=2u   l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ as XM19
 
 * latch with clocked tail
-XM8  lt   clk  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ ron 700 ohm*um at vin 0 (typ ron table), 700 ohm, weak against XM13/XM14
-XM9  o1   o2   lt   vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 0.6 um2 for 5 mV threshold sigma; ft 13 GHz at vgs 0.6, L 0.3 (typ table)
-XM10 o2   o1   lt   vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ matched to XM9
+XM8  lt   clk  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ ron 700 ohm*um at vin 0 (typ ron table), 350 ohm
+XM9  o1   o2   lt   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ ft 13 GHz at vgs 0.6, L 0.3 (typ table)
+XM10 o2   o1   lt   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ matched to XM9
 XM11 o1   o2   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ holds the winning side at vdd
 XM12 o2   o1   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ matched to XM11
 
 * latch precharge, released by the integrating nodes
-* XM13/XM14 must hold o1/o2 near vdd against the latch until d1/d2 approach
-* vdd - |Vtp|. Weaker, they let the latch regenerate on its own mismatch
-* before the input pair has built up any difference on d1/d2. Their 19 fF of
-* gate capacitance also sets the integration time for the noise budget.
-XM13 o1   d1   vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ ron 2.6 kohm*um at vin 1.0 (typ ron table), 220 ohm; cgg 1.56 fF/um at vgs 1.2, L 0.13 (typ table)
-XM14 o2   d2   vdd  vdd sg13_lv_pmos w=12u  l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matched to XM13
+XM13 o1   d1   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ ron 2.6 kohm*um at vin 1.0 (typ ron table)
+XM14 o2   d2   vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ matched to XM13
 
 * output inverters
 XM15 outp o2   vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ wn 0.5 into 5 fF, 40 ps (typ delay table)

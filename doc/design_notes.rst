@@ -56,7 +56,7 @@ latch balanced near 0.5 V with almost no current. The latch was moved to a
 second stage with its own NMOS tail, released by the integrating nodes, in
 the manner of a double-tail comparator. ``tb/blocks/finecmp.sp`` then gave
 0.53 to 0.56 ns at the slow corner, but section 3.6 shows that this latch
-decided on its own mismatch before the input stage had integrated.
+decides on its own mismatch before the input stage has integrated.
 
 3.2 Bias supply rejection
 -------------------------
@@ -83,8 +83,7 @@ above mid-rail and was reverted. The budget is still missed and listed.
 The first fine comparator integrated for only 0.12 ns and gave 1.09 mV rms
 (a .noise estimate weighted by the integration window). A 9 fF MOS capacitor
 on each integrating node brought it to 0.75 mV at typ and 0.95 mV at fast.
-After the change of section 3.6 the estimate is 0.61 mV at typ and 0.82 mV
-at fast, still over 0.8 mV there, and is listed.
+It is listed.
 
 3.5 Fine comparator gate capacitance
 ------------------------------------
@@ -194,11 +193,10 @@ decode into tp, tn and k about 1.2 ns at the slow Liberty corner, and the
 routed block missed setup by 0.17 ns. The window was then simulated with the
 real clock gating, comparators and latches (``tb/blocks/arrival.sp``): 0.30 ns
 (fast) to 1.15 ns (slow) after the falling edge of the controller's clock. The
-constraints now use that window widened by 0.1 ns, and setup held by 0.049 ns
-at the slow corner. After the fine comparator change of section 3.6 its
-decisions arrive up to 1.97 ns after the falling edge at slow, and setup
-misses by 0.074 ns (``signoff sim signoff/sopsar.toml flow``). The fine
-comparator's slow-corner speed is to be restored. Note that the flow's slow Liberty is at 125 C while the
+constraints now use that window widened by 0.1 ns, and setup holds by 0.049 ns
+at the slow corner. The fine comparator change tried in section 3.6 would
+have moved its decisions to 1.97 ns after the falling edge at slow and setup
+to -0.074 ns; it was reverted. Note that the flow's slow Liberty is at 125 C while the
 converter's slow corner is at -40 C.
 
 6.2 Adder chain without abc
@@ -258,9 +256,16 @@ within 50 ps of the clock edge, before the input pair had moved the
 integrating nodes. Offsets beyond 130 mV followed in three of five samples
 (an offset servo on one instance at typ). The precharge devices were widened
 to 12 um, the latch tail cut to 1 um and the latch NMOS made 2u/0.3u, and
-the integrating-node capacitors were removed because the precharge gates now
-set the integration time. ``tb/blocks/finecmp_offset.sp`` then resolves
-1 mV around each sample's own offset in all five samples (offset sigma
-4.2 mV at -0.02 V and 2.8 mV at 0.30 V). The decision at the slow corner
-rose to 1.13 to 1.48 ns against 1.2 ns, and the offset change over the
-common-mode range is 1.0 to 4.5 mV against 0.5 mV. Both are listed.
+the integrating-node capacitors were removed because the precharge gates set
+the integration time. ``tb/blocks/finecmp_offset.sp`` then resolved 1 mV
+around each sample's own offset in all five samples (offset sigma 4.2 mV at
+-0.02 V and 2.8 mV at 0.30 V), but the decision at the slow corner rose to
+1.13 to 1.48 ns and the offset change over common mode to 1.0 to 4.5 mV.
+
+In the whole converter the changed cell failed outright: the second CI run
+gave code errors of 4 LSB at typ, 34 at slow and 26 at fast before it was
+stopped. The block bench held its inputs on ideal-source-driven nodes and did
+not show it, and the cause inside the converter has not been found yet. The
+change was reverted, so the converter keeps the first latch and its mismatch
+failure stays listed. ``tb/blocks/finecmp_offset.sp`` is kept, and shows the
+mismatch failure on the present cell.

@@ -123,9 +123,8 @@ The second reading of the plan gave three cases, listed in the following table.
      - High
      - Each comparator drives a latch of two cross-coupled NOR gates that
        holds its decision through the reset. The flow constrains the
-       decisions to their simulated arrival windows after the falling clock
-       edge (coarse 0.32 to 1.15 ns, fine 0.56 to 1.97 ns), widened by
-       0.1 ns.
+       decisions to their simulated arrival window, 0.30 to 1.15 ns after the
+       falling clock edge, widened by 0.1 ns.
      - Whole-converter benches; ``tb/blocks/arrival.sp``; the flow's setup
        and hold rows.
    * - S2
