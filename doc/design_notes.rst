@@ -264,8 +264,9 @@ around each sample's own offset in all five samples (offset sigma 4.2 mV at
 
 In the whole converter the changed cell failed outright: the second CI run
 gave code errors of 4 LSB at typ, 34 at slow and 26 at fast before it was
-stopped. The block bench held its inputs on ideal-source-driven nodes and did
-not show it, and the cause inside the converter has not been found yet. The
-change was reverted, so the converter keeps the first latch and its mismatch
-failure stays listed. ``tb/blocks/finecmp_offset.sp`` is kept, and shows the
-mismatch failure on the present cell.
+stopped. The block benches did not show it, and the cause inside the
+converter has not been found yet. The change was reverted, so the converter
+keeps the first latch and its mismatch failure stays listed. The offset servo
+``tb/blocks/finecmp_offset.sp`` is kept for the next attempt. It has not been
+run on the present cell, whose failure was shown by a servo deck outside the
+project.
