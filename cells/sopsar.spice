@@ -9,7 +9,7 @@
 * Clock, reset and mode inputs
 * --------------------------------------------------------------------------
 Xclk_in   clk_mid  clk      vdd vss sg13g2_buf_2
-Xclk_tree clk_buf  clk_mid  vdd vss sg13g2_buf_8
+Xclk_tree clk_buf  clk_mid  vdd vss sg13g2_buf_8   $ about 60 fF of gates and wire, 39 ps at wn 4 um into 50 fF (typ delay table)
 Xrst_in   rst_buf  rst_n    vdd vss sg13g2_buf_1
 Xlp_in    lp_buf   lp       vdd vss sg13g2_buf_1
 Cw_clk    clk_buf  vss      15f
@@ -28,7 +28,7 @@ Xctrl clk_buf rst_buf lp_buf th0 th1 th2 th3 th4 th5 fine
 * smpe opens the coarse top plates one buffer ahead of the bootstrapped switches
 Xsmpe_buf  smpe       smpe_c   vdd vss sg13g2_buf_4
 Xsmp_pre   smp_mid    smp_c    vdd vss sg13g2_buf_2
-Xsmp_buf   smp        smp_mid  vdd vss sg13g2_buf_8
+Xsmp_buf   smp        smp_mid  vdd vss sg13g2_buf_8   $ two bootstraps and the coarse input gates, near 100 fF, 57 ps at wn 4 um (typ delay table)
 Cw_smpe    smpe       vss      10f
 Cw_smp     smp        vss      15f
 
@@ -41,9 +41,9 @@ Cw_hold    hold       vss      10f
 * Comparator clocks, evaluate while clk is low and enabled
 * --------------------------------------------------------------------------
 Xcoarse_gate coarse_mid clk_buf coarse_en vdd vss sg13g2_nor2b_1
-Xcoarse_buf  coarse_clk coarse_mid        vdd vss sg13g2_buf_8
+Xcoarse_buf  coarse_clk coarse_mid        vdd vss sg13g2_buf_8   $ six StrongARM clocks and 15 fF, under 60 ps at wn 4 um into 100 fF (typ delay table)
 Xfine_gate   fine_mid   clk_buf fine_en   vdd vss sg13g2_nor2b_1
-Xfine_buf    fine_clk   fine_mid          vdd vss sg13g2_buf_4
+Xfine_buf    fine_clk   fine_mid          vdd vss sg13g2_buf_4   $ one comparator clock, 20 fF, 37 ps at wn 2 um (typ delay table)
 Cw_coarse    coarse_clk vss               15f
 Cw_fine      fine_clk   vss               5f
 
