@@ -20,10 +20,11 @@ the coarse decision with the fine code (code = 96 + 32k + F).
 
 ## 1. Results
 
-The table gives every locked row with its result. Each figure comes from the
-transistor schematic (no block is drawn yet) unless it says otherwise. Unless
-a row names another run, it was made by `signoff run signoff/sopsar.toml` in a
-clean clone of commit b21d8f6 on this machine (the first whole CI run).
+The table gives every locked row with its result. The converter figures come
+from the transistor schematic (no block is drawn yet), the flow figures from
+the routed controller, and no figure comes from the model yet. Every figure
+was made by `.ci/run` (pytest, then `signoff run signoff/sopsar.toml`) in a
+clean clone of commit b9ff253 on this machine.
 
 | row | figure | limit | result (typ / slow / fast) |
 |---|---|---|---|
@@ -37,23 +38,21 @@ clean clone of commit b21d8f6 on this machine (the first whole CI run).
 | fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | 0 LSB |
 | power_20 | sine.power_mw | at most 1.5 mW, typ | 0.183 mW |
 | power_5 | sine5.power_mw | at most 0.5 mW, typ | 0.093 mW |
-| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | 0.838 mW (1) |
-| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | 0.210 mW (1) |
-| power_20_total_mw (goal) | sum | at most 1.5 mW | 1.021 mW (1) |
-| power_5_total_mw (goal) | sum | at most 0.5 mW | 0.303 mW (1) |
+| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | 0.838 mW |
+| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | 0.210 mW |
+| power_20_total_mw (goal) | sum | at most 1.5 mW | 1.021 mW |
+| power_5_total_mw (goal) | sum | at most 0.5 mW | 0.303 mW |
 | logic_mismatches | logic.mismatches | 0 | 0 |
 | logic_codes | logic.codes_checked | at least 256 | 1008 |
 | logic_reset | logic.reset_unknowns | 0 | 0 |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.049 ns (1) |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.179 ns (1) |
-| flow_violations | flow.violations | 0 | 0 (1) |
-| flow_period | flow.period_ns | at most 5 ns | 5.0 ns (1) |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.049 ns |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.179 ns |
+| flow_violations | flow.violations | 0 | 0 |
+| flow_period | flow.period_ns | at most 5 ns | 5.0 ns |
 | model_enob, model_dnl, model_agreement | model, agree | | not built (pending) |
 
-(1) From `signoff sim signoff/sopsar.toml flow` after the flow constraints
-took the simulated decision window; the first CI run had no flow bench yet.
-The flow's figures are from the routed layout of the controller; its 15
-whole-chip density findings are printed apart and not counted.
+The flow's 15 whole-chip density findings are printed apart and not counted
+as violations, because only the chip's fill can meet them.
 
 The typical sine run also printed an aperture delay of 35 ps
 (`sine.aperture_ps`), a peak vrefp-vrefn deviation of 0.44 mV at the fine
@@ -67,10 +66,11 @@ CI prints, together with the block budgets that are still missed.
 
 A sine run at one corner took 10.6 minutes of CPU on one core
 (`signoff sim signoff/sopsar.toml sine --corner typ --samples 0`, with other
-simulations on the machine), against an aim of 10 minutes. The first whole CI
-run took 45 minutes for the specification check on 8 cores, and about 13
-minutes more for the planted fault, against an aim of 30 minutes. Every
-whole-converter transient took 10 to 13 minutes of CPU in that run.
+simulations on the machine), against an aim of 10 minutes. In the CI run named
+above the specification check took 2300 s (38 minutes) on 8 cores and the two
+planted faults 659 s (11 minutes) more, so CI misses its 30 minute aim. Every
+whole-converter transient took 10 to 13 minutes of CPU there, the flow 92 s
+and the logic benches under a second.
 
 ## 2. Getting started
 
