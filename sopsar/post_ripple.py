@@ -15,13 +15,12 @@ import numpy as np
 from sopsar.waves import BenchDataError, conversions, read_params, read_waves, run_post
 
 
+PARAMS = ["vdd", "period", "cycles", "warmup", "clean", "rippled", "ripple_start"]
+
+
 def figures(folder):
     folder = Path(folder)
-    params = read_params(folder / "params.txt")
-    needed = ["vdd", "period", "cycles", "warmup", "clean", "rippled", "ripple_start"]
-    missing = [name for name in needed if name not in params]
-    if missing:
-        raise BenchDataError(f"params.txt lacks {', '.join(missing)}")
+    params = read_params(folder / "params.txt", PARAMS)
     waves = read_waves(folder / "waves.txt")
     sampled, codes = conversions(waves, params["vdd"], params["period"], int(params["cycles"]))
     sampled, codes = sampled[int(params["warmup"]):], codes[int(params["warmup"]):]

@@ -19,6 +19,9 @@ from sopsar.waves import (BenchDataError, average_power, column, conversions,
 LSB_V = 2.0 / 256
 
 
+PARAMS = ["vdd", "vrefp", "amplitude", "frequency", "phase", "period", "cycles", "warmup", "count"]
+
+
 def reference_deviation(waves, sampled, decisions):
     """Largest change of vrefp - vrefn at the fine decisions, from its value at sampling."""
     time = column(waves, "time")
@@ -53,12 +56,8 @@ def decision_margin(waves, vdd, decisions):
 
 def figures(folder):
     folder = Path(folder)
-    params = read_params(folder / "params.txt")
+    params = read_params(folder / "params.txt", PARAMS)
     waves = read_waves(folder / "waves.txt")
-    needed = ["vdd", "vrefp", "amplitude", "frequency", "phase", "period", "cycles", "warmup", "count"]
-    missing = [name for name in needed if name not in params]
-    if missing:
-        raise BenchDataError(f"params.txt lacks {', '.join(missing)}")
     vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
     warmup, count = int(params["warmup"]), int(params["count"])
 

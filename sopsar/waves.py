@@ -19,7 +19,8 @@ class BenchDataError(ValueError):
     """A bench output that is missing, short or garbled."""
 
 
-def read_params(path):
+def read_params(path, required=()):
+    """Bench parameters by name; every name in required must be present."""
     path = Path(path)
     if not path.is_file():
         raise BenchDataError(f"{path} is missing")
@@ -36,6 +37,9 @@ def read_params(path):
             raise BenchDataError(f"{path}:{number}: {value.strip()!r} is not a number") from None
     if not params:
         raise BenchDataError(f"{path} is empty")
+    missing = [name for name in required if name not in params]
+    if missing:
+        raise BenchDataError(f"{path.name} lacks {', '.join(missing)}")
     return params
 
 
