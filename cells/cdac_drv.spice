@@ -28,6 +28,6 @@ XN_4  b4   in_4  vrefn vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p  ad=0.17
 XP_4  b4   in_4  vrefp vrefp sg13_lv_pmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ 2.3 kohm, ron at vin 1.0 (slow table)
 XN_2  b2   in_2  vrefn vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.8 kohm, ron at vin 0 (slow table)
 XP_2  b2   in_2  vrefp vrefp sg13_lv_pmos w=0.65u l=0.13u ng=1 as=0.221p ad=0.221p ps=1.98u pd=1.98u $ 4.4 kohm, ron at vin 1.0 (slow table)
-XN_1  b1   in_1  vrefn vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum width, 5.7 kohm (slow table)
+XN_1  b1   in_1  vrefn vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u $ minimum width, 5.7 kohm (slow table); drawn with 0.3 um contact ends
 XP_1  b1   in_1  vrefp vrefp sg13_lv_pmos w=0.32u l=0.13u ng=1 as=0.109p ad=0.109p ps=1.32u pd=1.32u $ 9 kohm, ron at vin 1.0 (slow table)
 .ends cdac_drv

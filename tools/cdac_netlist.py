@@ -11,10 +11,6 @@ UNIT_UM = 1.8
 GROUPS = [("b_t1", 32), ("b_t2", 32), ("b_t3", 32),
           ("b16", 16), ("b8", 8), ("b4", 4), ("b2", 2), ("b1", 1), ("vrefp", 1)]
 
-# wire estimates until the array is drawn, fF
-TOP_WIRE_FF = 20.0
-BOTTOM_WIRE_FF_PER_UNIT = 0.3
-
 
 def netlist():
     lines = [
@@ -33,12 +29,6 @@ def netlist():
             # plus is the MIM top plate, so the comparator node gets the smaller parasitic
             lines.append(f"XU_{label}_{index:02d} top {net} cap_cmim w={UNIT_UM}u l={UNIT_UM}u")
         lines.append("")
-    lines.append("* wire estimates")
-    lines.append(f"Cw_top top 0 {TOP_WIRE_FF:g}f")
-    for net, count in GROUPS:
-        if net != "vrefp":
-            lines.append(f"Cw_{net} {net} 0 {BOTTOM_WIRE_FF_PER_UNIT * count:.3g}f")
-    lines.append("")
     lines.append(".ends cdac")
     return "\n".join(lines) + "\n"
 
