@@ -6,9 +6,23 @@ PYTHON ?= python3
 
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables netlists test pytest signoff sine clean
+.PHONY: all deps tables netlists test pytest signoff sine clean
 
-all: tables netlists ctrl
+all: deps tables netlists ctrl layout
+
+# --------------------------------------------------------------------------
+# Tools and Python packages
+# --------------------------------------------------------------------------
+# The simulators and signoff come with the machine, the Python packages from
+# requirements.txt.
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@for tool in ngspice verilator signoff; do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build && touch $@
 
 # --------------------------------------------------------------------------
 # Generated netlists
@@ -17,6 +31,22 @@ netlists: cells/cdac.spice
 
 cells/cdac.spice: tools/cdac_netlist.py
 	$(PYTHON) tools/cdac_netlist.py --out $@
+
+# --------------------------------------------------------------------------
+# Drawn DAC array and drivers
+# --------------------------------------------------------------------------
+.PHONY: layout
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+# The array script takes a second, so it always runs; a planted layout fault
+# then never meets a GDS that looks newer than the patched script.
+layout: build/gds/pcells.gds
+	$(PYTHON) layout/cdac.py --pcells $< --out build/gds
+
+build/gds/pcells.gds: layout/pcells.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/pcells.py $@
 
 # --------------------------------------------------------------------------
 # Sizing tables
@@ -46,10 +76,11 @@ build/ctrl/sopsar_ctrl.so: $(CTRL_RTL)
 # --------------------------------------------------------------------------
 # Benches and tests
 # --------------------------------------------------------------------------
+# nominal sine at typical; the mismatch samples run in make test
 sine: all
-	signoff sim signoff/sopsar.toml sine --corner typ
+	signoff sim signoff/sopsar.toml sine --corner typ --samples 0
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -46,6 +46,16 @@ def test_two_code_step_at_mid_scale_is_seen(phase):
     assert result.code_error_lsb >= 1
 
 
+# A known miss, kept as a listed case: sixteen samples and two floating
+# anchors absorb a one-code step at mid-scale, so it scores 0 in every phase.
+@pytest.mark.xfail(reason="a one-code step at mid-scale is absorbed by the endpoint fit", strict=False)
+@pytest.mark.parametrize("phase", PHASES)
+def test_one_code_step_at_mid_scale_is_seen(phase):
+    level, codes = quantised(phase)
+    result = codeerror.fit(codes + 1 * (level > 128), TIMES, AMPLITUDE_LSB, FREQUENCY, phase)
+    assert result.code_error_lsb >= 1
+
+
 @pytest.mark.parametrize("phase", PHASES)
 @pytest.mark.parametrize("error", [3, -3])
 def test_three_codes_off_scores_two(phase, error):
