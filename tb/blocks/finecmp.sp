@@ -9,7 +9,7 @@ finecmp: decision time, offset over common mode and input capacitance
 * Supply, bias and clock
 * --------------------------------------------------------------------------
 vsup  vdd   0     {vdd}
-xbias 0     vbp   vdd 0 bias
+xbias 0     0     vbp   vdd 0 bias
 vclk  clks  0     pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
 rclk  clks  clkin 50
 xbuf  clk   clkin vdd 0 sg13g2_buf_2

@@ -9,7 +9,7 @@ finecmp_noise: input-referred noise estimate of the fine comparator
 * Supply, bias and clock
 * --------------------------------------------------------------------------
 vsup  vdd   0     {vdd}
-xbias 0     vbp   vdd 0 bias
+xbias 0     0     vbp   vdd 0 bias
 vclk  clks  0     pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
 rclk  clks  clkin 50
 xbuf  clk   clkin vdd 0 sg13g2_buf_2
@@ -39,16 +39,18 @@ hm2   m2    0     vh2 1
 .control
 set num_threads=1
 
-* integration time: clk edge to the integrating nodes at vdd/2
-save vdd clk xd2.d1 xd2.d2
+* integration time: clk edge until the first latch output has fallen by a
+* tenth of vdd, where the latch starts to regenerate on what d1/d2 hold
+save vdd clk xd2.o1 xd2.o2
 tran 10p 10n
 meas tran vsupply avg v(vdd) from=0 to=1n
 let half = vsupply/2
-let dmean = (v(xd2.d1) + v(xd2.d2))/2
+let start = 0.9*vsupply
+let olow = (v(xd2.o1) + v(xd2.o2) - abs(v(xd2.o1) - v(xd2.o2)))/2
 let tclk = -1
 let tint = -1
 meas tran tclk when v(clk)=$&half rise=2
-meas tran tint when dmean=$&half rise=2
+meas tran tint when olow=$&start fall=1 from=$&tclk
 let failed = 0
 if tclk < 0 or tint < 0
   let failed = 1
