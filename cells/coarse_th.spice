@@ -15,12 +15,12 @@ XMED1N smped1 smpe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XMED1P smped1 smpe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ wp = 2 wn
 XMED2N smped smped1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XMED1N
 XMED2P smped smped1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ wp = 2 wn
-XMNAN1 smpb smp nand1 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ series pair, twice the inverter width
-XMNAN2 nand1 smped vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ as XMNAN1
-XMNAP1 smpb smp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ 12 PMOS gates of 4 um, 35 ps into 50 fF (typ delay table)
-XMNAP2 smpb smped vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ as XMNAP1
-XMISN smpn smpb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 12 NMOS gates of 4 um
-XMISP smpn smpb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ wp = 2 wn
+XMNAN1 smpb smp nand1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ series pair, twice the inverter width
+XMNAN2 nand1 smped vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ as XMNAN1
+XMNAP1 smpb smp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ 12 PMOS gates of 8 um, 35 ps into 100 fF at twice the width (typ delay table)
+XMNAP2 smpb smped vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ as XMNAP1
+XMISN smpn smpb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ 12 NMOS gates of 8 um
+XMISP smpn smpb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ wp = 2 wn
 XMIEN smpeb smpe vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ fast, so the top plates clamp ahead of the inputs
 XMIEP smpeb smpe vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ wp = 2 wn
 XMIHN holdb hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ keeps holdb within 30 ps of hold
@@ -35,9 +35,9 @@ XMIHP holdb hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.3
 XCSP00 cn0 bp0 cap_cmim w=1.8u l=1.8u  $ DAC unit, three a side for 15.4 fF
 XCSP01 cn0 bp0 cap_cmim w=1.8u l=1.8u
 XCSP02 cn0 bp0 cap_cmim w=1.8u l=1.8u
-XCFP0 cn0 vss cap_cmim w=3.65u l=3.65u  $ 20.6 fF, a = 0.30 with the StrongARM load, keeps full scale under 1.08 V
-XMINP0 bp0 smpn vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ ron 62 kohm*um at vin 0.5 (slow ron table)
-XMIPP0 bp0 smpb vinp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ ron 76 kohm*um at vin 0.6 (slow ron table)
+XCFP0 cn0 vss cap_cmim w=3u l=3u  $ 14 fF, a = 0.28 with the StrongARM's 16 um pair, keeps full scale under 1.08 V
+XMINP0 bp0 smpn vinp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ ron 62 kohm*um at vin 0.5 (slow ron table); both devices are weak near 0.55 V at slow, so the width was doubled to halve the track lag
+XMIPP0 bp0 smpb vinp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ ron 76 kohm*um at vin 0.6 (slow ron table)
 XMTNP0 cn0 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ cancels part of the PMOS charge injection
 XMTPP0 cn0 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ ron 10 kohm*um at vin 0.75 (slow ron table)
 XMHNP0 bp0 hold t3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ ron 3.2 kohm*um at vin 0.2 (slow ron table); small, so little channel charge lands on the tap
@@ -45,9 +45,9 @@ XMHNP0 bp0 hold t3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.6
 XCSN00 cp0 bn0 cap_cmim w=1.8u l=1.8u
 XCSN01 cp0 bn0 cap_cmim w=1.8u l=1.8u
 XCSN02 cp0 bn0 cap_cmim w=1.8u l=1.8u
-XCFN0 cp0 vss cap_cmim w=3.65u l=3.65u
-XMINN0 bn0 smpn vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPN0 bn0 smpb vinn vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFN0 cp0 vss cap_cmim w=3u l=3u
+XMINN0 bn0 smpn vinn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPN0 bn0 smpb vinn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNN0 cp0 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPN0 cp0 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHPN0 bn0 holdb t13 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ ron 6.2 kohm*um at vin 0.8 (slow ron table)
@@ -59,9 +59,9 @@ XMHPN0 bn0 holdb t13 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.6
 XCSP10 cn1 bp1 cap_cmim w=1.8u l=1.8u
 XCSP11 cn1 bp1 cap_cmim w=1.8u l=1.8u
 XCSP12 cn1 bp1 cap_cmim w=1.8u l=1.8u
-XCFP1 cn1 vss cap_cmim w=3.65u l=3.65u
-XMINP1 bp1 smpn vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPP1 bp1 smpb vinp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFP1 cn1 vss cap_cmim w=3u l=3u
+XMINP1 bp1 smpn vinp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPP1 bp1 smpb vinp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNP1 cn1 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPP1 cn1 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHNP1 bp1 hold t5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ ron 3.2 kohm*um at vin 0.3 (slow ron table)
@@ -69,9 +69,9 @@ XMHNP1 bp1 hold t5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XCSN10 cp1 bn1 cap_cmim w=1.8u l=1.8u
 XCSN11 cp1 bn1 cap_cmim w=1.8u l=1.8u
 XCSN12 cp1 bn1 cap_cmim w=1.8u l=1.8u
-XCFN1 cp1 vss cap_cmim w=3.65u l=3.65u
-XMINN1 bn1 smpn vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPN1 bn1 smpb vinn vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFN1 cp1 vss cap_cmim w=3u l=3u
+XMINN1 bn1 smpn vinn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPN1 bn1 smpb vinn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNN1 cp1 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPN1 cp1 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHPN1 bn1 holdb t11 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ ron 14 kohm*um at vin 0.7 (slow ron table)
@@ -83,9 +83,9 @@ XMHPN1 bn1 holdb t11 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.6
 XCSP20 cn2 bp2 cap_cmim w=1.8u l=1.8u
 XCSP21 cn2 bp2 cap_cmim w=1.8u l=1.8u
 XCSP22 cn2 bp2 cap_cmim w=1.8u l=1.8u
-XCFP2 cn2 vss cap_cmim w=3.65u l=3.65u
-XMINP2 bp2 smpn vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPP2 bp2 smpb vinp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFP2 cn2 vss cap_cmim w=3u l=3u
+XMINP2 bp2 smpn vinp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPP2 bp2 smpb vinp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNP2 cn2 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPP2 cn2 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHNP2 bp2 hold t7 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ ron 8.5 kohm*um at vin 0.4 (slow ron table)
@@ -94,9 +94,9 @@ XMHPP2 bp2 holdb t7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XCSN20 cp2 bn2 cap_cmim w=1.8u l=1.8u
 XCSN21 cp2 bn2 cap_cmim w=1.8u l=1.8u
 XCSN22 cp2 bn2 cap_cmim w=1.8u l=1.8u
-XCFN2 cp2 vss cap_cmim w=3.65u l=3.65u
-XMINN2 bn2 smpn vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPN2 bn2 smpb vinn vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFN2 cp2 vss cap_cmim w=3u l=3u
+XMINN2 bn2 smpn vinn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPN2 bn2 smpb vinn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNN2 cp2 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPN2 cp2 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHNN2 bn2 hold t9 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ ron 62 kohm*um at vin 0.5 (slow ron table)
@@ -109,9 +109,9 @@ XMHPN2 bn2 holdb t9 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XCSP30 cn3 bp3 cap_cmim w=1.8u l=1.8u
 XCSP31 cn3 bp3 cap_cmim w=1.8u l=1.8u
 XCSP32 cn3 bp3 cap_cmim w=1.8u l=1.8u
-XCFP3 cn3 vss cap_cmim w=3.65u l=3.65u
-XMINP3 bp3 smpn vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPP3 bp3 smpb vinp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFP3 cn3 vss cap_cmim w=3u l=3u
+XMINP3 bp3 smpn vinp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPP3 bp3 smpb vinp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNP3 cn3 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPP3 cn3 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHNP3 bp3 hold t9 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -120,9 +120,9 @@ XMHPP3 bp3 holdb t9 vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 XCSN30 cp3 bn3 cap_cmim w=1.8u l=1.8u
 XCSN31 cp3 bn3 cap_cmim w=1.8u l=1.8u
 XCSN32 cp3 bn3 cap_cmim w=1.8u l=1.8u
-XCFN3 cp3 vss cap_cmim w=3.65u l=3.65u
-XMINN3 bn3 smpn vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPN3 bn3 smpb vinn vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFN3 cp3 vss cap_cmim w=3u l=3u
+XMINN3 bn3 smpn vinn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPN3 bn3 smpb vinn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNN3 cp3 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPN3 cp3 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHNN3 bn3 hold t7 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -135,9 +135,9 @@ XMHPN3 bn3 holdb t7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XCSP40 cn4 bp4 cap_cmim w=1.8u l=1.8u
 XCSP41 cn4 bp4 cap_cmim w=1.8u l=1.8u
 XCSP42 cn4 bp4 cap_cmim w=1.8u l=1.8u
-XCFP4 cn4 vss cap_cmim w=3.65u l=3.65u
-XMINP4 bp4 smpn vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPP4 bp4 smpb vinp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFP4 cn4 vss cap_cmim w=3u l=3u
+XMINP4 bp4 smpn vinp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPP4 bp4 smpb vinp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNP4 cn4 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPP4 cn4 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHPP4 bp4 holdb t11 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -145,9 +145,9 @@ XMHPP4 bp4 holdb t11 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.6
 XCSN40 cp4 bn4 cap_cmim w=1.8u l=1.8u
 XCSN41 cp4 bn4 cap_cmim w=1.8u l=1.8u
 XCSN42 cp4 bn4 cap_cmim w=1.8u l=1.8u
-XCFN4 cp4 vss cap_cmim w=3.65u l=3.65u
-XMINN4 bn4 smpn vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPN4 bn4 smpb vinn vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFN4 cp4 vss cap_cmim w=3u l=3u
+XMINN4 bn4 smpn vinn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPN4 bn4 smpb vinn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNN4 cp4 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPN4 cp4 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHNN4 bn4 hold t5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -159,9 +159,9 @@ XMHNN4 bn4 hold t5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XCSP50 cn5 bp5 cap_cmim w=1.8u l=1.8u
 XCSP51 cn5 bp5 cap_cmim w=1.8u l=1.8u
 XCSP52 cn5 bp5 cap_cmim w=1.8u l=1.8u
-XCFP5 cn5 vss cap_cmim w=3.65u l=3.65u
-XMINP5 bp5 smpn vinp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPP5 bp5 smpb vinp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFP5 cn5 vss cap_cmim w=3u l=3u
+XMINP5 bp5 smpn vinp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPP5 bp5 smpb vinp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNP5 cn5 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPP5 cn5 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHPP5 bp5 holdb t13 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -169,9 +169,9 @@ XMHPP5 bp5 holdb t13 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.6
 XCSN50 cp5 bn5 cap_cmim w=1.8u l=1.8u
 XCSN51 cp5 bn5 cap_cmim w=1.8u l=1.8u
 XCSN52 cp5 bn5 cap_cmim w=1.8u l=1.8u
-XCFN5 cp5 vss cap_cmim w=3.65u l=3.65u
-XMINN5 bn5 smpn vinn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-XMIPN5 bn5 smpb vinn vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XCFN5 cp5 vss cap_cmim w=3u l=3u
+XMINN5 bn5 smpn vinn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMIPN5 bn5 smpb vinn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 XMTNN5 cp5 smpe vcmc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPN5 cp5 smpeb vcmc vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMHNN5 bn5 hold t3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -232,16 +232,26 @@ CON5 on5 0 2f
 
 .control
 set num_threads=1
-save v(vdd) v(smp) v(smpe) v(topp) v(topn) v(t7) v(t9)
+save v(vdd) v(smp) v(smpe) v(topp) v(topn) v(t3) v(t5) v(t7) v(t9) v(t11) v(t13)
 + v(cp0) v(cp1) v(cp2) v(cp3) v(cp4) v(cp5) v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5)
 tran 10p 900n 0 20p
 
 let ok = 1
 let vh = v(vdd)[0]/2
 let vdac = v(topp) - v(topn)
+let d0 = v(cp0) - v(cn0)
+let d1 = v(cp1) - v(cn1)
 let d2 = v(cp2) - v(cn2)
 let d3 = v(cp3) - v(cn3)
+let d4 = v(cp4) - v(cn4)
+let d5 = v(cp5) - v(cn5)
 let step = v(t9) - v(t7)
+let th0 = v(t3) - v(t13)
+let th1 = v(t5) - v(t11)
+let th2 = v(t7) - v(t9)
+let th3 = v(t9) - v(t7)
+let th4 = v(t11) - v(t5)
+let th5 = v(t13) - v(t3)
 
 * ------------------------------------------------------------------------
 * Sampled values just before the comparators fire, conversions 2 to 17
@@ -252,6 +262,8 @@ let n = 16
 let err = vector(n)
 let att = vector(n)
 let skew = vector(n)
+let vsample = vector(n)
+let tsample = vector(n)
 let k = 0
 while k < n
   let tread = (k + 2)*50n + 17.3n
@@ -275,9 +287,64 @@ while k < n
   let att[k] = a
   let err[k] = (a2 + a3)/(2*a) - ad
   let skew[k] = ts - te
+  let vsample[k] = ad
+  let tsample[k] = tread
   let k = k + 1
 end
 let coarse_dac_mv = vecmax(abs(err))*1e3
+
+* ------------------------------------------------------------------------
+* Coarse sample at the nearest threshold
+* ------------------------------------------------------------------------
+* A decision only needs the sign of a pair's output, so the sampled value
+* counts near the pair's own threshold, where the gate capacitance of the
+* StrongARM does not bend the gain. Samples within 16 LSB (125 mV) of a
+* threshold are compared, with the attenuation taken near mid scale.
+let lsb = 2/256
+let a0 = 0
+let near = 0
+let k = 0
+while k < n
+  if abs(vsample[k]) < 16*lsb
+    let a0 = a0 + att[k]
+    let near = near + 1
+  end
+  let k = k + 1
+end
+if near = 0
+  let ok = 0
+  let near = 1
+end
+let a0 = a0/near
+
+let counted = 0
+let worst = 0
+let k = 0
+while k < n
+  let tread = tsample[k]
+  let vd = vsample[k]
+  foreach pair 0 1 2 3 4 5
+    let dp = 1e3
+    let tp = 1e3
+    meas tran dp find d$pair at=$&tread
+    meas tran tp find th$pair at=$&tread
+    if (dp > 100) | (tp > 100)
+      let ok = 0
+    end
+    if abs(vd - tp) <= 16*lsb
+      let e = dp/a0 - (vd - tp)
+      if abs(e) > worst
+        let worst = abs(e)
+      end
+      let counted = counted + 1
+    end
+  end
+  let k = k + 1
+end
+if counted < 4
+  let ok = 0
+end
+let coarse_threshold_mv = worst*1e3
 let atten = mean(att)
 let smp_skew_ps = mean(skew)*1e12
 
@@ -305,9 +372,12 @@ end
 if ok = 0
   echo "coarse: a measurement failed"
   let coarse_dac_mv = 1e3
+  let coarse_threshold_mv = 1e3
 end
 
 echo "coarse_dac_mv = $&coarse_dac_mv"
+echo "coarse_threshold_mv = $&coarse_threshold_mv"
+echo "threshold_samples = $&counted"
 echo "atten = $&atten"
 echo "smp_skew_ps = $&smp_skew_ps"
 echo "inputs_min_v = $&lo"

@@ -5,7 +5,8 @@ ladder tap settling under the coarse capacitors, both speeds
 
 .param fin   = 8.75e6
 .param amp   = 0.4455
-.param tconv = 50n
+.param tcyc  = 5n
+.param tconv = {10*tcyc}
 
 * --------------------------------------------------------------------------
 * Supply, references through the package, decoupling
@@ -33,11 +34,12 @@ VSRCN srcn 0 SIN(0.5 {-amp} {fin} 0 0 0)
 RSRCP srcp vinp 50
 RSRCN srcn vinn 50
 
-* smpe falls at 15 ns, smp 100 ps later, hold rises 150 ps after smp
-VSMPE smpesrc 0 PULSE(0 {vdd} 0 100p 100p 14.9n {tconv})
-VSMP  smpsrc  0 PULSE(0 {vdd} 0.1n 100p 100p 14.9n {tconv})
-VHOLD holdsrc 0 PULSE(0 {vdd} 15.25n 100p 100p 34.5n {tconv})
-VCMP  cmpsrc  0 PULSE(0 {vdd} 17.45n 100p 100p 2.4n {tconv})
+* smpe falls after three cycles, smp 100 ps later, hold rises 150 ps after
+* smp, comparators evaluate in the low half of the next cycle
+VSMPE smpesrc 0 PULSE(0 {vdd} 0 100p 100p {3*tcyc - 0.1n} {tconv})
+VSMP  smpsrc  0 PULSE(0 {vdd} 0.1n 100p 100p {3*tcyc - 0.1n} {tconv})
+VHOLD holdsrc 0 PULSE(0 {vdd} {3*tcyc + 0.25n} 100p 100p {7*tcyc - 0.5n} {tconv})
+VCMP  cmpsrc  0 PULSE(0 {vdd} {3.5*tcyc - 0.05n} 100p 100p {0.5*tcyc - 0.1n} {tconv})
 RSMPE smpesrc smpe 50
 RSMP  smpsrc  smp  50
 RHOLD holdsrc hold 50
@@ -89,30 +91,37 @@ set num_threads=1
 save v(vrefp) v(vrefn) v(vdd) v(t3) v(t5) v(t7) v(t9) v(t11) v(t12) v(t13) i(vrefp)
 
 let ok = 1
-let tstop = 400n
 
 * ------------------------------------------------------------------------
-* Normal speed, then lp high on the same conversions
+* 20 MS/s, then lp high at 5 MS/s with every phase four times as long
 * ------------------------------------------------------------------------
 let mode = 0
 while mode < 2
+  let tcyc = 5n
+  let first = 3
+  let last = 7
   if mode = 1
+    alterparam tcyc = 20n
+    alterparam fin = 2.1875e6
+    reset
     let vlp = v(vdd)[0]
     alter vlp dc = $&vlp
+    let tcyc = 20n
+    let first = 2
+    let last = 4
   end
+  let tconv = 10*tcyc
+  let tstop = (last + 1)*tconv
   tran 10p $&tstop 0 20p
 
-  let wait = 1.5n
-  if mode = 1
-    let wait = 7.5n
-  end
+  let wait = 0.3*tcyc
   let settle = 0
   let error = 0
-  let k = 3
-  while k < 8
-    let th = k*50n + 15.3n
+  let k = first
+  while k <= last
+    let th = k*tconv + 3*tcyc + 0.3n
     let tw = th + wait
-    let tf = th + 30n
+    let tf = th + 6*tcyc
     let vp = 1e3
     let vn = 1e3
     meas tran vp find v(vrefp) at=$&tw
@@ -140,7 +149,8 @@ while mode < 2
   end
 
   let iref = 1e3
-  meas tran iref avg i(vrefp) from=150n to=400n
+  let tfrom = first*tconv
+  meas tran iref avg i(vrefp) from=$&tfrom to=$&tstop
   if iref > 100
     let ok = 0
   end
