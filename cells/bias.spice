@@ -2,7 +2,7 @@
 * bias.spice: constant-gm reference for the fine comparator tail
 * ==========================================================================
 
-.subckt bias lp vbp vdd vss
+.subckt bias lp settle vbp vdd vss
 
 * beta multiplier, K = 4
 XM1  na   na   vss  vss sg13_lv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 2 uA unit; gm/ID 20 near vgs 0.35, L 1.0 (typ table)
@@ -46,9 +46,17 @@ XM28 vd   nc   x5   vss sg13_lv_nmos w=4u   l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.
 XM20 vd   vd   vdd  vdd sg13_lv_pmos w=8u   l=2u    ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ tail is 16u/2u, so 2:1 on the mirror current
 
 * low-pass to vdd
-* The core's current moves with vdd, so vbp is tied to vdd above 1 MHz instead. A lp change
-* settles with this 150 ns time constant.
+* The core's current moves with vdd, so vbp is tied to vdd above 1 MHz instead. The filter
+* alone settles with 150 ns, so settle shorts it after reset and around an lp change.
 XR2  vd   vbp  vss rppd w=0.5u l=190u b=0                                                      $ 100 kohm
+
+* filter bypass
+* vbp sits 0.5 to 0.6 V below vdd, where neither switch type is strong at the slow corner, so
+* both are used and made wide.
+XM29 setb settle vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ minimum inverter
+XM30 setb settle vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ wp = 2 wn
+XM31 vd   settle vbp  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ 8 kohm at vin 0.5 (typ ron table)
+XM32 vd   setb   vbp  vdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ 1 kohm at vin 0.7 (typ ron table)
 XM21 vdd  vbp  vdd  vdd sg13_lv_pmos w=20u  l=8u    ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u $ 1.5 pF in inversion, 9 fF/um2 (typ table cgg at L 1.0)
 
 .ends bias

@@ -20,7 +20,7 @@ Cw_clk    clk_buf  vss      15f
 Xctrl clk_buf rst_buf lp_buf th0 th1 th2 th3 th4 th5 fine
 + smp_c smpe_c hold_c coarse_en fine_en tp0 tp1 tp2 tn0 tn1 tn2
 + bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
-+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c lp_q vdd vss sopsar_ctrl
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c lp_q settle vdd vss sopsar_ctrl
 
 * --------------------------------------------------------------------------
 * Sampling phases
@@ -51,7 +51,7 @@ Cw_fine      fine_clk   vss               5f
 * References and bias
 * --------------------------------------------------------------------------
 Xladder vrefp vrefn lp_q vdd vss t3 t5 t7 t9 t11 t12 t13 ladder
-Xbias   lp_q vbp vdd vss bias
+Xbias   lp_q settle vbp vdd vss bias
 Xdecap_ref vrefp vrefn decap_ref
 Xdecap_vdd vdd   vss   decap_vdd
 

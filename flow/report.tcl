@@ -53,6 +53,25 @@ proc load_corners {corners} {
 }
 
 # --------------------------------------------------------------------------
+# Clock-to-output for the co-simulation delay
+# --------------------------------------------------------------------------
+# The latest registered output after the clk pin at one corner. lp_q is left
+# out, because it passes the lp pin through while loading.
+proc report_clock_to_output {name corner} {
+  set registered [get_ports {smp smpe hold coarse_en fine_en tp[*] tn[*] bp[*] bn[*] \
+                             d[*] valid settle}]
+  set arrivals {}
+  foreach path [find_timing_paths -to $registered -path_delay max -corner $corner \
+                  -group_path_count 100 -endpoint_path_count 1] {
+    lappend arrivals [sta::PathEnd_data_arrival_time $path]
+  }
+  if {[llength $arrivals] == 0} {
+    error "no registered output path for $name"
+  }
+  figure $name [sta::format_time [tcl::mathfunc::max {*}$arrivals] 3]
+}
+
+# --------------------------------------------------------------------------
 # Timing and rule checks, slow and fast
 # --------------------------------------------------------------------------
 proc report_timing_step {} {
@@ -84,6 +103,9 @@ proc report_timing_step {} {
         layout $layout_faults"
   figure violations [expr {$route_faults + $antenna_nets + $electrical + $layout_faults}]
 
+  report_clock_to_output clk_to_out_slow_ns slow
+  report_clock_to_output clk_to_out_fast_ns fast
+
   apply_constraints 3.57
   report_checks -path_delay max -fields {fanout cap slew} > $::reports/setup_357.rpt
   figure slack_357_ns [format %.3f [sta::worst_slack -max]]
@@ -96,6 +118,8 @@ proc report_timing_step {} {
 # along its propagated tree.
 proc report_power_step {} {
   load_corners {typ}
+  apply_constraints 5.0
+  report_clock_to_output clk_to_out_typ_ns typ
 
   foreach {name period} {power_20_mw 5.0 power_5_mw 20.0} {
     apply_constraints $period

@@ -18,7 +18,8 @@ module sopsar_ctrl (
   output logic [4:0] bn,
   output logic [7:0] d,
   output logic       valid,
-  output logic       lp_q
+  output logic       lp_q,
+  output logic       settle
 );
 
   // ------------------------------------------------------------------------
@@ -36,32 +37,46 @@ module sopsar_ctrl (
   // ------------------------------------------------------------------------
   // Coarse decode
   // ------------------------------------------------------------------------
-  logic        [2:0] count;
-  logic signed [3:0] k_now;
-  logic        [1:0] p_groups;
-  logic        [1:0] n_groups;
-
-  always_comb begin
-    count = 3'd0;
-    for (int i = 0; i < 6; i++)
-      count = count + {2'd0, th[i]};
-    k_now = $signed({1'b0, count}) - 4'sd3;
-    p_groups = (k_now > 0) ? 2'(k_now) : 2'd0;
-    n_groups = (k_now < 0) ? 2'(-k_now) : 2'd0;
-    if (k_now >= -4'sd1 && k_now <= 4'sd1) begin
-      p_groups = p_groups + 2'd1;
-      n_groups = n_groups + 2'd1;
-    end
-  end
-
-  function automatic logic [2:0] thermometer(input logic [1:0] groups);
-    thermometer = {groups >= 2'd3, groups >= 2'd2, groups >= 2'd1};
+  // k = popcount(th) - 3. The P side switches max(k, 0) groups and the N
+  // side max(-k, 0), one more each for k within +-1, so every group is a
+  // bound on the count. The bounds are built from the counts of each half
+  // of th, because the decisions arrive late in the cycle.
+  function automatic logic [3:1] half_count(input logic [2:0] bits);
+    half_count = {&bits, (bits[0] & bits[1]) | (bits[0] & bits[2]) | (bits[1] & bits[2]), |bits};
   endfunction
+
+  logic [3:1] low;
+  logic [3:1] high;
+  logic [6:1] at_least;
+  logic [2:0] tp_now;
+  logic [2:0] tn_now;
+
+  assign low         = half_count(th[2:0]);
+  assign high        = half_count(th[5:3]);
+  assign at_least[1] = low[1] | high[1];
+  assign at_least[2] = low[2] | high[2] | (low[1] & high[1]);
+  assign at_least[3] = low[3] | high[3] | (low[2] & high[1]) | (low[1] & high[2]);
+  assign at_least[4] = (low[3] & high[1]) | (low[2] & high[2]) | (low[1] & high[3]);
+  assign at_least[5] = (low[3] & high[2]) | (low[2] & high[3]);
+  assign at_least[6] = low[3] & high[3];
+  assign tp_now      = {at_least[6], at_least[4], at_least[2]};
+  assign tn_now      = {!at_least[1], !at_least[3], !at_least[5]};
 
   // ------------------------------------------------------------------------
   // Sequence
   // ------------------------------------------------------------------------
+  logic        [5:0] th_q;
+  logic        [2:0] count;
   logic signed [3:0] k;
+
+  always_comb begin
+    count = 3'd0;
+    for (int i = 0; i < 6; i++)
+      count = count + {2'd0, th_q[i]};
+  end
+
+  assign k = $signed({1'b0, count}) - 4'sd3;
+
   logic        [5:0] fine_bits;
   logic signed [9:0] sum;
 
@@ -78,7 +93,7 @@ module sopsar_ctrl (
       tn        <= 3'd0;
       bp        <= 5'd0;
       bn        <= 5'd0;
-      k         <= 4'sd0;
+      th_q      <= 6'b000111;
       fine_bits <= 6'd0;
     end else begin
       case (cycle_next)
@@ -91,9 +106,9 @@ module sopsar_ctrl (
         4'd2: begin
           coarse_en <= 1'b0;
           fine_en   <= 1'b1;
-          k         <= k_now;
-          tp        <= thermometer(p_groups);
-          tn        <= thermometer(n_groups);
+          th_q      <= th;
+          tp        <= tp_now;
+          tn        <= tn_now;
         end
         4'd3, 4'd4, 4'd5, 4'd6, 4'd7: begin
           // decision i sets bit 6-i of the result and bit 5-i of the switches
@@ -137,30 +152,48 @@ module sopsar_ctrl (
   // lp_q follows the pin until the first clock edge after reset, so the
   // reset value needs no flop with an asynchronous load. A change of lp_q
   // marks the two conversions sampled after it as stale while the bias and
-  // ladder settle. A stale conversion keeps valid low and leaves d as it
-  // was, and so does the first c9 after reset.
+  // ladder settle. A conversion sampled while the pin differs from lp_q is
+  // stale too, because the user may already have changed the clock. A stale
+  // conversion keeps valid low and leaves d as it was, and so does the first
+  // c9 after reset.
+  //
+  // settle bypasses the bias filter, because the filter alone takes about
+  // 150 ns to follow. It is high from reset through the two wake-up
+  // conversions, and from an lp_q change to the first sample of a valid
+  // conversion.
   logic       lp_reg;
   logic       loaded;
   logic [1:0] guard;
+  logic [1:0] wake;
+  logic       lp_change;
 
-  assign lp_q = loaded ? lp_reg : lp;
+  assign lp_q      = loaded ? lp_reg : lp;
+  assign lp_change = loaded && cycle_next == 4'd8 && lp != lp_reg;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       lp_reg <= 1'b0;
       loaded <= 1'b0;
       guard  <= 2'd0;
+      wake   <= 2'd2;
       stale  <= 1'b1;
+      settle <= 1'b1;
     end else begin
       loaded <= 1'b1;
       if (!loaded || cycle_next == 4'd8)
         lp_reg <= lp;
-      if (loaded && cycle_next == 4'd8 && lp != lp_reg)
+      if (lp_change)
         guard <= 2'd2;
       else if (cycle_next == 4'd1 && guard != 2'd0)
         guard <= guard - 2'd1;
+      if (cycle_next == 4'd1 && wake != 2'd0)
+        wake <= wake - 2'd1;
       if (cycle_next == 4'd1)
-        stale <= (guard != 2'd0);
+        stale <= (guard != 2'd0) || (lp != lp_reg);
+      if (lp_change)
+        settle <= 1'b1;
+      else if (cycle_next == 4'd1)
+        settle <= (guard != 2'd0) || (wake != 2'd0);
     end
 
 endmodule

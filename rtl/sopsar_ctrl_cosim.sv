@@ -5,7 +5,7 @@
 // input and one output vector. The d_cosim node lists start at the MSB.
 module sopsar_ctrl_cosim (
   input  logic [9:0]  din,
-  output logic [30:0] dout
+  output logic [31:0] dout
 );
 
   sopsar_ctrl ctrl (
@@ -14,18 +14,19 @@ module sopsar_ctrl_cosim (
     .lp        (din[7]),
     .th        (din[6:1]),
     .fine      (din[0]),
-    .smp       (dout[30]),
-    .smpe      (dout[29]),
-    .hold      (dout[28]),
-    .coarse_en (dout[27]),
-    .fine_en   (dout[26]),
-    .tp        (dout[25:23]),
-    .tn        (dout[22:20]),
-    .bp        (dout[19:15]),
-    .bn        (dout[14:10]),
-    .d         (dout[9:2]),
-    .valid     (dout[1]),
-    .lp_q      (dout[0])
+    .smp       (dout[31]),
+    .smpe      (dout[30]),
+    .hold      (dout[29]),
+    .coarse_en (dout[28]),
+    .fine_en   (dout[27]),
+    .tp        (dout[26:24]),
+    .tn        (dout[23:21]),
+    .bp        (dout[20:16]),
+    .bn        (dout[15:11]),
+    .d         (dout[10:3]),
+    .valid     (dout[2]),
+    .lp_q      (dout[1]),
+    .settle    (dout[0])
   );
 
 endmodule

@@ -23,7 +23,7 @@ vcm   vcm   0     0.15
 vramp vpin1 0     pwl(0 0 1u {vdd})
 rpk1  vpin1 vpk1  0.2
 lpk1  vpk1  vdd1  2n
-xb1   0     vbp1  vdd1 0 bias
+xb1   0     0     vbp1  vdd1 0 bias
 xf1   vcm   vcm   0 vbp1 op1 on1 vdd1 0 finecmp
 xr1   vbp1  vdd1  vcm  ia1 tailrep
 vam1  ia1   0     0
@@ -34,7 +34,7 @@ vam1  ia1   0     0
 vstdy vpin2 0     {vdd}
 rpk2  vpin2 vpk2  0.2
 lpk2  vpk2  vdd2  2n
-xb2   0     vbp2  vdd2 0 bias
+xb2   0     0     vbp2  vdd2 0 bias
 xf2   vcm   vcm   0 vbp2 op2 on2 vdd2 0 finecmp
 xr2   vbp2  vdd2  vcm  ia2 tailrep
 vam2  ia2   0     0

@@ -78,7 +78,8 @@ done
 # --------------------------------------------------------------------------
 status=0
 for name in setup_slack_ns hold_slack_ns violations period_ns \
-            power_20_mw power_5_mw slack_357_ns; do
+            power_20_mw power_5_mw slack_357_ns clk_to_out_slow_ns clk_to_out_typ_ns \
+            clk_to_out_fast_ns; do
   lines=$(grep -h -E "^$name = -?[0-9.]+\$" "$run"/report_*.log)
   if [ "$(printf '%s' "$lines" | grep -c .)" -ne 1 ]; then
     echo "flow: no single '$name' line" >&2

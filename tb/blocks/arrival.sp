@@ -9,7 +9,7 @@ arrival: comparator decisions at the controller after the falling clock edge
 * Supply, bias and enables
 * --------------------------------------------------------------------------
 vsup  vdd   0     {vdd}
-xbias 0     vbp   vdd 0 bias
+xbias 0     0     vbp   vdd 0 bias
 
 * The enables change at the rising edge, so they are held high here.
 ven   en    0     {vdd}

@@ -26,7 +26,7 @@ vcm   vcm   0     0.15
 * Full speed: lp low
 * --------------------------------------------------------------------------
 vib0  vddi  vb0   0
-xb0   0     vbp0  vb0  0 bias
+xb0   0     0     vbp0  vb0  0 bias
 xf0   vcm   vcm   0 vbp0 op0 on0 vddi 0 finecmp
 vg0   vbp0  g0    dc 0 ac 0
 xr0   g0    vddi  vcm  ia0 tailrep
@@ -36,7 +36,7 @@ vam0  ia0   0     0
 * Low power: lp high
 * --------------------------------------------------------------------------
 vib1  vddi  vb1   0
-xb1   vddi  vbp1  vb1  0 bias
+xb1   vddi  0     vbp1  vb1  0 bias
 xf1   vcm   vcm   0 vbp1 op1 on1 vddi 0 finecmp
 vg1   vbp1  g1    dc 0 ac 0
 xr1   g1    vddi  vcm  ia1 tailrep

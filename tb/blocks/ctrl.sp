@@ -47,7 +47,7 @@ Rfine fine_src fine 50
 
 * controller
 Xdut clk rst_n lp th0 th1 th2 th3 th4 th5 fine smp smpe hold coarse_en fine_en tp0 tp1 tp2 tn0 tn1 tn2 bp0
-+ bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4 d0 d1 d2 d3 d4 d5 d6 d7 valid lp_q vdd 0 sopsar_ctrl
++ bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4 d0 d1 d2 d3 d4 d5 d6 d7 valid lp_q settle vdd 0 sopsar_ctrl
 
 * output buffers
 Xb_smp       o_smp       smp       vdd 0 sg13g2_buf_2

@@ -17,7 +17,7 @@ module ctrl_reset_tb;
   logic [2:0] tp, tn;
   logic [4:0] bp, bn;
   logic [7:0] d;
-  logic       valid, lp_q;
+  logic       valid, lp_q, settle;
 
   sopsar_ctrl dut (.*);
 
@@ -31,12 +31,12 @@ module ctrl_reset_tb;
   // ------------------------------------------------------------------------
   // Unknown-bit record
   // ------------------------------------------------------------------------
-  wire  [30:0] outputs = {smp, smpe, hold, coarse_en, fine_en, tp, tn, bp, bn, d, valid, lp_q};
-  logic [30:0] unknown = 31'd0;
+  wire  [31:0] outputs = {smp, smpe, hold, coarse_en, fine_en, tp, tn, bp, bn, d, valid, lp_q, settle};
+  logic [31:0] unknown = 32'd0;
   integer      seed    = 32'd4093;
 
   task automatic sample;
-    for (int i = 0; i < 31; i++)
+    for (int i = 0; i < 32; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         unknown[i] = 1'b1;
   endtask

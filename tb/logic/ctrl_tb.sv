@@ -25,7 +25,7 @@ module ctrl_tb;
   logic [2:0] tp, tn;
   logic [4:0] bp, bn;
   logic [7:0] d;
-  logic       valid, lp_q;
+  logic       valid, lp_q, settle;
 
   sopsar_ctrl dut (.*);
 
@@ -164,6 +164,7 @@ module ctrl_tb;
   bit         conversion_stale;
   bit         lp_loaded     = 0;
   logic       lp_model;
+  logic       settle_model  = 1'b1;
   logic [7:0] d_model       = 8'd0;
   logic       valid_model;
   logic [5:0] th_conversion;
@@ -175,6 +176,7 @@ module ctrl_tb;
   bit         covered [256];
   bit         k_seen  [7];
   int         bubbles = 0;
+  int         late_changes = 0;
   int         missing;
 
   initial begin
@@ -193,11 +195,13 @@ module ctrl_tb;
       end else if (cycle == 8 && lp !== lp_model) begin
         lp_model     = lp;
         since_change = 0;
+        settle_model = 1'b1;
       end
       if (cycle == 1) begin
         conversion++;
         since_change++;
-        conversion_stale = since_change <= 2;
+        settle_model     = since_change <= 2 || conversion <= 2;
+        conversion_stale = since_change <= 2 || lp !== lp_model;
       end
       valid_model = (cycle == 9) && conversion > 0 && !conversion_stale;
       if (valid_model)
@@ -212,6 +216,7 @@ module ctrl_tb;
       if (cycle == 9)
         compare("d", d, d_model);
       compare("lp_q", lp_q, lp_model);
+      compare("settle", settle, settle_model);
       if (valid_model) begin
         codes_checked++;
         covered[d_model] = 1;
@@ -237,13 +242,16 @@ module ctrl_tb;
 
       // ---------------------------------------------- lp changes
       // Some changes return before the c8 edge and must leave no trace.
+      // Changes after c8 leave the next conversion sampled in the old mode.
       if (conversion > SWEEP && cycle == 1 && conversion % 61 == 0) begin
-        lp_toggle_cycle = 2 + $unsigned($random(seed)) % 4;
+        lp_toggle_cycle = (conversion % 2 == 0) ? 9 : 2 + $unsigned($random(seed)) % 4;
         lp_return_cycle = (conversion % 3 == 0) ? lp_toggle_cycle + 2 : -1;
       end
       if (cycle == lp_toggle_cycle) begin
         lp = !lp;
         lp_toggle_cycle = -1;
+        if (cycle == 9)
+          late_changes++;
       end else if (cycle == lp_return_cycle) begin
         lp = !lp;
         lp_return_cycle = -1;
@@ -259,8 +267,9 @@ module ctrl_tb;
 
     $display("mismatches = %0d", mismatches);
     $display("codes_checked = %0d", codes_checked);
-    if (missing != 0 || bubbles == 0)
-      $fatal(1, "stimulus left %0d codes or k values uncovered, %0d bubbles", missing, bubbles);
+    if (missing != 0 || bubbles == 0 || late_changes == 0)
+      $fatal(1, "stimulus left %0d codes or k values uncovered, %0d bubbles, %0d late lp changes",
+             missing, bubbles, late_changes);
     $finish;
   end
 
