@@ -1,8 +1,8 @@
 * ==========================================================================
 * harness.spice: package, sources and loads of the converter benches
 * ==========================================================================
-* The including deck sets fclk, fin, amp, offset, phase, trst, ripple, tripple
-* and lpin.
+* The including deck sets fin, amp, offset, phase, trst, ripple and tripple,
+* and drives clk and lp through 50 ohm (tb/clock.spice at one speed).
 
 .include $ROOT/cells/sopsar_ctrl.spice
 .include $ROOT/cells/sopsar.spice
@@ -33,12 +33,8 @@ Rinp src_p vinp 50
 Vinn src_n 0 sin({0.5 - offset / 2} {-amp / 2} {fin} 0 0 {phase})
 Rinn src_n vinn 50
 
-Vclk clk_s 0 pulse(0 {vdd} 0 100p 100p {0.5 / fclk - 100p} {1 / fclk})
-Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 100p} {vdd})
 Rrst rst_s rst_n 50
-Vlp  lp_s 0 {lpin * vdd}
-Rlp  lp_s lp 50
 
 * --------------------------------------------------------------------------
 * Converter and output loads

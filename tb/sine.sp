@@ -12,13 +12,14 @@ Sopsar sine bench, 20 MS/s
 .param tripple = 0
 .param lpin    = 0
 .include $ROOT/tb/harness.spice
+.include $ROOT/tb/clock.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd_b) v(vrefp_b) i(vvdd) i(vvrefp) v(vrefp) v(vrefn) v(xadc.smp) v(valid)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xadc.clk_buf) v(xadc.fine_clk)
-+ v(xadc.fine_p) v(xadc.fine_n)
++ v(xadc.fine_p) v(xadc.fine_n) v(xadc.smpe)
 tran 10p 1000n 0 100p
 
 let vdd_mean   = mean(v(vdd_b))
@@ -32,6 +33,12 @@ echo "period = 5e-9" >> params.txt
 echo "cycles = 10" >> params.txt
 echo "warmup = 2" >> params.txt
 echo "count = 16" >> params.txt
+
+* smpe must fall ahead of smp, within 100 ps
+let half = vdd_mean / 2
+meas tran smp_lag trig v(xadc.smpe) val=$&half fall=4 targ v(xadc.smp) val=$&half fall=4
+let smp_lag_ps = smp_lag * 1e12
+echo "smp_lag_ps = $&smp_lag_ps"
 
 let smp      = v(xadc.smp)
 let i_vdd    = i(vvdd)

@@ -12,6 +12,7 @@ Sopsar sine bench, 28 MS/s
 .param tripple = 0
 .param lpin    = 0
 .include $ROOT/tb/harness.spice
+.include $ROOT/tb/clock.spice
 
 .control
 set wr_singlescale

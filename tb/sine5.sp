@@ -12,6 +12,7 @@ Sopsar sine bench, 5 MS/s low-power speed
 .param tripple = 0
 .param lpin    = 1
 .include $ROOT/tb/harness.spice
+.include $ROOT/tb/clock.spice
 
 .control
 set wr_singlescale
@@ -19,7 +20,9 @@ set wr_vecnames
 save v(vdd_b) v(vrefp_b) i(vvdd) i(vvrefp) v(vrefp) v(vrefn) v(xadc.smp) v(valid)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xadc.clk_buf) v(xadc.fine_clk)
 + v(xadc.fine_p) v(xadc.fine_n)
-tran 10p 3900n 0 100p
+* The step limit is 500 ps, five times the 20 MS/s benches', because most of
+* each 20 ns cycle is quiet. It gave the same sixteen codes as 100 ps.
+tran 10p 3900n 0 500p
 
 let vdd_mean   = mean(v(vdd_b))
 let vrefp_mean = mean(v(vrefp_b))

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sopsar import post_ripple, post_sine, waves
+from sopsar import post_lp, post_ripple, post_sine, waves
 
 VDD = 1.2
 PERIOD = 5e-9
@@ -167,3 +167,88 @@ def test_ripple_needs_its_conversions(tmp_path):
     ripple_bench(tmp_path, [128] * 10, [128] * 4)
     with pytest.raises(waves.BenchDataError):
         post_ripple.figures(tmp_path)
+
+
+# --------------------------------------------------------------------------
+# lp change
+# --------------------------------------------------------------------------
+SLOW_PERIOD = 4 * PERIOD
+LP_RISE = 230e-9
+LP_FALL = 950e-9
+
+
+def lp_bench(folder, settled, low_power, returned, stale_code=10, params=None):
+    """Four conversions at 200 MHz, then four at 50 MHz and four at 200 MHz.
+
+    The first two after each change are stale: they carry stale_code with
+    valid low, so a reader that pairs by order would take them.
+    """
+    plan = [(PERIOD, code, True) for code in settled]
+    plan += [(SLOW_PERIOD, stale_code, False)] * 2 + [(SLOW_PERIOD, code, True) for code in low_power]
+    plan += [(PERIOD, stale_code, False)] * 2 + [(PERIOD, code, True) for code in returned]
+    begins = START + np.cumsum([0] + [CYCLES * period for period, _, _ in plan[:-1]])
+    end = begins[-1] + (CYCLES + 1) * plan[-1][0]
+    time = np.arange(0, end, 10e-12)
+    smp = np.ones_like(time)
+    valid = np.zeros_like(time)
+    bits = np.zeros((8, time.size))
+    for begin, (period, code, counted) in zip(begins, plan):
+        smp -= edge(time, begin + period, begin + 8 * period)
+        after = time >= begin + 9 * period
+        for bit in range(8):
+            bits[bit, after] = (code >> bit) & 1
+        if counted:
+            valid += edge(time, begin + 9 * period, begin + 10 * period)
+    columns = {"time": time, "smp": VDD * smp, "valid": VDD * valid,
+               **{f"d{bit}": VDD * bits[bit] for bit in range(8)}}
+    names = list(columns)
+    data = np.stack([columns[name] for name in names], axis=1)
+    np.savetxt(folder / "waves.txt", data, header=" ".join(names), comments="")
+    rise = begins[len(settled)] - 20e-9
+    fall = begins[len(settled) + 2 + len(low_power)] - 20e-9
+    values = {"vdd": VDD, "warmup": 2, "lp_rise": rise, "lp_fall": fall,
+              "latency_min": 8.5 * PERIOD, "after_change": 2}
+    values.update(params or {})
+    (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
+
+
+@pytest.mark.parametrize("low_power, returned, expected", [
+    ([173, 173], [173, 173], 0),
+    ([174, 173], [173, 173], 1),
+    ([173, 173], [173, 170], 3),
+    ([176, 173], [173, 172], 3),
+    ([172, 173], [173, 176], 3),
+])
+def test_lp_deviation(tmp_path, low_power, returned, expected):
+    lp_bench(tmp_path, [150, 160, 173, 173], low_power, returned)
+    values, settled, read_low, read_returned = post_lp.figures(tmp_path)
+    assert list(settled) == [173, 173]
+    assert list(read_low) == low_power and list(read_returned) == returned
+    assert values["code_dev_lsb"] == expected
+    assert values["codes_counted"] == 4
+
+
+def test_lp_reference_is_the_settled_median(tmp_path):
+    lp_bench(tmp_path, [0, 0, 171, 171, 172], [171, 171], [171, 171])
+    values, _, _, _ = post_lp.figures(tmp_path)
+    assert values["settled_code"] == 171 and values["code_dev_lsb"] == 0
+
+
+def test_lp_needs_codes_after_each_change(tmp_path):
+    lp_bench(tmp_path, [173] * 4, [173], [173, 173])
+    with pytest.raises(waves.BenchDataError):
+        post_lp.figures(tmp_path)
+
+
+def test_lp_needs_a_settled_code(tmp_path):
+    lp_bench(tmp_path, [173] * 4, [173, 173], [173, 173], params={"warmup": 4})
+    with pytest.raises(waves.BenchDataError):
+        post_lp.figures(tmp_path)
+
+
+def test_lp_missing_parameter_fails(tmp_path):
+    lp_bench(tmp_path, [173] * 4, [173, 173], [173, 173])
+    text = (tmp_path / "params.txt").read_text()
+    (tmp_path / "params.txt").write_text(text.replace("latency_min", "latency"))
+    with pytest.raises(waves.BenchDataError):
+        post_lp.figures(tmp_path)

@@ -1,0 +1,84 @@
+# ==========================================================================
+# post_lp.py: code deviation around lp changes
+# ==========================================================================
+"""Reads an lp_change bench's run folder and prints the largest code deviation.
+
+The clock period changes within the run and stale conversions have no valid
+pulse, so each code is paired with the last sampling edge at least one
+conversion's latency before it. The reference is the median code of the
+conversions before lp rises, warm-up left out; every code after the first
+change is held to it.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sopsar.waves import BenchDataError, codes_at, column, crossings, read_params, read_waves, run_post
+
+
+PARAMS = ["vdd", "warmup", "lp_rise", "lp_fall", "latency_min", "after_change"]
+
+
+def paired_samples(sampled, strobes, latency_min):
+    """Sampling edge of each strobe: the last one latency_min or more before it."""
+    edges = []
+    for strobe in strobes:
+        before = sampled[sampled <= strobe - latency_min]
+        if before.size == 0:
+            raise BenchDataError(f"valid at {strobe * 1e9:.1f} ns has no sampling edge before it")
+        edges.append(before[-1])
+    edges = np.array(edges)
+    if np.any(np.diff(edges) <= 0):
+        raise BenchDataError("two valid pulses pair with one sampling edge")
+    return edges
+
+
+def figures(folder):
+    folder = Path(folder)
+    params = read_params(folder / "params.txt", PARAMS)
+    waves = read_waves(folder / "waves.txt")
+    time = column(waves, "time")
+    vdd = params["vdd"]
+
+    sampled = crossings(time, column(waves, "smp"), vdd / 2, -1)
+    strobes = crossings(time, column(waves, "valid"), vdd / 2, -1)
+    if len(strobes) == 0:
+        raise BenchDataError("valid never pulsed")
+    edges = paired_samples(sampled, strobes, params["latency_min"])
+    codes = codes_at(waves, strobes, vdd)
+
+    # segments by sampling time
+    before = edges < params["lp_rise"]
+    low_power = (edges >= params["lp_rise"]) & (edges < params["lp_fall"])
+    after = edges >= params["lp_fall"]
+
+    settled = codes[before][int(params["warmup"]):]
+    if settled.size == 0:
+        raise BenchDataError("no settled conversion before lp rises")
+    needed = int(params["after_change"])
+    for name, mask in (("after lp rises", low_power), ("after lp falls", after)):
+        if np.count_nonzero(mask) < needed:
+            raise BenchDataError(f"{np.count_nonzero(mask)} valid codes {name}, {needed} needed")
+
+    reference = float(np.median(settled))
+    changed = codes[low_power | after]
+    return {
+        "code_dev_lsb": float(np.max(np.abs(changed - reference))),
+        "settled_code": reference,
+        "codes_counted": int(changed.size),
+    }, settled, codes[low_power], codes[after]
+
+
+def main(argv=None):
+    def listed(folder):
+        values, settled, low_power, after = figures(folder)
+        return values, {"settled codes": settled, "low-power codes": low_power,
+                        "codes after return": after}
+
+    return run_post("post_lp", sys.argv[1:] if argv is None else argv, listed)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
