@@ -27,8 +27,8 @@ Xctrl clk_buf rst_buf lp_buf th0 th1 th2 th3 th4 th5 fine
 * --------------------------------------------------------------------------
 * smpe opens the coarse top plates one buffer ahead of the bootstrapped switches
 Xsmpe_buf  smpe       smpe_c   vdd vss sg13g2_buf_4
-Xsmp_pre   smp_mid    smp_c    vdd vss sg13g2_buf_2
-Xsmp_buf   smp        smp_mid  vdd vss sg13g2_buf_8   $ two bootstraps and the coarse input gates, near 100 fF, 57 ps at wn 4 um (typ delay table)
+Xsmp_pre   smp_mid    smp_c    vdd vss sg13g2_buf_4   $ keeps smp within 100 ps of smpe at slow
+Xsmp_buf   smp        smp_mid  vdd vss sg13g2_buf_8   $ two bootstraps and the coarse input gates, near 150 fF, 57 ps at wn 4 um into 100 fF (typ delay table)
 Cw_smpe    smpe       vss      10f
 Cw_smp     smp        vss      15f
 
