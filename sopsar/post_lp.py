@@ -15,24 +15,11 @@ from pathlib import Path
 
 import numpy as np
 
-from sopsar.waves import BenchDataError, codes_at, column, crossings, read_params, read_waves, run_post
+from sopsar.waves import (BenchDataError, codes_at, column, crossings, paired_samples, read_params,
+                          read_waves, run_post)
 
 
 PARAMS = ["vdd", "warmup", "lp_rise", "lp_fall", "latency_min", "after_change"]
-
-
-def paired_samples(sampled, strobes, latency_min):
-    """Sampling edge of each strobe: the last one latency_min or more before it."""
-    edges = []
-    for strobe in strobes:
-        before = sampled[sampled <= strobe - latency_min]
-        if before.size == 0:
-            raise BenchDataError(f"valid at {strobe * 1e9:.1f} ns has no sampling edge before it")
-        edges.append(before[-1])
-    edges = np.array(edges)
-    if np.any(np.diff(edges) <= 0):
-        raise BenchDataError("two valid pulses pair with one sampling edge")
-    return edges
 
 
 def figures(folder):

@@ -104,25 +104,44 @@ def codes_at(waves, strobes, vdd, bits=8):
     return codes
 
 
+def paired_samples(sampled, strobes, latency_min):
+    """Sampling edge of each strobe: the last one latency_min or more before it."""
+    edges = []
+    for strobe in strobes:
+        before = sampled[sampled <= strobe - latency_min]
+        if before.size == 0:
+            raise BenchDataError(f"valid at {strobe * 1e9:.1f} ns has no sampling edge before it")
+        edges.append(before[-1])
+    edges = np.array(edges)
+    if np.any(np.diff(edges) <= 0):
+        raise BenchDataError("two valid pulses pair with one sampling edge")
+    return edges
+
+
 def conversions(waves, vdd, period, cycles):
     """Sampling edges and codes of each conversion, paired in order.
 
     A conversion samples at the falling edge of smp and presents its code at
-    the next valid pulse; the code is read at valid's falling edge.
+    the next valid pulse; the code is read at valid's falling edge. Each code
+    is paired with the last smp edge at least cycles - 1.5 periods before it,
+    so smp edges while the supplies ramp up under reset are passed over. An
+    smp edge between two paired ones is a conversion without a code.
     """
     time = column(waves, "time")
     sampled = crossings(time, column(waves, "smp"), vdd / 2, -1)
     strobes = crossings(time, column(waves, "valid"), vdd / 2, -1)
     if len(strobes) == 0:
         raise BenchDataError("valid never pulsed")
-    count = min(len(sampled), len(strobes))
-    sampled, strobes = sampled[:count], strobes[:count]
-    latency = strobes - sampled
+    edges = paired_samples(sampled, strobes, (cycles - 1.5) * period)
+    inner = np.count_nonzero((sampled > edges[0]) & (sampled < edges[-1]))
+    if inner != len(edges) - 2:
+        raise BenchDataError(f"smp fell {inner - len(edges) + 2} times without a code")
+    latency = strobes - edges
     expected = (cycles - 1) * period
     if np.any(np.abs(latency - expected) > period):
         raise BenchDataError(f"valid comes {latency.min() / period:.2f}..{latency.max() / period:.2f} "
                              f"cycles after sampling, not {cycles - 1}")
-    return sampled, codes_at(waves, strobes, vdd)
+    return edges, codes_at(waves, strobes, vdd)
 
 
 def average_power(waves, sources, start, stop):

@@ -24,10 +24,15 @@ def edge(time, start, stop, rise=50e-12):
     return up - down
 
 
-def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None):
-    """A converter run: smp falls at c1, valid is high in c9, d changes at valid's rise."""
+def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None, glitches=()):
+    """A converter run: smp falls at c1, valid is high in c9, d changes at valid's rise.
+
+    Each time in glitches starts a 200 ps low pulse on smp.
+    """
     time = np.arange(0, START + (len(codes) + 1) * CYCLES * PERIOD, 10e-12)
     smp = np.ones_like(time)
+    for start in glitches:
+        smp -= edge(time, start, start + 200e-12)
     valid = np.zeros_like(time)
     bits = np.zeros((8, time.size))
     for index, code in enumerate(codes):
@@ -104,6 +109,20 @@ def test_a_wrong_code_is_scored(tmp_path):
 def test_missing_vector_fails(tmp_path, drop):
     write_bench(tmp_path, ideal_codes(), drop=drop)
     with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+
+
+def test_smp_edges_before_the_first_conversion_are_passed_over(tmp_path):
+    codes = ideal_codes()
+    write_bench(tmp_path, codes, glitches=[20e-9, 40e-9])
+    values, read = post_sine.figures(tmp_path)
+    assert list(read) == list(codes[2:])
+    assert values["code_err_lsb"] == 0
+
+
+def test_an_smp_edge_without_a_code_fails(tmp_path):
+    write_bench(tmp_path, ideal_codes(), glitches=[START + 4 * CYCLES * PERIOD + 9.2 * PERIOD])
+    with pytest.raises(waves.BenchDataError, match="without a code"):
         post_sine.figures(tmp_path)
 
 
