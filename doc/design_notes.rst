@@ -25,6 +25,29 @@ decap_vdd measured 57 pF instead of 112 pF because the direct NMOS had its
 drain and gate swapped, which left it an off transistor. It was rewired with
 its gate on vdd and its channel and body on vss (``tb/blocks/decap.sp``).
 
+1.3 Group ratio of the drawn array
+----------------------------------
+
+The first placement of ``layout/cdac.py`` dealt units from the centre outwards
+in four mirrored quadrants and left b_t3 at -0.126 LSB against its share of
+the array, over the 0.1 LSB limit (``tb/blocks/cdac_ratio.sp``, typ). b_t3 held
+12 of its 32 units in the two outer rows, where the top-plate strip has a
+neighbour on one side only, so each of those units carries less parasitic
+between its plates. Units are now swapped within a quadrant until the outer
+rows, the outer columns, the columns beside the top-plate wire and the
+distance from the centre are shared in proportion to group size. The worst
+group is 0.044 to 0.052 LSB over the three corners (``signoff run
+signoff/cdac.toml``).
+
+1.4 Driver residue on the drawn array
+-------------------------------------
+
+``tb/blocks/cdac_drv.sp`` at the slow corner went from 0.014 LSB on the
+schematic to 0.038 LSB with the extracted array and drivers, because of 73 to
+83 fF of coupling between neighbouring thermometer bottom-plate nets and the
+wiring itself. This is within the 0.1 LSB budget, so nothing was changed. The
+drawn figures are 0.025 LSB at typ and 0.019 LSB at fast.
+
 2. Controller
 =============
 
@@ -72,10 +95,16 @@ relative figure stays on the pending list.
 3.3 StrongARM offset
 --------------------
 
-The StrongARM's raw offset sigma was 6.2 mV against 4 mV, with both the
-input pair and the latch NMOS contributing. An 8u/0.5u pair brought it to
-5.7 mV (ten samples at typ). A smaller latch made the losing output glitch
-above mid-rail and was reverted. The budget is still missed and listed.
+The StrongARM's raw offset sigma was 6.2 mV against 4 mV, and 5.7 mV after
+the pair grew to 8u/0.5u (ten samples at typ). A 20 mV gate step on one device
+at a time showed that the latch NMOS offset reached the input at 0.45 of its
+value, so the 2u/0.2u latch NMOS gave more of the sigma than the pair. The
+latch NMOS became 4u/0.3u and the pair 16u/0.5u. The tail was halved to 2u and
+11 fF gate capacitors were put on the integrating nodes, so the latch NMOS now
+reaches the input at 0.30. Ten samples at typ give 3.38 mV sigma
+(``tb/blocks/strongarm.sp``). The decision at 2 mV takes 0.37 ns at typ and
+0.68 ns at slow (it was 0.26 and 0.53 ns), and the decisions reach the
+controller up to 0.11 ns later (section 6.1).
 
 3.4 Fine comparator noise
 -------------------------
@@ -91,6 +120,52 @@ It is listed.
 The 0.9 um2 input pair needed for 3.5 mV of offset sigma shows 11.6 fF once
 inverted, against 8 fF (3.7 fF in reset). With the kit's PMOS threshold
 matching, both budgets cannot hold at once. The gate capacitance is listed.
+
+3.6 Fine comparator deciding on its own latch
+---------------------------------------------
+
+With device mismatch the whole converter gave code errors of 11 to 17 LSB on
+three of five samples, with fine codes stuck or clipped. The latch tail was
+switched by the clock directly and the 1 um precharge devices could not hold
+the latch outputs, so the minimum-size latch regenerated on its own mismatch
+within 50 ps of the clock edge, before the input pair had moved the
+integrating nodes. Offsets beyond 130 mV followed in three of five samples
+(an offset servo on one instance at typ). The precharge devices were widened
+to 12 um, the latch tail cut to 1 um and the latch NMOS made 2u/0.3u, and
+the integrating-node capacitors were removed because the precharge gates set
+the integration time. ``tb/blocks/finecmp_offset.sp`` then resolved 1 mV
+around each sample's own offset in all five samples (offset sigma 4.2 mV at
+-0.02 V and 2.8 mV at 0.30 V), but the decision at the slow corner rose to
+1.13 to 1.48 ns and the offset change over common mode to 1.0 to 4.5 mV.
+
+In the whole converter the changed cell failed outright: the second CI run
+gave code errors of 4 LSB at typ, 34 at slow and 26 at fast before it was
+stopped. The block benches did not show it, and the cause inside the
+converter has not been found yet. The change was reverted, so the converter
+keeps the first latch and its mismatch failure stays listed. The offset servo
+``tb/blocks/finecmp_offset.sp`` is kept for the next attempt. It has not been
+run on the present cell, whose failure was shown by a servo deck outside the
+project.
+
+3.7 Fine comparator latch driven through the integrating nodes
+--------------------------------------------------------------
+
+The latch of section 3.6 was replaced by one without a tail of its own. Its
+NMOS inputs (4u/0.3u) are gated by d1 and d2, which are held at vss in reset,
+so no latch current flows until the integrating nodes pass an NMOS threshold
+and the latch cannot regenerate before the pair has integrated. All four
+latch nodes are reset to vdd, and the 9 fF capacitors were removed because the
+input gates take their place. ``tb/blocks/finecmp.sp`` gives 0.41 to 0.50 ns
+at 1 mV at typ and 0.97 to 1.12 ns at slow. The offset moves by 0.9 to 3.7 mV
+between -0.02 and 0.30 V (four samples at typ, ``tb/blocks/finecmp_offset.sp``),
+because at the low end the pair is close to triode when the latch trips. The
+noise estimate is 0.91 mV at typ and 1.12 mV at fast, over a window that now
+ends where the latch starts to regenerate. On the fine-loop bench
+(``tb/blocks/fineloop.sp``, floating top plates and the co-simulated
+controller) the largest kick per decision was 0.55 mV differential (0.19 fC a
+plate) and 1.0 mV common mode, nominal at typ. The cause of the failure of
+section 3.6 in the converter was not confirmed: the stronger-precharge cell
+resolved correctly on the fine-loop bench at typ and 0.28 V.
 
 4. Sampling front end and ladder
 ================================
@@ -118,10 +193,12 @@ to 20.6 fF. The slow corner now peaks at 1.074 V (``tb/blocks/coarse_fs.sp``).
 -----------------------------------
 
 Channel and bottom-plate charge of the coarse hold switches raised the taps by
-28 mV at 1.5 ns with only tap-to-tap capacitors fitted. Capacitors to vss on
-every tap and single-device hold switches on the outer taps brought the kick
-to 4 to 5 mV (``tb/blocks/ladder.sp``). The 2 mV budget needs about 2.5 times
-the present 12 pF of tap capacitance and stays listed.
+28 mV at 1.5 ns with only tap-to-tap capacitors fitted, and still 4 to 5 mV
+with 12 pF of capacitance to vss. The PMOS hold switches pull t9, t11 and t13
+down together while the coarse capacitors pull the tap pairs apart. The tap
+capacitance went to 45.5 pF of cap_cmim, and a fast ladder recovers the taps
+between conversions (section 4.6). At 1.5 ns the taps settle to 1.41, 1.82 and
+1.76 mV at typ, slow and fast (``tb/blocks/ladder.sp``).
 
 4.4 Hold closing before the input switches open
 -----------------------------------------------
@@ -134,10 +211,59 @@ smp at every corner.
 4.5 Attenuation below plan
 --------------------------
 
-The StrongARM pair loads each coarse top plate, so the attenuation is 0.30
-instead of 0.38 to 0.40. The comparator's offset referred to the input grows
-in proportion, which eats into the 125 mV redundancy, and is counted with the
-StrongARM offset on the pending list.
+The StrongARM pair loads each coarse top plate, so the attenuation was 0.30
+instead of 0.38 to 0.40, and the larger pair of section 3.3 lowered it to 0.25
+at typ. The fixed top-plate capacitors went from 20.6 to 14 fF, which gives
+0.281 at typ and 0.265 at slow (``tb/blocks/coarse.sp``). At 12.2 fF the slow
+full-scale peak was 1.078 V in ``tb/blocks/coarse_fs.sp``, and at 14 fF it is
+1.065 V.
+
+4.6 Ladder current in low power
+-------------------------------
+
+The ladder drew 40 to 44 uA in both modes. An always-on ladder of 16 units of
+2.1 kohm now sits beside a fast ladder of 16 units of 560 ohm. lp_q cuts the
+fast ladder at its foot and opens a switch on every tap, so it floats to vrefp
+and cannot parallel the middle units of the other. An always-on copy of the
+foot device, scaled to the slow ladder, keeps the two divisions equal. The
+ladder draws 141 to 158 uA, and 30.5 to 34.1 uA with lp. At 5 MS/s the taps
+settle to 1.2 to 1.7 mV in 7.5 ns (``tb/blocks/ladder.sp`` at typ, slow and
+fast).
+
+4.7 Coarse input switches at the slow corner
+--------------------------------------------
+
+At ss, 1.08 V and -40 C both input switch devices are nearly off near 0.55 V,
+so the bottom plates lag the input and the coarse sample was 34 mV from the
+DAC's. The switches and their drivers were doubled. The coarse sample is now
+also taken within 16 LSB of each threshold (``coarse_threshold_mv``), because
+only the sign near a pair's own threshold counts: 17.7, 20.2 and 14.5 mV at
+typ, slow and fast, against 20 mV. Away from the thresholds the gain expands
+as the pair's gate capacitance falls, and the whole-range figure is 83.6 mV at
+slow. The slow figure stays on the pending list.
+
+4.8 Coarse redundancy at four sigma
+-----------------------------------
+
+The coarse decision may err by the 125 mV redundancy before the fine search
+clips. The following table gives the budget at the slow corner before and
+after the changes of sections 3.3 and 4.3 to 4.7.
+
+==========================================  ============  ============
+Term                                        Before        After
+==========================================  ============  ============
+StrongARM raw sigma, ten samples at typ     5.68 mV       3.38 mV
+Attenuation at slow                         0.295         0.265
+4 x quadrature with the fine 3.5 mV         80 mV         53 mV
+Coarse sample near the thresholds           34 mV         20.2 mV
+Taps, twice the worst tap error             10 mV         5.9 mV
+Top-plate gain at k = 3 (plan figure)       36 mV         36 mV
+Sum against 125 mV                          161 mV        115 mV
+==========================================  ============  ============
+
+About 10 mV is left for the StrongARM's noise, which is not estimated yet and
+is on the pending list. The ±16 and ±48 LSB thresholds have more room, because
+the gain term there is about 12 and 24 mV.
 
 5. Converter benches
 ====================
@@ -155,24 +281,40 @@ ngspice's transient fallback. The ramp and the reset settle every node before
 the first counted conversion in the nominal runs, but this has not been shown
 node by node.
 
-5.4 Bias settling under mismatch
---------------------------------
-
-In the ripple run of mismatch sample 2 the clean codes drift from 99 to 114
-over the ten clean conversions, so that sample scores 2.5 LSB. The vbp filter
-of the bias (100 kohm and 1.4 pF, about 140 ns) is still settling after reset,
-and the fine comparator's offset under mismatch follows its tail current.
-This is open, with the mismatch rows.
-
 5.2 Run time
 ------------
 
 A 1 us sine run took 21 minutes of CPU at reltol 1e-4, which would put CI far
 over its time. With reltol 1e-3 and a 100 ps step limit a 150 ns section ran
 in 65 s instead of 134 s, and the whole sine run at typical took 10.6
-minutes. Both settings scored a code error of 0 at typical, but the two runs
-differed in the ladder and the reset time, so their codes were not compared
-sample by sample. The configuration sets reltol 1e-3.
+minutes. The configuration sets reltol 1e-3.
+
+The first CI run with every bench took 50 minutes on 8 cores, and another
+machine of this kind took 105 minutes. Nearly all the time is in the device
+models: ngspice's own accounting of a 300 ns section of the typical sine gave
+189 s of its 214 s in loading the matrix. Four changes cut it, each checked on
+one run.
+
+- The trapezoidal method replaced gear. The typical sine gave the same sixteen
+  codes with both (run outside the project on the deck that signoff wrote),
+  the power within 0.1 % and the aperture 38 ps against 35 ps.
+- sine5 steps up to 500 ps instead of 100 ps, because most of each 20 ns cycle
+  is quiet. With the trapezoidal method it gave the same sixteen codes as the
+  gear run at 100 ps, in 865 s of CPU against 1203 s.
+- The ripple bench keeps four clean conversions instead of ten. Ten rippled
+  conversions step the 7 MHz phase by 0.35 of a period each, which leaves no
+  gap wider than a quarter of a period.
+- The planted tap fault is aimed at the coarse-flash row, a bench of about two
+  minutes, instead of a whole sine run after the rows.
+
+Two of these failed in the first sign-off run with every change in. sine5 at
+the slow corner stopped with a time step too small where the supply ramp
+ends, so sine5 sets gear and its 100 ps step limit again in its own deck.
+sine5 at the fast corner ran, but the trapezoidal method left smp ringing
+around mid-rail while the supplies ramped under reset, and pairing codes with
+sampling edges by order refused the run. Codes are now paired by latency
+(``sopsar/waves.py``), which gave the same figures on every sine and ripple
+run of that sign-off.
 
 5.3 One conversion short
 ------------------------
@@ -180,6 +322,52 @@ sample by sample. The configuration sets reltol 1e-3.
 With reset held for 100 ns, 1 us held only 17 of the 18 conversions that the
 sine needs (two warm-up and sixteen counted), and the post-processing refused
 the run. Reset now ends at 50 ns (100 ns at 5 MS/s).
+
+5.4 Bias settling under mismatch
+--------------------------------
+
+In the ripple run of mismatch sample 2 the clean codes drift from 99 to 114
+over the ten clean conversions, so that sample scores 2.5 LSB. The vbp filter
+of the bias (100 kohm and 1.4 pF, about 140 ns) is still settling after reset,
+and the fine comparator's offset under mismatch follows its tail current.
+The cause and its fix are in section 5.5.
+
+5.5 Bias after reset and after an lp change
+-------------------------------------------
+
+The vbp filter of the bias (100 kohm and 1.5 pF, about 150 ns) held the fine
+comparator's tail current far from its value after reset and after an lp
+change, and the controller kept valid low for only 100 ns at 20 MS/s. A bias
+deck with the tail replica and the package (run outside the project) gave
+1.4 uA at ss, 1.08 V and -40 C, 45 ns after the supply ramp, against 15.5 uA
+settled, and 9.0 uA 50 ns after a change from 5 to 20 MS/s.
+
+The controller now drives ``settle``, which is high from reset through the two
+wake-up conversions and from an lp_q change to the sampling edge of the first
+valid conversion after it. While settle is high, a transmission gate in the
+bias shorts the filter resistor. Both switch types are 8 um wide, because vbp
+sits 0.5 to 0.6 V below vdd, where neither has much drive at the slow corner.
+The same deck then gave 13.4 uA (86 %) at the third conversion after reset
+and 14.6 uA (94 %) at the first valid conversion after the change to 20 MS/s,
+both at slow. At typ the figures are 99 % and 98 %. The switches' charge
+moves vbp by about 0.6 mV when settle falls.
+
+A conversion sampled after lp has changed but before c8 has registered it
+would come out with valid high, although the user may already have raised the
+clock. Such a conversion is now stale too, and the logic bench changes lp just
+after c8 in every other lp event. ``tb/lp_change.sp`` switches lp both ways in
+one run, the fall just after a c8 edge.
+
+5.6 Controller delay in co-simulation
+-------------------------------------
+
+The co-simulated controller switched its outputs 0.5 ns after the clock at
+every corner. The flow now reports the latest registered output after the clk
+pin (``clk_to_out_*_ns`` of ``tools/flow.sh``, with the 5 % derate): 0.938 ns
+at the slow Liberty corner, 0.581 ns at typical and 0.382 ns at fast, on the
+present controller. The d_cosim delay takes the figure that matches the supply
+(1.08, 1.2 or 1.32 V). The slow corner's sine scored 0 LSB with an earlier
+figure of 0.943 ns, before the comparator changes of sections 3.3 and 3.7.
 
 6. Controller flow
 ==================
@@ -193,11 +381,19 @@ decode into tp, tn and k about 1.2 ns at the slow Liberty corner, and the
 routed block missed setup by 0.17 ns. The window was then simulated with the
 real clock gating, comparators and latches (``tb/blocks/arrival.sp``): 0.30 ns
 (fast) to 1.15 ns (slow) after the falling edge of the controller's clock. The
-constraints now use that window widened by 0.1 ns, and setup holds by 0.049 ns
+constraints now use that window widened by 0.1 ns, and setup held by 0.049 ns
 at the slow corner. The fine comparator change tried in section 3.6 would
 have moved its decisions to 1.97 ns after the falling edge at slow and setup
-to -0.074 ns; it was reverted. Note that the flow's slow Liberty is at 125 C while the
-converter's slow corner is at -40 C.
+to -0.074 ns. It was reverted. Note that the flow's slow Liberty is at 125 C
+while the converter's slow corner is at -40 C.
+
+The StrongARM of section 3.3 moved the coarse window to 0.42 to 1.26 ns, and
+setup fell to -0.057 ns. Registering a count in place of k gained only 0.011
+ns, because the path still ran through the popcount. The thermometer groups
+are now bounds on the count built from the counts of each half of th, and th
+itself is registered for the output code. Setup holds by 0.152 ns with the new
+window. The fine decisions of section 3.7 arrive 0.32 to 1.54 ns after the
+falling edge and have a window of their own.
 
 6.2 Adder chain without abc
 ---------------------------
@@ -221,52 +417,83 @@ The following block runs were made with ``signoff sim`` on the development
 configurations under ``tb/`` and are not part of CI. They cover the review
 cases that need a block bench at a corner.
 
+7.1 Coarse flash at full scale
+------------------------------
+
 The coarse track-and-hold with the ladder and six StrongARMs was driven at 0
 and -1 dBFS of both polarities (``signoff sim tb/frontend.toml coarse_fs
---corner C``). The table gives its figures.
+--corner C``), with the cells of sections 3.3 and 4.3 to 4.7. The table gives
+its figures.
 
 =========================  ========  ========  ========
 Figure                     typ       slow      fast
 =========================  ========  ========  ========
-inputs_min_v               0.335     0.371     0.294
-inputs_max_v               1.077     1.074     1.081
+inputs_min_v               0.271     0.326     0.218
+inputs_max_v               1.063     1.065     1.059
 wrong_decisions            0         0         0
 =========================  ========  ========  ========
 
-The comparator inputs stay within the rails, with only 6 mV to spare under
-1.08 V at the slow corner.
+The comparator inputs stay within the rails, with 15 mV to spare under 1.08 V
+at the slow corner (6 mV before the change of section 4.5).
 
-The fine comparator was run at ss, 1.08 V and -40 C with a 0.30 V common mode
-and 1 mV of input (``signoff sim tb/comparators.toml finecmp --corner slow``).
-It decided in 0.560 ns against the 1.2 ns budget, and in 0.530 to 0.548 ns at
-0.15 V and -0.02 V.
+7.2 Fine comparator
+-------------------
 
-The crossings that the ranges allow beyond the three locked corners (fast and
-hot at 1.08 V, passives against transistors) have not been run for any block.
-They are on the pending list.
+The comparator of section 3.7 decided 1 mV over the -0.02 to 0.30 V common
+mode range in 0.41 to 0.50 ns at typ, 0.97 to 1.12 ns at slow and 0.25 to
+0.30 ns at fast (``signoff sim tb/comparators.toml finecmp --corner C``),
+against 1.0 ns at typ and 1.2 ns at slow.
 
-3.6 Fine comparator deciding on its own latch
----------------------------------------------
+7.3 lp change at typ and fast
+-----------------------------
 
-With device mismatch the whole converter gave code errors of 11 to 17 LSB on
-three of five samples, with fine codes stuck or clipped. The latch tail was
-switched by the clock directly and the 1 um precharge devices could not hold
-the latch outputs, so the minimum-size latch regenerated on its own mismatch
-within 50 ps of the clock edge, before the input pair had moved the
-integrating nodes. Offsets beyond 130 mV followed in three of five samples
-(an offset servo on one instance at typ). The precharge devices were widened
-to 12 um, the latch tail cut to 1 um and the latch NMOS made 2u/0.3u, and
-the integrating-node capacitors were removed because the precharge gates set
-the integration time. ``tb/blocks/finecmp_offset.sp`` then resolved 1 mV
-around each sample's own offset in all five samples (offset sigma 4.2 mV at
--0.02 V and 2.8 mV at 0.30 V), but the decision at the slow corner rose to
-1.13 to 1.48 ns and the offset change over common mode to 1.0 to 4.5 mV.
+The ``lp_change`` row runs in CI at the slow corner only. The same bench was
+run once at typ and fast (``signoff sim signoff/sopsar.toml lp_change
+--corner C``, then ngspice on the same deck after the first attempts hit the
+bench's 60 minute limit on a loaded machine). Every code with valid high
+stayed on the settled code at both corners (173 at fast, 172 at typ), so the
+deviation is 0 LSB, with two codes counted after each change.
 
-In the whole converter the changed cell failed outright: the second CI run
-gave code errors of 4 LSB at typ, 34 at slow and 26 at fast before it was
-stopped. The block benches did not show it, and the cause inside the
-converter has not been found yet. The change was reverted, so the converter
-keeps the first latch and its mismatch failure stays listed. The offset servo
-``tb/blocks/finecmp_offset.sp`` is kept for the next attempt. It has not been
-run on the present cell, whose failure was shown by a servo deck outside the
-project.
+7.4 Corner crossings
+--------------------
+
+Every block's shortest bench was run once at the three crossings that the
+ranges allow beyond the locked corners (``signoff sim tb/crossings.toml BENCH
+--corner C``, gear and reltol 1e-4): ff devices at 1.08 V and 85 C with
+typical passives (fast_low), ss devices at 1.08 V and -40 C with bcs passives
+(slow_bcs), and ff devices at 1.32 V and 85 C with wcs passives (fast_wcs).
+The whole-converter benches and the fine-loop bench were not run there. The
+following table gives the figures against each block's budget.
+
+===================================  ========  ========  ========  ============
+Bench and figure                     fast_low  slow_bcs  fast_wcs  Budget
+===================================  ========  ========  ========  ============
+bootstrap track_err_lsb              0.0056    0.0059    0.0118    0.1
+bootstrap oxide_max_v / vdd          1.045     1.067     1.048     1.0 (missed)
+ladder tap_settle_mv                 1.25      2.45      1.52      2 (missed)
+ladder tap_settle_lp_mv              1.25      1.43      1.30      2
+ladder_ua                            121.3     208.9     106.8     200 (missed)
+ladder_lp_ua                         26.3      45.0      23.2      50
+coarse_codes wrong_decisions         0         0         0         0
+coarse_codes inputs_max_v            1.058     1.054     1.076     1.08
+coarse_fs inputs_max_v               1.055     1.050     1.074     1.08
+strongarm decision_ns at 2 mV        0.379     0.676     0.269     1.0
+finecmp decision_ns at 1 mV          0.483     1.065     0.302     1.2
+finecmp cin_eval_ff                  11.79     11.39     11.82     8 (missed)
+bias psrr_db at 7 MHz                25.37     29.47     32.97     30 (missed)
+bias lp_ratio                        0.206     0.204     0.203     0.25
+startup ibias_ratio                  0.9997    0.9999    0.9996    0.9 to 1.1
+residue_lsb, drawn array             0.0224    0.0329    0.0195    0.1
+ratio group_error_lsb, drawn array   0.0476    0.0523    0.0437    0.1
+decap_ref_pf                         300.1     290.4     300.0     280
+decap_vdd_pf                         114.0     108.3     115.5     100
+===================================  ========  ========  ========  ============
+
+No run failed. The misses are on the pending list: the ladder's current and
+tap settling at slow_bcs, where the bcs rsil at -40 C draws more current
+(158.5 uA and 1.82 mV at the locked slow corner), the bias's supply rejection
+at fast_low and slow_bcs (31.0 to 31.4 dB at the locked corners), and the two
+budgets already listed for the bootstrap and the fine comparator. At
+slow_bcs the operating points of coarse_codes, coarse_fs, ladder and
+bootstrap converged only through ngspice's transient fallback, as at the
+locked slow corner.

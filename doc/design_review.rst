@@ -32,9 +32,9 @@ The findings of the first review are listed in the following table.
        fitted delay and gain.
      - ``tests/test_codeerror.py`` (ideal quantiser behind 150 ps scores 0,
        a two-code step at mid-scale scores at least 1); every sine bench
-       prints ``aperture_ps``. A step of one code at mid-scale scored 0 in
-       two of three phases tried, because sixteen samples and two floating
-       anchors absorb it, so the one-code step case was not adopted.
+       prints ``aperture_ps``. A step of one code at mid-scale scores 0 in
+       all three phases tried, because sixteen samples and two floating
+       anchors absorb it. It stays in the tests as an expected miss.
    * - R2
      - The coarse redundancy budget omitted the fine comparator offset, so an
        input near +703 mV with k = 2 clips the fine code.
@@ -47,14 +47,14 @@ The findings of the first review are listed in the following table.
      - High
      - The planted fault wires the +48 LSB pair to the -48 LSB taps.
      - ``[[fault]]`` in the sign-off configuration, failing
-       ``code_error_typ``.
+       ``coarse_decisions`` (it first failed ``code_error_typ``).
    * - R4
      - A 31-unit thermometer group does not reliably move the code error,
        because the endpoint line absorbs half of it.
      - Medium
      - The fault is planted in the netlist and the layout script and caught by
        the model's DNL row.
-     - Pending: needs the model and the drawn array.
+     - Pending: needs the model. The array is drawn (``signoff/cdac.toml``).
    * - R5
      - Coarse comparator inputs leave the rails at full scale with a high
        attenuation and a low common mode.
@@ -81,7 +81,8 @@ The findings of the first review are listed in the following table.
      - Medium
      - sine28 at typical only, ripple reference in the same transient, faults
        on single-corner rows.
-     - CPU time of every bench, recorded in the README from the CI run.
+     - CPU time of every bench, recorded in the README from the CI run
+       (see also C5).
    * - R9
      - 28 MS/s timing does not close with the controller's clock-to-output in
        the evaluation window.
@@ -134,7 +135,8 @@ The second reading of the plan gave three cases, listed in the following table.
      - The controller registers lp at the start of the track phase and drives
        the bias and ladder from that register; valid stays low for the
        conversion in which it changed and the next one.
-     - Pending: a bench switching lp in each direction.
+     - ``lp_change`` row at slow, run outside CI at typ and fast (see C3
+       and C6).
    * - S3
      - The distance outside the output code's bin lets a two-code error pass
        a 1.5 LSB row.
@@ -142,3 +144,90 @@ The second reading of the plan gave three cases, listed in the following table.
      - The code error is the difference between the output code and the
        ideal quantiser's code on the fitted line.
      - ``tests/test_codeerror.py`` (three codes off scores 2).
+
+3. Findings on the first circuit
+================================
+
+The first whole circuit was reviewed against its runs, and the proposed
+changes to the fine comparator, the coarse path and the lp sequence were given
+to a reader who saw only the requirements, the plan and the proposals. The
+following table gives both sets of cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - With mismatch, the fine comparator's latch regenerated on its own
+       offset within 50 ps of the clock edge, before the input pair had
+       integrated. Three of five samples gave 11 to 17 LSB of code error.
+     - High
+     - The latch has no tail of its own and is driven only through the
+       integrating nodes, which sit at vss in reset (design notes, 3.7).
+     - ``code_error_mismatch`` (five samples at typ);
+       ``tb/blocks/fineloop.sp`` on the floating top plates, outside CI.
+   * - C2
+     - A StrongARM raw offset of 5.7 mV at an attenuation of 0.30 put four
+       sigma of the coarse offset and the fine offset, with skew, taps and
+       top-plate gain, at about 161 mV against the 125 mV redundancy.
+     - High
+     - Larger StrongARM pair and latch, longer integration, smaller fixed
+       capacitors, wider input switches and more tap capacitance. The budget
+       is 115 mV at slow (design notes, 4.8).
+     - ``coarse_decisions`` and the coarse input rows at every corner;
+       ``tb/blocks/strongarm.sp`` with ten samples and ``tb/blocks/coarse.sp``
+       outside CI. Pending: the StrongARM noise and the model ramp (R2).
+   * - C3
+     - The vbp filter (about 150 ns) was still settling when valid rose two
+       conversions after an lp change, and when the benches counted their
+       first conversion after reset.
+     - Medium
+     - ``settle`` from the controller shorts the filter resistor during reset,
+       the two wake-up conversions and the guard (design notes, 5.5).
+     - ``lp_change`` row at slow; run outside CI at typ and fast.
+   * - C4
+     - The ladder drew 40 to 44 uA in both modes, so lp did not cut it.
+     - Medium
+     - A fast ladder that lp_q cuts at its foot and at every tap, beside an
+       always-on slow one (design notes, 4.6).
+     - ``tb/blocks/ladder.sp`` at typ, slow and fast, outside CI.
+   * - C5
+     - CI took 50 minutes on 8 cores and 105 minutes on a slower machine of
+       this kind, and the drawn array and the lp bench add runs.
+     - Medium
+     - The trapezoidal method and a 500 ps step limit in sine5, each shown
+       to give the same codes on one run, a shorter ripple bench, and the
+       planted tap fault on a short bench (design notes, 5.2).
+     - CPU time of every bench, recorded in the README from the CI run.
+   * - C6
+     - lp falls just after the c8 edge and the user raises the clock at the
+       next conversion. The next conversion runs at 20 MS/s with lp_q still
+       high (slow ladder only, a fifth of the tail current) and came out
+       with valid high.
+     - Low
+     - A conversion sampled while the lp pin differs from lp_q is stale.
+     - Logic bench (every other lp event falls after c8); ``lp_change`` with
+       its fall just after a c8 edge.
+   * - C7
+     - The controller had a ``settle`` output while its co-simulation
+       wrapper, the bias and the top level did not, so the bypass would never
+       act.
+     - Low
+     - The four files landed together, and the start-up bench ties settle low
+       so that its row still tests the filter.
+     - ``lp_change`` and ``startup`` rows.
+   * - C8
+     - The coarse budget after the change was not closed at slow: the only
+       slow skew and track figure was 77 mV over the whole range, and the
+       StrongARM noise was not counted.
+     - Medium
+     - The coarse sample is also taken within 16 LSB of each threshold (20.2
+       mV at slow). The noise stays listed with the 10 mV left for it.
+     - ``tb/blocks/coarse.sp`` at slow, outside CI. Pending:
+       ``strongarm_noise`` and ``coarse_sample``.
+

@@ -7,80 +7,150 @@ Vrefp = 1.0 V and Vrefn = 0 V, and has a 5 MS/s low-power speed selected by
 the `lp` pin. A 2.5-bit flash with overlapping subranges sets the thermometer
 groups of a segmented cap_cmim DAC in one step, and a 6-bit SAR with monotonic
 downward switching resolves the binary capacitors. The controller corrects
-the coarse decision with the fine code (code = 96 + 32k + F).
+the coarse decision with the fine code (code = 96 + 32k + F). The DAC unit
+array and its bottom-plate drivers are drawn in common centroid and every
+converter run simulates them from their extraction.
 
 ```
- vinp,vinn ──┬─[bootstrap x2]── top plates ─┬─ cdac P/N (128 Cu a side) ── cdac_drv (vrefp/vrefn)
+ vinp,vinn ──┬─[bootstrap x2]── top plates ─┬─ cdac P/N (128 Cu a side, drawn) ── cdac_drv (drawn)
              │                              └─ finecmp (p-input, tail) ──► NOR latch ─┐     ▲
              └─[coarse_th: 6 cap pairs]── 6 x strongarm ──► NOR latches ─────────────┤     │
- vrefp ─[ladder, rsil, 16 units]─ taps t3..t13, vcmc = t12                            ▼     │
+ vrefp ─[ladder: slow + fast rsil ladders]─ taps t3..t13, vcmc = t12                  ▼     │
  clk ─ sg13g2 buffers ─► sopsar_ctrl (SystemVerilog, d_cosim) ─► sg13g2 buffers ─► d[7:0], valid
- bias (constant-gm, start-up) ─ vbp ─► finecmp tail;   lp_q (registered lp) ─► bias, ladder
+ bias (constant-gm, start-up) ─ vbp ─► finecmp tail;   lp_q ─► bias, ladder;   settle ─► bias
 ```
 
 ## 1. Results
 
-The table gives every locked row with its result. The converter figures come
-from the transistor schematic (no block is drawn yet), the flow figures from
-the routed controller, and no figure comes from the model yet. Every figure
-was made by `.ci/run` (pytest, then `signoff run signoff/sopsar.toml`) in a
-clean clone of commit b9ff253 on this machine.
+The following table gives every locked row and every row of the project's
+own with its result. Every figure was made by `.ci/run` (pytest, then
+`signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
+clone of commit 7d056cb on this machine with an empty HOME. The commits after
+it change only the documents and the pending list. The whole-converter rows simulate
+the drawn `cdac` and `cdac_drv` from their extraction and every other block as
+its transistor schematic (marked "extracted DAC"). The coarse flash and
+start-up rows simulate schematics, the flow rows come from the routed
+controller, and no figure comes from the model yet.
 
-| row | figure | limit | result (typ / slow / fast) |
-|---|---|---|---|
-| code_error_typ | sine.code_err_lsb | at most 1 LSB, typ | 0 LSB |
-| code_error | sine.code_err_lsb | at most 1.5 LSB | 0 / 0 / 0 LSB |
-| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | 1, 11, 17, 17, 2 LSB (unmet, pending) |
-| code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | 1 / 0 / 0 LSB |
-| supply_ripple | ripple.code_dev_lsb | at most 1 LSB | 0 / 0 / 0 LSB |
-| supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | 0, 2.5, 0, 0, 1 LSB (unmet, pending) |
-| bias_startup | startup.ibias_ratio | 0.9 to 1.1 | 0.9998 / 0.9995 / 0.9999 |
-| fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | 0 LSB |
-| power_20 | sine.power_mw | at most 1.5 mW, typ | 0.183 mW |
-| power_5 | sine5.power_mw | at most 0.5 mW, typ | 0.093 mW |
-| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | 0.838 mW |
-| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | 0.210 mW |
-| power_20_total_mw (goal) | sum | at most 1.5 mW | 1.021 mW |
-| power_5_total_mw (goal) | sum | at most 0.5 mW | 0.303 mW |
-| logic_mismatches | logic.mismatches | 0 | 0 |
-| logic_codes | logic.codes_checked | at least 256 | 1008 |
-| logic_reset | logic.reset_unknowns | 0 | 0 |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 0.049 ns |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.179 ns |
-| flow_violations | flow.violations | 0 | 0 |
-| flow_period | flow.period_ns | at most 5 ns | 5.0 ns |
-| model_enob, model_dnl, model_agreement | model, agree | | not built (pending) |
+| row | figure | limit | source | result (typ / slow / fast) |
+|---|---|---|---|---|
+| code_error_typ | sine.code_err_lsb | at most 1 LSB, typ | extracted DAC | 1 LSB |
+| code_error | sine.code_err_lsb | at most 1.5 LSB | extracted DAC | 1 / 1 / 0 LSB |
+| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 1, 1, 1, 1, 0 LSB |
+| code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | extracted DAC | 0 / 0 / 1 LSB |
+| supply_ripple | ripple.code_dev_lsb | at most 1 LSB | extracted DAC | 0 / 0 / 0 LSB |
+| supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 0, 0, 0, 0, 0 LSB |
+| bias_startup | startup.ibias_ratio | 0.9 to 1.1 | schematic | 0.9998 / 0.9995 / 0.9999 |
+| fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
+| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.308 mW |
+| power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.085 mW |
+| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller | 0.915 mW |
+| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller | 0.229 mW |
+| power_20_total_mw (goal) | sum | at most 1.5 mW | | 1.223 mW |
+| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.314 mW |
+| logic_mismatches | logic.mismatches | 0 | Icarus | 0 |
+| logic_codes | logic.codes_checked | at least 256 | Icarus | 998 |
+| logic_reset | logic.reset_unknowns | 0 | Icarus | 0 |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | routed controller | 0.152 ns |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed controller | 0.167 ns |
+| flow_violations | flow.violations | 0 | routed controller | 0 |
+| flow_period | flow.period_ns | at most 5 ns | routed controller | 5.0 ns |
+| coarse_decisions (own) | coarse_codes.wrong_decisions | 0 | schematic | 0 / 0 / 0 |
+| coarse_input_high (own) | coarse_codes.inputs_max_v | at most 1.08 V | schematic | 1.066 / 1.069 / 1.061 V |
+| coarse_input_low (own) | coarse_codes.inputs_min_v | at least 0 V | schematic | 0.275 / 0.327 / 0.220 V |
+| smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 56.4 / 88.6 / 39.1 ps |
+| lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow (0 at typ and fast outside CI, design notes 7.3) |
+| group_error (own, cdac) | ratio.group_error_lsb | at most 0.1 LSB | extracted array | 0.044 to 0.052 LSB (0.052 at fast) |
+| top_parasitic (own, cdac) | ratio.cp_pct | at most 5 % | extracted array | 1.89 to 2.25 % |
+| model_enob, model_dnl, model_agreement | model, agree | | | not built (pending) |
 
+The five mismatch samples of the sine list their code error in sample order.
 The flow's 15 whole-chip density findings are printed apart and not counted
-as violations, because only the chip's fill can meet them.
+as violations, because only the chip's fill can meet them. Both planted
+faults in the converter configuration (the +48 LSB pair on the -48 LSB taps,
+failing `coarse_decisions`, and the correction constant 97, failing
+`logic_mismatches`) and the one in the layout (a b_t3 unit on the b_t2 wire,
+failing LVS) were caught. The tap fault gave 5 to 6 wrong thermometer bits
+at the three corners and the constant fault 1958 mismatches.
 
-The typical sine run also printed an aperture delay of 35 ps
-(`sine.aperture_ps`), a peak vrefp-vrefn deviation of 0.44 mV at the fine
-decisions (`sine.ref_dev_mv`), and sine28 a margin of 1.18 ns from the fine
-decision to the register edge (`sine28.decision_margin_ps`).
+The typical sine also printed an aperture delay of 30 ps
+(`sine.aperture_ps`) and a peak vrefp-vrefn deviation of 0.73 mV at the fine
+decisions (`sine.ref_dev_mv`). The flow gave a clock-to-output of 0.938 ns
+(slow), 0.581 ns (typical) and 0.382 ns (fast), which the co-simulated
+controller uses at each supply, and a slack of -0.563 ns at 3.57 ns, the 28
+MS/s period, which has no row. sine28 printed a margin of 1.17 ns from the fine decision to the register edge (`sine28.decision_margin_ps`).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints, together with the block budgets that are still missed.
+CI prints, together with the block budgets that are still missed and the
+findings of the corner crossings (doc/design_notes.rst, section 7.4).
 
-### 1.1 Run time
+### 1.1 Drawn array
 
-A sine run at one corner took 10.6 minutes of CPU on one core
-(`signoff sim signoff/sopsar.toml sine --corner typ --samples 0`, with other
-simulations on the machine), against an aim of 10 minutes. In the CI run named
-above the specification check took 2300 s (38 minutes) on 8 cores and the two
-planted faults 659 s (11 minutes) more, so CI misses its 30 minute aim. Every
-whole-converter transient took 10 to 13 minutes of CPU there, the flow 92 s
-and the logic benches under a second.
+The DAC unit array (`cdac`, 128 units of 1.8 x 1.8 um on a 3.4 um pitch with a
+ring of 52 dummies, 3022 um2) and its drivers (`cdac_drv`, 413 um2) are drawn
+by `layout/cdac.py` from the kit's own device cells. `signoff/cdac.toml` checks
+them with the kit's DRC deck and LVS, extracts their capacitance and holds two
+rows on the array alone. In the CI run named above DRC found no violation, LVS matched 128 devices
+and 10 ports (`cdac`) and 16 devices and 19 ports (`cdac_drv`), and the
+extraction gave 489 fF of wiring on the array. The worst group differs from
+its share of the array by 0.044 to 0.052 LSB over the corners and the
+top-plate parasitic is 1.9 to 2.3 % of the array.
+
+![DAC unit array and drivers](doc/cdac_layout.png)
+
+### 1.2 Wake-up and lp change
+
+The converter wakes up in two conversions after `rst_n` is released. During
+reset and those two conversions the controller's `settle` output shorts the
+bias filter, and codes of the two wake-up conversions carry `valid` but are
+not to be used. After `lp` changes, `valid` stays low for the two conversions
+sampled after the c8 edge that registers it, and also for a conversion sampled
+while `lp` already differs from the registered mode, so the clock may be
+changed at the next conversion boundary. The `lp_change` row checks every code
+with `valid` high around both changes at the slow corner.
+
+### 1.3 Run time
+
+`.ci/run` took 4127 s (69 minutes) in the CI run named above, 428 minutes of
+CPU on 8 cores: 57 s of pytest, under a minute for `signoff/cdac.toml`, 3926 s
+for the rows of `signoff/sopsar.toml` and 105 s for its faults. For its first
+50 minutes one to three other simulations shared the machine (the lp change
+runs at typ and fast and a check of `make` in another clean clone), so the
+times are somewhat high. The following table gives the wall time of each run,
+eight at a time.
+
+| bench | runs | seconds a run |
+|---|---|---|
+| sine | 8 | 1330 to 1425 |
+| ripple | 8 | 866 to 1134 |
+| sine5 | 3 | 2173 to 2291 |
+| sine28 | 1 | 1035 |
+| lp_change | 1 | 952 |
+| coarse_codes | 3 | 88 to 107 |
+| startup | 3 | 4 to 5 |
+| flow | 1 | 132 |
+
+The last landing's CI took 3176 s on another machine of this kind, so this
+one misses the aim of at most 60 % of it (1906 s) and the 30 minute aim. The
+sine5 runs, back on gear with a 100 ps step (design notes, section 5.2), are
+the longest, and they start only in the second wave. This is on the pending
+list (`ci_time`). A machine twice as slow would need about 140 minutes, over
+CI's two hours.
 
 ## 2. Getting started
 
 On a fresh machine of the kind this project runs on (IHP SG13G2 under
-`$PDK_ROOT`, ngspice 45 with Verilator, and the `signoff` command):
+`$PDK_ROOT`, ngspice 45 with Verilator, KLayout's Python module in
+`$PYTHON_EXE`, and the `signoff` command):
 
 ```
-make            # builds the tables and the controller, runs the sine bench at typical
+make            # installs the Python requirements, builds the tables, the controller and the layout, runs the nominal sine at typical
 make test       # pytest, then signoff run on every configuration in signoff/
 ```
+
+Both were run in clean clones of commit 7d056cb with an empty HOME: `make`
+ended with exit status 0 after 21 minutes with other simulations beside it,
+and `make test` is the CI run of section 1.
 
 `signoff` is the sign-off tool this project needs. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
@@ -93,10 +163,11 @@ The project is laid out as follows.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `sopsar` |
+| layout/ | the gdstk script of the DAC array and drivers, and the kit device generator |
 | rtl/ | the conversion controller and its co-simulation wrapper |
-| tb/ | converter benches; tb/blocks/ holds the block benches, run with the development configurations tb/*.toml |
+| tb/ | converter benches; tb/blocks/ holds the block benches, run with the development configurations tb/*.toml (tb/crossings.toml for the corner crossings) |
 | sopsar/ | Python measurement code used as bench post-processing |
-| tools/ | the gm/ID, switch and delay table sweep and the cdac netlist generator |
+| tools/ | the gm/ID, switch and delay table sweep, the cdac netlist generator, the layout picture, the flow and logic bench scripts |
 | tests/ | pytest cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review record and design notes |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review record, design notes and the layout picture |
