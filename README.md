@@ -96,6 +96,9 @@ extraction gave 489 fF of wiring on the array. The worst group differs from
 its share of the array by 0.044 to 0.052 LSB over the corners and the
 top-plate parasitic is 1.9 to 2.3 % of the array.
 
+The picture below is made by `tools/layout_png.py` (under `$PYTHON_EXE`) from
+the built `build/gds/cdac_side.gds` (`make layout` first).
+
 ![DAC unit array and drivers](doc/cdac_layout.png)
 
 ### 1.2 Wake-up and lp change
