@@ -55,7 +55,7 @@ XR2  vd   vbp  vss rppd w=0.5u l=190u b=0                                       
 * both are used and made wide.
 XM29 setb settle vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u  $ minimum inverter
 XM30 setb settle vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ wp = 2 wn
-XM31 vd   settle vbp  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ 8 kohm at vin 0.5 (typ ron table)
+XM31 vd   settle vbp  vss sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ 7.8 kohm at vin 0.5 (slow ron table)
 XM32 vd   setb   vbp  vdd sg13_lv_pmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ 1 kohm at vin 0.7 (typ ron table)
 XM21 vdd  vbp  vdd  vdd sg13_lv_pmos w=20u  l=8u    ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u $ 1.5 pF in inversion, 9 fF/um2 (typ table cgg at L 1.0)
 
