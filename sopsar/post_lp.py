@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sopsar.waves import (BenchDataError, codes_at, column, crossings, paired_samples, read_params,
+from sopsar.waves import (BenchDataError, codes_at, edges_and_strobes, paired_samples, read_params,
                           read_waves, run_post)
 
 
@@ -26,15 +26,9 @@ def figures(folder):
     folder = Path(folder)
     params = read_params(folder / "params.txt", PARAMS)
     waves = read_waves(folder / "waves.txt")
-    time = column(waves, "time")
-    vdd = params["vdd"]
-
-    sampled = crossings(time, column(waves, "smp"), vdd / 2, -1)
-    strobes = crossings(time, column(waves, "valid"), vdd / 2, -1)
-    if len(strobes) == 0:
-        raise BenchDataError("valid never pulsed")
+    sampled, strobes = edges_and_strobes(waves, params["vdd"])
     edges = paired_samples(sampled, strobes, params["latency_min"])
-    codes = codes_at(waves, strobes, vdd)
+    codes = codes_at(waves, strobes, params["vdd"])
 
     # segments by sampling time
     before = edges < params["lp_rise"]

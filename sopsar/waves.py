@@ -118,8 +118,18 @@ def paired_samples(sampled, strobes, latency_min):
     return edges
 
 
+def edges_and_strobes(waves, vdd):
+    """Falling edges of smp and of valid; a run without a valid pulse fails."""
+    time = column(waves, "time")
+    sampled = crossings(time, column(waves, "smp"), vdd / 2, -1)
+    strobes = crossings(time, column(waves, "valid"), vdd / 2, -1)
+    if len(strobes) == 0:
+        raise BenchDataError("valid never pulsed")
+    return sampled, strobes
+
+
 def conversions(waves, vdd, period, cycles):
-    """Sampling edges and codes of each conversion, paired in order.
+    """Sampling edges and codes of each conversion.
 
     A conversion samples at the falling edge of smp and presents its code at
     the next valid pulse; the code is read at valid's falling edge. Each code
@@ -127,11 +137,7 @@ def conversions(waves, vdd, period, cycles):
     so smp edges while the supplies ramp up under reset are passed over. An
     smp edge between two paired ones is a conversion without a code.
     """
-    time = column(waves, "time")
-    sampled = crossings(time, column(waves, "smp"), vdd / 2, -1)
-    strobes = crossings(time, column(waves, "valid"), vdd / 2, -1)
-    if len(strobes) == 0:
-        raise BenchDataError("valid never pulsed")
+    sampled, strobes = edges_and_strobes(waves, vdd)
     edges = paired_samples(sampled, strobes, (cycles - 1.5) * period)
     inner = np.count_nonzero((sampled > edges[0]) & (sampled < edges[-1]))
     if inner != len(edges) - 2:
