@@ -6,7 +6,8 @@ Sopsar low-power change bench
 * next conversion, as a user would switch it. Four conversions later lp falls
 * just after the c8 edge that registers it, so the first conversion at
 * 200 MHz is still sampled in low power and must come out stale. Both clocks
-* rise together at each switch. The input is held in the middle of code 173.
+* rise together at each switch. The held input of 0.3445 V gave code 173
+* at slow and fast and 172 at typ.
 .param fin     = 1e6
 .param amp     = 0
 .param offset  = 0.3445

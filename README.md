@@ -26,7 +26,9 @@ The following table gives every locked row and every row of the project's
 own with its result. Every figure was made by `.ci/run` (pytest, then
 `signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
 clone of commit 7d056cb on this machine with an empty HOME. The commits after
-it change only the documents and the pending list. The whole-converter rows simulate
+it change the documents, the pending list and comments, and let the two
+post-processing scripts share their edge search, which gave the same output
+on that run's folders. The whole-converter rows simulate
 the drawn `cdac` and `cdac_drv` from their extraction and every other block as
 its transistor schematic (marked "extracted DAC"). The coarse flash and
 start-up rows simulate schematics, the flow rows come from the routed
