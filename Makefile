@@ -61,7 +61,7 @@ build/tables/typ/gmid_nmos.csv: tools/gmid.py
 # --------------------------------------------------------------------------
 .PHONY: ctrl
 
-CTRL_RTL = rtl/sopsar_ctrl.sv rtl/sopsar_ctrl_cosim.sv
+CTRL_RTL = rtl/sopsar_ctrl.sv rtl/sopsar_ctrl_cosim.sv rtl/sg13g2_lgcp_1.sv
 
 ctrl: build/ctrl/sopsar_ctrl.so
 

@@ -23,16 +23,66 @@ module sopsar_ctrl (
 );
 
   // ------------------------------------------------------------------------
-  // Cycle counter
+  // Clock gates
   // ------------------------------------------------------------------------
+  // Every register sits behind one of the kit's latch gates, so all of them
+  // see the same insertion delay and the clock tree ends at the gates. A
+  // group is clocked only on the edges where one of its registers can
+  // change. Except for d, every register keeps its own hold logic, so its
+  // enable may be wider than its writes but never narrower. count_gate is
+  // always open and is there only for its delay.
   logic [3:0] cycle;
   logic [3:0] cycle_next;
+  logic       stale;
+  logic       loaded;
 
+  logic       count_clk;
+  logic       strobe_clk;
+  logic       coarse_clk;
+  logic       upper_clk;
+  logic       middle_clk;
+  logic       lower_clk;
+  logic       code_clk;
+  logic       mode_clk;
+
+  logic       strobe_enable;
+  logic       coarse_enable;
+  logic       upper_enable;
+  logic       middle_enable;
+  logic       lower_enable;
+  logic       code_enable;
+  logic       mode_enable;
+
+  assign strobe_enable = cycle_next == 4'd1 || cycle_next == 4'd2 || cycle_next == 4'd8;
+  assign coarse_enable = cycle_next == 4'd2 || cycle_next == 4'd8;
+  assign upper_enable  = cycle_next == 4'd3 || cycle_next == 4'd4 || cycle_next == 4'd8;
+  assign middle_enable = cycle_next == 4'd5 || cycle_next == 4'd6 || cycle_next == 4'd8;
+  assign lower_enable  = cycle_next == 4'd7 || cycle_next == 4'd8;
+  assign code_enable   = cycle_next == 4'd9 && !stale;
+  assign mode_enable   = !loaded || cycle_next == 4'd1 || cycle_next == 4'd8;
+
+  sg13g2_lgcp_1 count_gate  (.CLK(clk), .GATE(1'b1),          .GCLK(count_clk));
+  sg13g2_lgcp_1 strobe_gate (.CLK(clk), .GATE(strobe_enable), .GCLK(strobe_clk));
+  sg13g2_lgcp_1 coarse_gate (.CLK(clk), .GATE(coarse_enable), .GCLK(coarse_clk));
+  sg13g2_lgcp_1 upper_gate  (.CLK(clk), .GATE(upper_enable),  .GCLK(upper_clk));
+  sg13g2_lgcp_1 middle_gate (.CLK(clk), .GATE(middle_enable), .GCLK(middle_clk));
+  sg13g2_lgcp_1 lower_gate  (.CLK(clk), .GATE(lower_enable),  .GCLK(lower_clk));
+  sg13g2_lgcp_1 code_gate   (.CLK(clk), .GATE(code_enable),   .GCLK(code_clk));
+  sg13g2_lgcp_1 mode_gate   (.CLK(clk), .GATE(mode_enable),   .GCLK(mode_clk));
+
+  // ------------------------------------------------------------------------
+  // Cycle counter
+  // ------------------------------------------------------------------------
   assign cycle_next = (cycle == 4'd9) ? 4'd0 : cycle + 4'd1;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) cycle <= 4'd8;
-    else        cycle <= cycle_next;
+  always_ff @(posedge count_clk or negedge rst_n)
+    if (!rst_n) begin
+      cycle <= 4'd8;
+      valid <= 1'b0;
+    end else begin
+      cycle <= cycle_next;
+      valid <= (cycle_next == 4'd9) && !stale;
+    end
 
   // ------------------------------------------------------------------------
   // Coarse decode
@@ -65,36 +115,14 @@ module sopsar_ctrl (
   // ------------------------------------------------------------------------
   // Sequence
   // ------------------------------------------------------------------------
-  logic        [5:0] th_q;
-  logic        [2:0] count;
-  logic signed [3:0] k;
-
-  always_comb begin
-    count = 3'd0;
-    for (int i = 0; i < 6; i++)
-      count = count + {2'd0, th_q[i]};
-  end
-
-  assign k = $signed({1'b0, count}) - 4'sd3;
-
-  logic        [5:0] fine_bits;
-  logic signed [9:0] sum;
-
-  assign sum = 10'sd96 + 10'(k) * 10'sd32 + $signed({4'd0, fine_bits});
-
-  always_ff @(posedge clk or negedge rst_n)
+  // strobes
+  always_ff @(posedge strobe_clk or negedge rst_n)
     if (!rst_n) begin
       smp       <= 1'b1;
       smpe      <= 1'b1;
       hold      <= 1'b0;
       coarse_en <= 1'b0;
       fine_en   <= 1'b0;
-      tp        <= 3'd0;
-      tn        <= 3'd0;
-      bp        <= 5'd0;
-      bn        <= 5'd0;
-      th_q      <= 6'b000111;
-      fine_bits <= 6'd0;
     end else begin
       case (cycle_next)
         4'd1: begin
@@ -106,45 +134,135 @@ module sopsar_ctrl (
         4'd2: begin
           coarse_en <= 1'b0;
           fine_en   <= 1'b1;
-          th_q      <= th;
-          tp        <= tp_now;
-          tn        <= tn_now;
-        end
-        4'd3, 4'd4, 4'd5, 4'd6, 4'd7: begin
-          // decision i sets bit 6-i of the result and bit 5-i of the switches
-          fine_bits[3'd6 - 3'(cycle_next - 4'd2)] <= fine;
-          bp[3'd5 - 3'(cycle_next - 4'd2)]        <= fine;
-          bn[3'd5 - 3'(cycle_next - 4'd2)]        <= !fine;
         end
         4'd8: begin
-          fine_bits[0] <= fine;
-          fine_en      <= 1'b0;
-          smp          <= 1'b1;
-          smpe         <= 1'b1;
-          hold         <= 1'b0;
-          tp           <= 3'd0;
-          tn           <= 3'd0;
-          bp           <= 5'd0;
-          bn           <= 5'd0;
+          fine_en <= 1'b0;
+          smp     <= 1'b1;
+          smpe    <= 1'b1;
+          hold    <= 1'b0;
         end
         default: ;
       endcase
     end
 
+  // coarse switches
+  always_ff @(posedge coarse_clk or negedge rst_n)
+    if (!rst_n) begin
+      tp <= 3'd0;
+      tn <= 3'd0;
+    end else if (cycle_next == 4'd2) begin
+      tp <= tp_now;
+      tn <= tn_now;
+    end else if (cycle_next == 4'd8) begin
+      tp <= 3'd0;
+      tn <= 3'd0;
+    end
+
+  // fine switches and result
+  // Decision i, latched at the edge into cycle i+2, sets bit 6-i of the
+  // result and bit 5-i of the switches. Each clock group keeps its own
+  // slice, because one variable must not be written under two clocks.
+  logic [4:3] bp_upper;
+  logic [4:3] bn_upper;
+  logic [5:4] bits_upper;
+  logic [2:1] bp_middle;
+  logic [2:1] bn_middle;
+  logic [3:2] bits_middle;
+  logic       bp_lower;
+  logic       bn_lower;
+  logic [1:0] bits_lower;
+  logic [2:0] count;
+  logic [5:0] fine_bits;
+
+  assign bp        = {bp_upper, bp_middle, bp_lower};
+  assign bn        = {bn_upper, bn_middle, bn_lower};
+  assign fine_bits = {bits_upper, bits_middle, bits_lower};
+
+  always_ff @(posedge upper_clk or negedge rst_n)
+    if (!rst_n) begin
+      bp_upper   <= 2'd0;
+      bn_upper   <= 2'd0;
+      bits_upper <= 2'd0;
+    end else begin
+      case (cycle_next)
+        4'd3: begin
+          bp_upper[4]   <= fine;
+          bn_upper[4]   <= !fine;
+          bits_upper[5] <= fine;
+        end
+        4'd4: begin
+          bp_upper[3]   <= fine;
+          bn_upper[3]   <= !fine;
+          bits_upper[4] <= fine;
+        end
+        4'd8: begin
+          bp_upper <= 2'd0;
+          bn_upper <= 2'd0;
+        end
+        default: ;
+      endcase
+    end
+
+  always_ff @(posedge middle_clk or negedge rst_n)
+    if (!rst_n) begin
+      bp_middle   <= 2'd0;
+      bn_middle   <= 2'd0;
+      bits_middle <= 2'd0;
+    end else begin
+      case (cycle_next)
+        4'd5: begin
+          bp_middle[2]   <= fine;
+          bn_middle[2]   <= !fine;
+          bits_middle[3] <= fine;
+        end
+        4'd6: begin
+          bp_middle[1]   <= fine;
+          bn_middle[1]   <= !fine;
+          bits_middle[2] <= fine;
+        end
+        4'd8: begin
+          bp_middle <= 2'd0;
+          bn_middle <= 2'd0;
+        end
+        default: ;
+      endcase
+    end
+
+  // The coarse count is taken from tp and tn at the edge that clears them,
+  // which needs three registers where th needed six.
+  always_ff @(posedge lower_clk or negedge rst_n)
+    if (!rst_n) begin
+      bp_lower   <= 1'b0;
+      bn_lower   <= 1'b0;
+      bits_lower <= 2'd0;
+      count      <= 3'd3;
+    end else if (cycle_next == 4'd7) begin
+      bp_lower      <= fine;
+      bn_lower      <= !fine;
+      bits_lower[1] <= fine;
+    end else if (cycle_next == 4'd8) begin
+      bp_lower      <= 1'b0;
+      bn_lower      <= 1'b0;
+      bits_lower[0] <= fine;
+      count         <= 3'(tp[0]) + 3'(tp[1]) + 3'(tp[2])
+                     + 3'(!tn[0]) + 3'(!tn[1]) + 3'(!tn[2]);
+    end
+
   // ------------------------------------------------------------------------
   // Output code
   // ------------------------------------------------------------------------
-  logic stale;
+  logic signed [3:0] k;
+  logic signed [9:0] sum;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      d     <= 8'd0;
-      valid <= 1'b0;
-    end else begin
-      valid <= (cycle_next == 4'd9) && !stale;
-      if (cycle_next == 4'd9 && !stale)
-        d <= (sum < 0) ? 8'd0 : (sum > 255) ? 8'd255 : 8'(sum);
-    end
+  assign k   = $signed({1'b0, count}) - 4'sd3;
+  assign sum = 10'sd96 + 10'(k) * 10'sd32 + $signed({4'd0, fine_bits});
+
+  // d has no hold logic, because code_clk runs only where a code is due.
+  always_ff @(posedge code_clk or negedge rst_n)
+    if (!rst_n)
+      d <= 8'd0;
+    else
+      d <= (sum < 0) ? 8'd0 : (sum > 255) ? 8'd255 : 8'(sum);
 
   // ------------------------------------------------------------------------
   // Low-power select
@@ -162,7 +280,6 @@ module sopsar_ctrl (
   // conversions, and from an lp_q change to the first sample of a valid
   // conversion.
   logic       lp_reg;
-  logic       loaded;
   logic [1:0] guard;
   logic [1:0] wake;
   logic       lp_change;
@@ -170,7 +287,7 @@ module sopsar_ctrl (
   assign lp_q      = loaded ? lp_reg : lp;
   assign lp_change = loaded && cycle_next == 4'd8 && lp != lp_reg;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge mode_clk or negedge rst_n)
     if (!rst_n) begin
       lp_reg <= 1'b0;
       loaded <= 1'b0;

@@ -6,11 +6,14 @@
 # leaves out a figure makes the exit status non-zero.
 set -u
 
-rtl=rtl/sopsar_ctrl.sv
-if [ ! -f "$rtl" ]; then
-  echo "logic_bench: $rtl not found, run from the project root" >&2
-  exit 1
-fi
+# The clock gate model stands in for the kit cell, which the flow places.
+rtl="rtl/sopsar_ctrl.sv rtl/sg13g2_lgcp_1.sv"
+for file in $rtl; do
+  if [ ! -f "$file" ]; then
+    echo "logic_bench: $file not found, run from the project root" >&2
+    exit 1
+  fi
+done
 
 work=$(mktemp -d "${TMPDIR:-/tmp}/logic_bench.XXXXXX") || exit 1
 trap 'rm -rf "$work"' EXIT
@@ -21,7 +24,7 @@ status=0
 # --------------------------------------------------------------------------
 run_bench() {
   local name=$1
-  if ! iverilog -g2012 -o "$work/$name.vvp" "$rtl" "tb/logic/$name.sv" \
+  if ! iverilog -g2012 -o "$work/$name.vvp" $rtl "tb/logic/$name.sv" \
        > "$work/$name.build.log" 2>&1; then
     echo "logic_bench: $name does not compile" >&2
     cat "$work/$name.build.log" >&2
