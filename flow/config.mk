@@ -34,6 +34,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA           = 0 0 140 140
 export CORE_AREA          = 20 20 120 120
 export PLACE_DENSITY      = 0.35
+# Outputs are driven by their registers, inputs through buffers.
+export BUFFER_PORTS_ARGS  = -inputs
 export MAKE_TRACKS        = $(CTRL_FLOW_DIR)/tracks.tcl
 
 # --------------------------------------------------------------------------
@@ -42,6 +44,7 @@ export MAKE_TRACKS        = $(CTRL_FLOW_DIR)/tracks.tcl
 # Liberty limits every output to a fanout of 8, clock buffers included.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+export PRE_CTS_TCL        = $(CTRL_FLOW_DIR)/gated_clocks.tcl
 
 # --------------------------------------------------------------------------
 # Route
