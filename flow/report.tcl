@@ -84,6 +84,12 @@ proc report_timing_step {} {
     > $::reports/hold.rpt
   report_check_types -max_slew -max_capacitance -max_fanout -violators \
     > $::reports/electrical.rpt
+  report_clock_skew > $::reports/skew.rpt
+  report_clock_skew -hold >> $::reports/skew.rpt
+
+  # clock gates left after synthesis and repair
+  set gates [get_cells -quiet -filter "ref_name == sg13g2_lgcp_1" *]
+  puts "clock gates: [llength $gates]"
 
   figure setup_slack_ns [format %.3f [sta::worst_slack -max]]
   figure hold_slack_ns  [format %.3f [sta::worst_slack -min]]
@@ -114,8 +120,11 @@ proc report_timing_step {} {
 # --------------------------------------------------------------------------
 # Power, typical
 # --------------------------------------------------------------------------
-# Data pins default to 0.2 transitions a cycle. The clock makes two a cycle
-# along its propagated tree.
+# Inputs make 0.2 transitions a cycle, and the activity is propagated
+# through the logic, the registers and the clock gates. The clock makes two
+# a cycle up to the gates, and a gated clock follows its enable. A global
+# activity is not set, because it stops the propagation and charges every
+# gated clock pin at the full clock rate.
 proc report_power_step {} {
   load_corners {typ}
   apply_constraints 5.0
@@ -124,7 +133,6 @@ proc report_power_step {} {
   foreach {name period} {power_20_mw 5.0 power_5_mw 20.0} {
     apply_constraints $period
     set_power_activity -input -activity 0.2
-    set_power_activity -global -activity 0.2
     set report $::reports/$name.rpt
     report_power > $report
     set channel [open $report]
