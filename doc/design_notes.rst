@@ -407,8 +407,73 @@ Synthesis with ``-noabc`` turned the popcount into a chain of adders and gave
 The 47 flip-flops on a free-running 200 MHz clock take 0.62 mW with no data
 toggling, 0.48 mW of it in their clock pins. The routed figure of 0.84 mW is
 over the 400 uW budgeted for the controller, although the 1.5 mW total
-holds with the analog power. Clock gating of the idle registers is the
-planned fix.
+holds with the analog power. Section 6.4 gives the fix.
+
+6.4 Controller clock gating
+---------------------------
+
+Every register of the controller is now clocked through one of eight
+sg13g2_lgcp_1 latch gates, and a gate is open only on the edges where one of
+its registers can change. The coarse count for the output code is taken from
+tp and tn at the edge that clears them, in three registers instead of the six
+that held th, so the registers number 50 instead of 53. The groups are given
+in the following table.
+
+==========  ===================================================  ================================
+Gate        Registers                                            Open before
+==========  ===================================================  ================================
+count       cycle, valid                                         every edge
+strobe      smp, smpe, hold, coarse_en, fine_en                  c1, c2, c8
+coarse      tp, tn                                               c2, c8
+upper       bp[4:3], bn[4:3], result bits 5 and 4                c3, c4, c8
+middle      bp[2:1], bn[2:1], result bits 3 and 2                c5, c6, c8
+lower       bp[0], bn[0], result bits 1 and 0, coarse count      c7, c8
+code        d                                                    c9 of a valid conversion
+mode        lp_reg, loaded, guard, wake, stale, settle           c1, c8, and until the first edge
+==========  ===================================================  ================================
+
+The count gate is always open and only matches the insertion delay of the
+others. The clk pin drives the eight gates and each gate drives its own
+registers directly, so CTS is told to skip these nets. The register clocks
+then differ by 0.13 ns at the slow Liberty corner and 0.05 ns at fast, all of
+it below the gates. Outputs are no longer given port buffers. In Icarus and
+Verilator the gate is the latch-and-AND model ``rtl/sg13g2_lgcp_1.sv``. The
+kit's own Verilog model also passed the logic bench in Icarus, but it relies
+on the delayed signals of its timing checks.
+
+The first gated netlist, with nine gates and a tree that CTS had built below
+each of them, reported 1.26 mW at 200 MHz, more than before. The power step
+set a global activity of 0.2, and OpenSTA then skips propagation and charges
+every pin of the clock network at the full clock rate, gated or not. The
+report now sets 0.2 transitions a cycle on the inputs only and propagates the
+rest through the logic, the registers and the gates. With CTS still building
+the tree from clk to the gates (three sg13g2_buf_4) and buffered outputs, the
+figure was 0.336 mW. The following table gives the routed figures before and
+after the change. The before column is ``tools/flow.sh`` on the previous
+controller, the after column ``signoff sim signoff/sopsar.toml flow``. The
+propagated power before the change is the present power step run on the
+previous routed block, and the global-activity power after it is the
+previous power step run on the new routed block.
+
+===============================  ============  ============
+Figure                           Before        After
+===============================  ============  ============
+power_20_mw, global activity     0.915         0.834
+power_20_mw, propagated          0.932         0.290
+power_5_mw, global activity      0.229         0.208
+power_5_mw, propagated           0.233         0.0724
+setup_slack_ns                   0.152         0.180
+hold_slack_ns                    0.167         0.147
+violations                       0             0
+clk_to_out_slow_ns               0.938         1.084
+clk_to_out_typ_ns                0.581         0.691
+clk_to_out_fast_ns               0.382         0.447
+===============================  ============  ============
+
+Of the 0.290 mW, the registers take 0.18 mW, the
+gates 0.05 mW and the input and repair buffers 0.03 mW. The d_cosim delay of
+``cells/sopsar_ctrl.spice`` takes the new clock-to-output figures. The
+whole-converter benches have not been run with them.
 
 7. Runs outside CI
 ==================
