@@ -54,17 +54,28 @@ def decision_margin(waves, vdd, decisions):
     return min(margins)
 
 
-def figures(folder):
+def counted_conversions(folder):
+    """Parameters, waves, sampling times and codes of the counted conversions."""
     folder = Path(folder)
     params = read_params(folder / "params.txt", PARAMS)
     waves = read_waves(folder / "waves.txt")
-    vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
     warmup, count = int(params["warmup"]), int(params["count"])
-
-    sampled, codes = conversions(waves, vdd, period, cycles)
+    sampled, codes = conversions(waves, params["vdd"], params["period"], int(params["cycles"]))
     if len(codes) < warmup + count:
         raise BenchDataError(f"{len(codes)} conversions, {warmup + count} needed")
-    sampled, codes = sampled[warmup:warmup + count], codes[warmup:warmup + count]
+    return params, waves, sampled[warmup:warmup + count], codes[warmup:warmup + count]
+
+
+def endpoint_fit(folder):
+    """Endpoint fit of a sine run's counted codes."""
+    params, _, sampled, codes = counted_conversions(folder)
+    return codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
+
+
+def figures(folder):
+    params, waves, sampled, codes = counted_conversions(folder)
+    vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
+    count = int(params["count"])
 
     result = codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
     start = sampled[0]
