@@ -80,7 +80,8 @@ def figures(folder):
     result = codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
     start = sampled[0]
     stop = start + count * cycles * period
-    power = average_power(waves, {"i_vdd": vdd, "i_vrefp": params["vrefp"]}, start, stop)
+    supply = average_power(waves, {"i_vdd": vdd}, start, stop)
+    reference = average_power(waves, {"i_vrefp": params["vrefp"]}, start, stop)
 
     time = column(waves, "time")
     fired = crossings(time, column(waves, "fine_clk"), vdd / 2, +1)
@@ -90,7 +91,9 @@ def figures(folder):
         "code_dist_lsb": result.distance_lsb,
         "aperture_ps": result.aperture_s * 1e12,
         "gain": result.gain,
-        "power_mw": power * 1e3,
+        "power_mw": (supply + reference) * 1e3,
+        "power_vdd_mw": supply * 1e3,
+        "power_vrefp_mw": reference * 1e3,
         "ref_dev_mv": reference_deviation(waves, sampled, fired) * 1e3,
         "decision_margin_ps": decision_margin(waves, vdd, fired) * 1e12,
         "codes_counted": len(codes),

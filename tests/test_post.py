@@ -85,6 +85,8 @@ def test_power_takes_each_supply_at_its_own_voltage(tmp_path):
     write_bench(tmp_path, ideal_codes(), currents=(-0.2e-3, -1e-3))
     values, _ = post_sine.figures(tmp_path)
     assert values["power_mw"] == pytest.approx(0.24 + 1.0, rel=1e-3)
+    assert values["power_vdd_mw"] == pytest.approx(0.24, rel=1e-3)
+    assert values["power_vrefp_mw"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_codes_are_read_after_they_settle(tmp_path):
