@@ -54,7 +54,8 @@ def decision_margin(waves, vdd, decisions):
     return min(margins)
 
 
-def figures(folder):
+def sine_conversions(folder):
+    """Parameters, waves, sampling edges, codes and endpoint fit of a sine run."""
     folder = Path(folder)
     params = read_params(folder / "params.txt", PARAMS)
     waves = read_waves(folder / "waves.txt")
@@ -67,6 +68,13 @@ def figures(folder):
     sampled, codes = sampled[warmup:warmup + count], codes[warmup:warmup + count]
 
     result = codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
+    return params, waves, sampled, codes, result
+
+
+def figures(folder):
+    params, waves, sampled, codes, result = sine_conversions(folder)
+    vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
+    count = int(params["count"])
     start = sampled[0]
     stop = start + count * cycles * period
     power = average_power(waves, {"i_vdd": vdd, "i_vrefp": params["vrefp"]}, start, stop)

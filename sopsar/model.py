@@ -1,0 +1,287 @@
+# ==========================================================================
+# model.py: error and noise model of the flash-SAR converter
+# ==========================================================================
+"""Conversion, linearity and noise of Sopsar as plain numpy functions.
+
+Voltages are differential, in volts, unless a name says LSB. A DAC side is
+a set of capacitances on one top plate; every function takes a leading axis
+of mismatch draws (one row for a nominal array).
+"""
+
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+LSB_V     = 2.0 / 256
+BITS      = 8
+CODES     = 2 ** BITS
+
+COARSE_THRESHOLDS_LSB = np.array([-80, -48, -16, 16, 48, 80])
+THERMOMETER = ("b_t1", "b_t2", "b_t3")
+BINARY      = ("b16", "b8", "b4", "b2", "b1")
+
+
+class ModelInputError(ValueError):
+    """An input to the model that is missing, garbled or out of range."""
+
+
+# --------------------------------------------------------------------------
+# DAC array
+# --------------------------------------------------------------------------
+@dataclass
+class Side:
+    """One DAC side: thermometer and binary capacitances and all of the top plate."""
+    thermometer: np.ndarray      # (draws, 3), T1..T3
+    binary: np.ndarray           # (draws, 5), 16, 8, 4, 2, 1 units
+    total: np.ndarray            # (draws,), array, dummy and top-plate parasitic
+
+    @property
+    def gain(self):
+        """Top-plate gain g = Ctot / (Ctot + Cp)."""
+        return (self.thermometer.sum(-1) + self.binary.sum(-1) + self.dummy) / self.total
+
+    dummy: np.ndarray = None
+    parasitic: np.ndarray = None
+
+
+def side(groups, dummy, parasitic, draws=1):
+    """A side from group capacitances (dict by bottom node) repeated over draws."""
+    missing = [node for node in THERMOMETER + BINARY if node not in groups]
+    if missing:
+        raise ModelInputError(f"no capacitance for {', '.join(missing)}")
+    thermometer = np.tile([groups[node] for node in THERMOMETER], (draws, 1)).astype(float)
+    binary = np.tile([groups[node] for node in BINARY], (draws, 1)).astype(float)
+    dummy = np.full(draws, float(dummy))
+    parasitic = np.full(draws, float(parasitic))
+    if np.any(thermometer <= 0) or np.any(binary <= 0) or np.any(parasitic < 0):
+        raise ModelInputError("capacitances must be positive")
+    total = thermometer.sum(-1) + binary.sum(-1) + dummy + parasitic
+    return Side(thermometer, binary, total, dummy, parasitic)
+
+
+def draw_side(units, sigmas, wiring, dummy, parasitic, draws, rng):
+    """Mismatch draws of one side: every unit gets its own Gaussian error.
+
+    units and sigmas map a bottom node to its unit capacitances and their
+    relative sigmas; wiring adds each group's top-plate wiring unchanged.
+    """
+    groups = {}
+    for node in THERMOMETER + BINARY:
+        values = np.asarray(units[node], dtype=float)
+        spread = np.asarray(sigmas[node], dtype=float)
+        drawn = values * (1 + spread * rng.standard_normal((draws, values.size)))
+        groups[node] = drawn.sum(-1) + wiring.get(node, 0.0)
+    thermometer = np.stack([groups[node] for node in THERMOMETER], axis=-1)
+    binary = np.stack([groups[node] for node in BINARY], axis=-1)
+    dummy = np.full(draws, float(dummy))
+    parasitic = np.full(draws, float(parasitic))
+    total = thermometer.sum(-1) + binary.sum(-1) + dummy + parasitic
+    return Side(thermometer, binary, total, dummy, parasitic)
+
+
+@dataclass
+class Converter:
+    positive: Side
+    negative: Side
+    vref: float = 1.0
+    coarse_offset: np.ndarray = None     # (6,) V at the converter input
+    fine_offset: float = 0.0             # V at the fine comparator input
+    fine_noise: float = 0.0              # V rms a decision
+    sampling_noise: float = 0.0          # V rms differential, kT/C
+
+    @property
+    def draws(self):
+        return self.positive.total.shape[0]
+
+
+def sampling_noise(temperature_c, positive_total, negative_total):
+    """Differential kT/C noise of the charge held on the two top plates."""
+    kelvin = temperature_c + 273.15
+    return float(np.sqrt(BOLTZMANN * kelvin / np.mean(positive_total)
+                         + BOLTZMANN * kelvin / np.mean(negative_total)))
+
+
+# --------------------------------------------------------------------------
+# Conversion
+# --------------------------------------------------------------------------
+def _switched(capacitances, count):
+    """Capacitance of the first count groups, per draw and input."""
+    cumulative = np.concatenate([np.zeros((capacitances.shape[0], 1)), np.cumsum(capacitances, -1)], -1)
+    return np.take_along_axis(cumulative, count, axis=1)
+
+
+def convert(inputs, converter, rng=None):
+    """Output codes (draws, inputs) for differential inputs in volts.
+
+    Coarse: th_i = x > threshold_i + offset_i, k = popcount(th) - 3, P side
+    switches max(k, 0) + e thermometer groups and N side max(-k, 0) + e, with
+    e = 1 at |k| <= 1. Fine: six monotonic downward decisions on the binary
+    caps. Code = 96 + 32 k + F, clamped to 0..255. With rng, kT/C and fine
+    comparator noise are drawn for every conversion and decision.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.ndim != 1 or inputs.size == 0 or not np.all(np.isfinite(inputs)):
+        raise ModelInputError("inputs must be a non-empty row of finite voltages")
+    draws = converter.draws
+    shape = (draws, inputs.size)
+    held = np.broadcast_to(inputs, shape).copy()
+    if rng is not None and converter.sampling_noise > 0:
+        held += converter.sampling_noise * rng.standard_normal(shape)
+
+    # coarse flash
+    offsets = np.zeros(6) if converter.coarse_offset is None else np.asarray(converter.coarse_offset, float)
+    thresholds = COARSE_THRESHOLDS_LSB * LSB_V + offsets
+    k = (held[..., None] > thresholds).sum(-1) - 3
+    extra = (np.abs(k) <= 1).astype(int)
+    groups_p = np.maximum(k, 0) + extra
+    groups_n = np.maximum(-k, 0) + extra
+
+    # thermometer step on both top plates
+    positive, negative = converter.positive, converter.negative
+    total_p = positive.total[:, None]
+    total_n = negative.total[:, None]
+    top = (held
+           - converter.vref * _switched(positive.thermometer, groups_p) / total_p
+           + converter.vref * _switched(negative.thermometer, groups_n) / total_n)
+
+    # fine SAR, monotonic downward
+    fine = np.zeros(shape, dtype=int)
+    for decision in range(6):
+        seen = top + converter.fine_offset
+        if rng is not None and converter.fine_noise > 0:
+            seen = seen + converter.fine_noise * rng.standard_normal(shape)
+        higher = seen > 0
+        fine += higher.astype(int) << (5 - decision)
+        if decision < 5:
+            step_p = converter.vref * positive.binary[:, decision][:, None] / total_p
+            step_n = converter.vref * negative.binary[:, decision][:, None] / total_n
+            top = np.where(higher, top - step_p, top + step_n)
+
+    return np.clip(96 + 32 * k + fine, 0, CODES - 1)
+
+
+# --------------------------------------------------------------------------
+# Linearity
+# --------------------------------------------------------------------------
+def ramp(step_lsb=1 / 64, span_lsb=132):
+    """A fine ramp over the whole input range and past it, in volts."""
+    return np.arange(-span_lsb, span_lsb, step_lsb) * LSB_V
+
+
+def histogram(codes, count=CODES):
+    """Hits of every code, per row of codes."""
+    codes = np.atleast_2d(np.asarray(codes))
+    if codes.size == 0 or np.any(codes < 0) or np.any(codes >= count) or np.any(codes != np.round(codes)):
+        raise ModelInputError(f"codes must be whole numbers within 0..{count - 1}")
+    codes = codes.astype(int)
+    rows = np.arange(codes.shape[0])[:, None] * count
+    return np.bincount((codes + rows).ravel(), minlength=codes.shape[0] * count).reshape(-1, count)
+
+
+def dnl_from_widths(widths):
+    """DNL of the inner codes, in LSB, after an endpoint fit of their widths."""
+    widths = np.atleast_2d(np.asarray(widths, dtype=float))
+    if widths.shape[-1] < 2 or not np.all(np.isfinite(widths)) or np.any(widths < 0):
+        raise ModelInputError("code widths must be finite and non-negative")
+    mean = widths.mean(-1, keepdims=True)
+    if np.any(mean <= 0):
+        raise ModelInputError("the inner codes were never hit")
+    return widths / mean - 1
+
+
+def inl_from_dnl(dnl):
+    """Endpoint INL at the transitions 1..255, in LSB."""
+    dnl = np.atleast_2d(dnl)
+    return np.concatenate([np.zeros((dnl.shape[0], 1)), np.cumsum(dnl, -1)], -1)
+
+
+def ramp_dnl(codes):
+    """DNL of codes 1..254 from a uniform ramp: a code's width is its share of the hits."""
+    hits = histogram(codes)
+    return dnl_from_widths(hits[:, 1:-1])
+
+
+def sine_histogram_dnl(codes):
+    """DNL of codes 1..254 from a sine that overdrives both ends.
+
+    A transition's place follows from the share of samples below it,
+    T_c = -cos(pi * P(code < c)), which undoes the sine's arcsine density.
+    """
+    hits = histogram(codes)
+    if np.any(hits[:, 0] == 0) or np.any(hits[:, -1] == 0):
+        raise ModelInputError("the sine must reach both end codes")
+    below = np.cumsum(hits, -1)[:, :-1] / hits.sum(-1, keepdims=True)
+    transitions = -np.cos(np.pi * below)
+    return dnl_from_widths(np.diff(transitions, axis=-1))
+
+
+def peak(values):
+    """Largest magnitude along the last axis."""
+    return np.max(np.abs(values), axis=-1)
+
+
+def binary_dac_dnl(unit, sigma, draws, rng):
+    """DNL of a plain binary 8-bit DAC of the same units, all 255 steps.
+
+    Bit i holds 2^i units and one dummy unit completes 256. The output of
+    code c is the share of the array on the bits that are set.
+    """
+    weights = 2 ** np.arange(BITS)
+    units = unit * (1 + sigma * rng.standard_normal((draws, CODES)))
+    owner = np.repeat(np.arange(BITS + 1), np.append(weights, 1))
+    bits = np.stack([units[:, owner == index].sum(-1) for index in range(BITS)], -1)
+    levels = ((np.arange(CODES)[:, None] >> np.arange(BITS)) & 1) @ bits.T
+    levels = levels.T / units.sum(-1, keepdims=True)
+    return dnl_from_widths(np.diff(levels, axis=-1))
+
+
+# --------------------------------------------------------------------------
+# Sine fit
+# --------------------------------------------------------------------------
+@dataclass
+class SineFit:
+    amplitude: float
+    offset: float
+    phase: float
+    residual_rms: float
+    sinad_db: float
+    enob_bits: float
+
+
+def sine_fit(samples, cycles):
+    """Three-parameter fit at a known frequency of cycles per record.
+
+    SINAD is the fitted sine's power over the residue's, and
+    ENOB = (SINAD - 1.76 dB) / 6.02 dB, both at the signal's own level.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8:
+        raise ModelInputError("a sine fit needs a row of at least 8 samples")
+    if not np.all(np.isfinite(samples)):
+        raise ModelInputError("samples are not all finite")
+    if not 0 < cycles < samples.size / 2:
+        raise ModelInputError(f"{cycles} cycles in {samples.size} samples is not below Nyquist")
+    angle = 2 * np.pi * cycles * np.arange(samples.size) / samples.size
+    design = np.stack([np.cos(angle), np.sin(angle), np.ones_like(angle)], axis=1)
+    (a, b, offset), *_ = np.linalg.lstsq(design, samples, rcond=None)
+    residual = samples - design @ np.array([a, b, offset])
+    amplitude = float(np.hypot(a, b))
+    residual_rms = float(np.sqrt(np.mean(residual ** 2)))
+    if amplitude == 0:
+        raise ModelInputError("the samples hold no sine at that frequency")
+    sinad = 10 * np.log10((amplitude ** 2 / 2) / max(residual_rms ** 2, 1e-300))
+    return SineFit(amplitude, float(offset), float(np.arctan2(-b, a)), residual_rms,
+                   float(sinad), float((sinad - 1.76) / 6.02))
+
+
+def coherent_sine(record, cycles, amplitude, phase=0.3):
+    """A sine of exactly cycles periods over record samples."""
+    if np.gcd(int(record), int(cycles)) != 1:
+        raise ModelInputError("record and cycles must be coprime for a coherent test")
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(record) / record + phase)
+
+
+def nominal(converter):
+    """The same converter without offsets or noise."""
+    return replace(converter, coarse_offset=np.zeros(6), fine_offset=0.0, fine_noise=0.0, sampling_noise=0.0)
