@@ -497,3 +497,110 @@ budgets already listed for the bootstrap and the fine comparator. At
 slow_bcs the operating points of coarse_codes, coarse_fs, ladder and
 bootstrap converged only through ngspice's transient fallback, as at the
 locked slow corner.
+
+8. Error and noise model
+========================
+
+8.1 Equations
+-------------
+
+The model (``sopsar/model.py``) converts a differential input x exactly as
+the controller does. A unit switched on one side moves the differential
+top-plate voltage by Vref C / (Ctot + Cp), so every step carries the top-plate
+gain g = Ctot / (Ctot + Cp). The six coarse decisions are x > T_i + o_i, with
+T_i at -80, -48, -16, 16, 48 and 80 LSB and o_i the comparator's offset
+referred to the input. k = popcount(th) - 3, the P side switches max(k, 0) + e
+thermometer groups and the N side max(-k, 0) + e, with e = 1 for |k| <= 1.
+Six fine decisions follow on the residue plus the fine offset and a fresh
+noise draw, and each one switches the next binary group (16 to 1 units) down
+on the higher side. The code is 96 + 32k + F, clamped to 0..255.
+
+kT/C noise is drawn once a conversion with a differential sigma of
+sqrt(2 kT / Cs), where Cs is one side's array and top-plate parasitic. A
+mismatch draw gives every unit its own Gaussian error. StrongARM noise is not
+modelled, because it has no estimate yet.
+
+DNL is taken from the hits of a ramp of 1/64 LSB steps over codes 1 to 254,
+and INL is its running sum, which is the endpoint fit. ENOB comes from a
+three-parameter sine fit of 4096 samples holding 1793 cycles (8.755 MHz at
+20 MS/s) at -1 dBFS, as (SINAD - 1.76 dB) / 6.02 dB at the signal's own level.
+The sine histogram DNL undoes the arcsine density with T_c = -cos(pi P(code < c)).
+The comparison DAC is a plain binary array of 128, 64 down to 1 unit and one
+dummy, built from the same units.
+
+8.2 Parameter sources
+---------------------
+
+The model bench (``python3 -m sopsar.model_bench``) takes every parameter at
+its own corner, from the sources in the following table.
+
+=======================  ==========================================================
+parameter                source
+=======================  ==========================================================
+unit capacitance         cap_cmim area and perimeter terms of the kit's capacitor
+                         corner, on the unit size of the extracted array
+unit mismatch            the kit's ngspice cap_cmim mismatch model, 1 % um, which
+                         is 0.556 % for 1.8 x 1.8 um
+groups and Cp            cdac as extracted, wiring from top to a bottom net counted
+                         in that group, wiring to vrefp and substrate as Cp
+fine comparator noise    ``tb/blocks/finecmp_noise.sp`` run by the bench, a .noise
+                         estimate weighted by the integration window
+comparator offsets       ``tb/blocks/model_offsets.sp`` run by the bench with MOS
+                         mismatch, six StrongARMs and four fine comparators on
+                         -15..15 mV ramps
+coarse attenuation       coarse_th capacitors from the netlist and the StrongARM's
+                         input capacitance in reset from the same run
+=======================  ==========================================================
+
+Note that the extraction is made once, so the wiring and Cp (14.7 fF a side)
+do not follow the capacitor corner while the units do.
+
+8.3 Results
+-----------
+
+The following table gives the model's figures from ``signoff sim
+signoff/sopsar.toml model --corner C --samples 0`` at each corner, with the
+extracted array. Every run took about 2 minutes on one core.
+
+===========================  ========  ========  ========  ============
+figure                       typ       slow      fast      limit
+===========================  ========  ========  ========  ============
+enob_bits                    7.70      7.75      7.65      7.3
+dnl_p95_lsb, 500 draws       0.219     0.204     0.233     0.5
+inl_p95_lsb                  0.196     0.189     0.207
+binary_dnl_p95_lsb           0.174     0.174     0.174
+unit_cap_ff                  5.148     5.634     4.662
+top_gain                     0.979     0.981     0.977
+ktc_noise_uv                 108       91        123
+fine_noise_mv (.noise)       0.91      0.63      1.12
+coarse_attenuation           0.313     0.325     0.299
+coarse_offset_sigma_mv       8.9       9.4       7.9
+fine_offset_sigma_mv         6.2       4.1       9.0
+===========================  ========  ========  ========  ============
+
+The offset sigmas rest on six and four draws. The fine comparator's are above
+its 3.5 mV budget at every corner, but four draws are too few to settle it, so
+it is on the pending list. The segmented array's DNL is close to that of the
+binary DAC, because each thermometer step moves 32 units against a group of the
+same size.
+
+8.4 Agreement with the transistors
+----------------------------------
+
+The agree bench (``python3 -m sopsar.agree_bench``) runs ``tb/sine.sp`` at its
+corner, takes the codes and the fitted aperture with the sine bench's own
+code, and converts the same 16 inputs in the nominal model. At typ the
+aperture was 30 ps and the largest difference 1 LSB, with 7 of the 16 codes
+one apart. Every difference lies at the ends of the range, the model's code
+being one step closer to mid-scale. The transistors' gain is thus about 0.5 %
+above the model's g = 0.979, which fits top-plate capacitance outside the
+drawn array (bootstrap switches and the fine comparator's inputs) that the
+model leaves out. Slow and fast have not been run, at about 12 minutes each.
+
+8.5 Planted fault
+-----------------
+
+The planted fault cdac_31_units leaves b_t2 with 31 units in both the netlist
+generator and the layout script. On a patched copy at typ the model bench read
+31 units on b_t2 from the extraction and gave dnl_p95_lsb = 0.791 (model_dnl
+missed) and enob_bits = 7.12. The other corners were not run by hand.
