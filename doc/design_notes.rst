@@ -591,11 +591,13 @@ The agree bench (``python3 -m sopsar.agree_bench``) runs ``tb/sine.sp`` at its
 corner, takes the codes and the fitted aperture with the sine bench's own
 code, and converts the same 16 inputs in the nominal model. At typ the
 aperture was 30 ps and the largest difference 1 LSB, with 7 of the 16 codes
-one apart. Every difference lies at the ends of the range, the model's code
-being one step closer to mid-scale. The transistors' gain is thus about 0.5 %
-above the model's g = 0.979, which fits top-plate capacitance outside the
-drawn array (bootstrap switches and the fine comparator's inputs) that the
-model leaves out. Slow and fast have not been run, at about 12 minutes each.
+one apart. Five of them lie beyond 90 LSB from mid-scale, where the model's
+code is one step closer to mid-scale. The transistors' gain is thus about
+0.5 % above the model's g = 0.979, which fits top-plate capacitance outside
+the drawn array (bootstrap switches and the fine comparator's inputs) that the
+model leaves out. The other two are at +18.6 and -18.6 LSB, where the model's
+transition (18.54 LSB) lies within 0.05 LSB of the input. The run took 12
+minutes. Slow and fast have not been run.
 
 8.5 Planted fault
 -----------------
