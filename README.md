@@ -32,7 +32,7 @@ on that run's folders. The whole-converter rows simulate
 the drawn `cdac` and `cdac_drv` from their extraction and every other block as
 its transistor schematic (marked "extracted DAC"). The coarse flash and
 start-up rows simulate schematics, the flow rows come from the routed
-controller, and no figure comes from the model yet.
+controller, and the model rows come from the model.
 
 | row | figure | limit | source | result (typ / slow / fast) |
 |---|---|---|---|---|
@@ -64,7 +64,15 @@ controller, and no figure comes from the model yet.
 | lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow (0 at typ and fast outside CI, design notes 7.3) |
 | group_error (own, cdac) | ratio.group_error_lsb | at most 0.1 LSB | extracted array | 0.044 to 0.052 LSB (0.052 at fast) |
 | top_parasitic (own, cdac) | ratio.cp_pct | at most 5 % | extracted array | 1.89 to 2.25 % |
-| model_enob, model_dnl, model_agreement | model, agree | | | not built (pending) |
+| model_enob | model.enob_bits | at least 7.3 bit | model, extracted array | 7.70 / 7.75 / 7.65 bit |
+| model_enob_stretch | model.enob_bits | at least 7.6 bit | model, extracted array | 7.70 / 7.75 / 7.65 bit |
+| model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model, extracted array | 0.219 / 0.204 / 0.233 LSB |
+| model_agreement | agree.code_diff_lsb | at most 1 LSB | model against extracted DAC | 1 LSB at typ; slow and fast not run (pending) |
+
+The model rows were not part of that CI run. They come from `signoff sim
+signoff/sopsar.toml model --corner C --samples 0` at each corner and from one
+`agree` run at typ, on the commit that added the model (design notes,
+section 8).
 
 The five mismatch samples of the sine list their code error in sample order.
 The flow's 15 whole-chip density findings are printed apart and not counted
@@ -73,7 +81,9 @@ faults in the converter configuration (the +48 LSB pair on the -48 LSB taps,
 failing `coarse_decisions`, and the correction constant 97, failing
 `logic_mismatches`) and the one in the layout (a b_t3 unit on the b_t2 wire,
 failing LVS) were caught. The tap fault gave 5 to 6 wrong thermometer bits
-at the three corners and the constant fault 1958 mismatches.
+at the three corners and the constant fault 1958 mismatches. The fault of a 31-unit
+b_t2 group (cdac_31_units, aimed at model_dnl) came after that run. On a
+patched copy at typ only, the model bench gave a DNL of 0.791 LSB.
 
 The typical sine also printed an aperture delay of 30 ps
 (`sine.aperture_ps`) and a peak vrefp-vrefn deviation of 0.73 mV at the fine
