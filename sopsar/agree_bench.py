@@ -33,7 +33,7 @@ def main():
 
     # same inputs, same fitted aperture, nominal array of this corner
     inputs = codeerror.sine_inputs(sampled, params["amplitude"], params["frequency"], params["phase"], fit.aperture_s)
-    converter = model_bench.converter_nominal(corner, side, vref)
+    converter = model_bench.converter_nominal(side, vref)
     predicted = model.convert(inputs, converter)[0]
     difference = np.abs(predicted - np.asarray(codes))
 

@@ -35,14 +35,13 @@ class Side:
     thermometer: np.ndarray      # (draws, 3), T1..T3
     binary: np.ndarray           # (draws, 5), 16, 8, 4, 2, 1 units
     total: np.ndarray            # (draws,), array, dummy and top-plate parasitic
+    dummy: np.ndarray
+    parasitic: np.ndarray
 
     @property
     def gain(self):
         """Top-plate gain g = Ctot / (Ctot + Cp)."""
-        return (self.thermometer.sum(-1) + self.binary.sum(-1) + self.dummy) / self.total
-
-    dummy: np.ndarray = None
-    parasitic: np.ndarray = None
+        return (self.total - self.parasitic) / self.total
 
 
 def side(groups, dummy, parasitic, draws=1):

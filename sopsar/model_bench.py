@@ -3,6 +3,7 @@
 # ==========================================================================
 """Model ENOB and DNL at the corner that signoff gives, from this corner's own runs."""
 
+import os
 import sys
 import time
 
@@ -40,7 +41,7 @@ def drawn_side(side, draws, rng):
     return model.draw_side(side.units, side.unit_sigma, side.wiring, side.dummy, side.parasitic, draws, rng)
 
 
-def converter_nominal(corner, side, vref):
+def converter_nominal(side, vref):
     return model.Converter(nominal_side(side), nominal_side(side), vref=vref)
 
 
@@ -71,7 +72,7 @@ def main():
     started = time.perf_counter()
     try:
         corner = blockruns.corner_from_environment()
-        vref = float(blockruns.os.environ.get("SIGNOFF_VREFP", "1.0")) - float(blockruns.os.environ.get("SIGNOFF_VREFN", "0.0"))
+        vref = float(os.environ.get("SIGNOFF_VREFP", "1.0")) - float(os.environ.get("SIGNOFF_VREFN", "0.0"))
         caps, side = array(corner)
         noise = blockruns.fine_noise(corner)
         offsets = blockruns.comparator_offsets(corner, caps, OFFSET_SEED)
