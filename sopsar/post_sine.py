@@ -54,8 +54,8 @@ def decision_margin(waves, vdd, decisions):
     return min(margins)
 
 
-def counted_conversions(folder):
-    """Parameters, waves, sampling times and codes of the counted conversions."""
+def sine_conversions(folder):
+    """Parameters, waves, sampling edges, codes and endpoint fit of a sine run."""
     folder = Path(folder)
     params = read_params(folder / "params.txt", PARAMS)
     waves = read_waves(folder / "waves.txt")
@@ -63,21 +63,16 @@ def counted_conversions(folder):
     sampled, codes = conversions(waves, params["vdd"], params["period"], int(params["cycles"]))
     if len(codes) < warmup + count:
         raise BenchDataError(f"{len(codes)} conversions, {warmup + count} needed")
-    return params, waves, sampled[warmup:warmup + count], codes[warmup:warmup + count]
+    sampled, codes = sampled[warmup:warmup + count], codes[warmup:warmup + count]
 
-
-def endpoint_fit(folder):
-    """Endpoint fit of a sine run's counted codes."""
-    params, _, sampled, codes = counted_conversions(folder)
-    return codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
+    result = codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
+    return params, waves, sampled, codes, result
 
 
 def figures(folder):
-    params, waves, sampled, codes = counted_conversions(folder)
+    params, waves, sampled, codes, result = sine_conversions(folder)
     vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
     count = int(params["count"])
-
-    result = codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
     start = sampled[0]
     stop = start + count * cycles * period
     supply = average_power(waves, {"i_vdd": vdd}, start, stop)
