@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps tables netlists test pytest signoff sine clean
+.PHONY: all deps tables netlists test pytest signoff sine plots clean
 
 all: deps tables netlists ctrl layout
 
@@ -79,6 +79,10 @@ build/ctrl/sopsar_ctrl.so: $(CTRL_RTL)
 # nominal sine at typical; the mismatch samples run in make test
 sine: all
 	signoff sim signoff/sopsar.toml sine --corner typ --samples 0
+
+# datasheet plots from the run folders of the last signoff run
+plots: deps
+	PYTHONPATH=. $(PYTHON) tools/plots.py --runs build/signoff/sopsar/spec --out doc
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -6,6 +6,8 @@
 import os
 import sys
 import time
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +19,7 @@ NOISE_SEED     = 7
 OFFSET_SEED    = 11
 RECORD         = 4096
 CYCLES         = 1793            # 8.755 MHz at 20 MS/s, coprime with the record
+SAMPLE_RATE    = 20e6
 AMPLITUDE_DBFS = -1.0
 RAMP_STEP_LSB  = 1 / 64
 CHUNK          = 25
@@ -61,11 +64,30 @@ def dnl_draws(side, vref, rng, draws=DRAWS):
     return np.concatenate(peak_dnl), np.concatenate(peak_inl)
 
 
-def enob(converter, rng):
+def sine_codes(converter, rng):
     amplitude = 10 ** (AMPLITUDE_DBFS / 20) * 1.0
     inputs = model.coherent_sine(RECORD, CYCLES, amplitude)
-    codes = model.convert(inputs, converter, rng)[0]
-    return model.sine_fit(codes, CYCLES)
+    return model.convert(inputs, converter, rng)[0]
+
+
+def enob(converter, rng):
+    return model.sine_fit(sine_codes(converter, rng), CYCLES)
+
+
+# --------------------------------------------------------------------------
+# Plot data
+# --------------------------------------------------------------------------
+def write_csv(path, header, columns):
+    table = np.column_stack(columns)
+    np.savetxt(path, table, delimiter=",", header=",".join(header), comments="", fmt="%.6g")
+
+
+def spectrum(codes):
+    """Power of every bin up to fs/2 in dB against a full-scale sine."""
+    centred = np.asarray(codes, float) - np.mean(codes)
+    power = np.abs(np.fft.rfft(centred)) ** 2 / (centred.size / 2) ** 2 / 2
+    full_scale = (model.CODES / 2) ** 2 / 2
+    return 10 * np.log10(np.maximum(power / full_scale, 1e-30))
 
 
 def main():
@@ -89,10 +111,26 @@ def main():
     converter = model.Converter(drawn_side(side, 1, draw), drawn_side(side, 1, draw), vref=vref,
                                 coarse_offset=offsets.coarse, fine_offset=float(offsets.fine[0]),
                                 fine_noise=noise, sampling_noise=sampling)
-    fit = enob(converter, np.random.default_rng(NOISE_SEED))
+    codes = sine_codes(converter, np.random.default_rng(NOISE_SEED))
+    fit = model.sine_fit(codes, CYCLES)
     quiet = enob(model.nominal(converter), None)
     peak_dnl, peak_inl = dnl_draws(side, vref, np.random.default_rng(DRAW_SEED))
     binary = model.peak(model.binary_dac_dnl(unit, sigma, DRAWS, np.random.default_rng(DRAW_SEED)))
+
+    # the units alone, without the extracted wiring of each group
+    bare = replace(side, wiring={node: 0.0 for node in side.wiring})
+    peak_bare, _ = dnl_draws(bare, vref, np.random.default_rng(DRAW_SEED))
+
+    # plot data: the sine's draw without noise, its spectrum, every draw's peak DNL
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    dnl = model.ramp_dnl(model.convert(model.ramp(RAMP_STEP_LSB), model.nominal(converter)))[0]
+    inl = model.inl_from_dnl(dnl)[0]
+    write_csv(folder / "linearity.csv", ["code", "dnl_lsb", "inl_lsb"],
+              [np.arange(1, model.CODES - 1), dnl, inl[:-1]])
+    frequency = np.arange(RECORD // 2 + 1) * SAMPLE_RATE / RECORD
+    write_csv(folder / "spectrum.csv", ["frequency_hz", "power_dbfs"], [frequency[1:], spectrum(codes)[1:]])
+    write_csv(folder / "dnl_draws.csv", ["segmented_lsb", "binary_lsb", "units_only_lsb"],
+              [peak_dnl, binary, peak_bare])
 
     # parameters, each with its corner and source
     where = corner.describe()
@@ -122,6 +160,7 @@ def main():
         "dnl_max_lsb":         np.max(peak_dnl),
         "inl_p95_lsb":         np.percentile(peak_inl, 95),
         "binary_dnl_p95_lsb":  np.percentile(binary, 95),
+        "units_dnl_p95_lsb":   np.percentile(peak_bare, 95),
         **{name: value for name, value, _ in rows},
         "run_s":               time.perf_counter() - started,
     }

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sopsar import blockruns, model
+from sopsar import blockruns, model, model_bench
 
 UNIT = 5e-15
 IDEAL = {"b_t1": 32 * UNIT, "b_t2": 32 * UNIT, "b_t3": 32 * UNIT,
@@ -225,3 +225,12 @@ def test_garbled_or_missing_netlist_fails(tmp_path):
 def test_corner_without_signoff_fails():
     with pytest.raises(blockruns.RunError):
         blockruns.corner_from_environment({})
+
+
+def test_spectrum_reads_a_sine_at_its_level_and_bin():
+    record, cycles = 4096, 1793
+    codes = 127.5 + 0.5 * 128 * np.sin(2 * np.pi * cycles * np.arange(record) / record)
+    power = model_bench.spectrum(codes)
+    assert np.argmax(power) == cycles
+    assert power[cycles] == pytest.approx(-6.02, abs=0.01)
+    assert np.delete(power, cycles).max() < -200
