@@ -41,7 +41,10 @@ The findings of the first review are listed in the following table.
      - High
      - Fine offset sigma of at most 3.5 mV, offsets added in quadrature, which
        leaves 17 mV of the 125 mV redundancy for noise.
-     - Pending: model ramp with offsets at 4 sigma.
+     - The model bench's ramps with every coarse offset at 4 sigma (all one
+       way, the other way and alternating) and the fine offset at 4 sigma of
+       that corner's own draws, rows ``offset_missing_codes`` and
+       ``offset_inl`` at every corner.
    * - R3
      - A planted swap of the t7 and t9 taps moves no row.
      - High
@@ -54,7 +57,8 @@ The findings of the first review are listed in the following table.
      - Medium
      - The fault is planted in the netlist and the layout script and caught by
        the model's DNL row.
-     - Pending: needs the model. The array is drawn (``signoff/cdac.toml``).
+     - ``[[fault]]`` ``cdac_31_units``, failing ``model_dnl``. On a patched
+       copy at typ the model gave 0.791 LSB.
    * - R5
      - Coarse comparator inputs leave the rails at full scale with a high
        attenuation and a low common mode.

@@ -74,6 +74,21 @@ def enob(converter, rng):
     return model.sine_fit(sine_codes(converter, rng), CYCLES)
 
 
+def offset_ramp(side, vref, coarse_sigma, fine_sigma, sigmas=4.0):
+    """Missing codes and peak INL on a ramp with every offset at sigmas, in both directions and alternating."""
+    missing, worst = 0, 0.0
+    patterns = [np.ones(6), -np.ones(6), np.array([1, -1] * 3), np.array([-1, 1] * 3)]
+    for coarse_signs in patterns:
+        for fine_sign in (1, -1):
+            converter = model.Converter(nominal_side(side), nominal_side(side), vref=vref,
+                                        coarse_offset=coarse_signs * sigmas * coarse_sigma,
+                                        fine_offset=fine_sign * sigmas * fine_sigma)
+            dnl = model.ramp_dnl(model.convert(model.ramp(RAMP_STEP_LSB), converter))
+            missing += int(np.count_nonzero(dnl <= -1))
+            worst = max(worst, float(model.peak(model.inl_from_dnl(dnl))[0]))
+    return missing, worst
+
+
 # --------------------------------------------------------------------------
 # Plot data
 # --------------------------------------------------------------------------
@@ -116,6 +131,11 @@ def main():
     quiet = enob(model.nominal(converter), None)
     peak_dnl, peak_inl = dnl_draws(side, vref, np.random.default_rng(DRAW_SEED))
     binary = model.peak(model.binary_dac_dnl(unit, sigma, DRAWS, np.random.default_rng(DRAW_SEED)))
+
+    # every comparator offset at 4 sigma of this corner's draws
+    coarse_sigma = float(np.std(offsets.coarse, ddof=1))
+    fine_sigma = float(np.std(offsets.fine, ddof=1))
+    offset_missing, offset_inl = offset_ramp(side, vref, coarse_sigma, fine_sigma)
 
     # the units alone, without the extracted wiring of each group
     bare = replace(side, wiring={node: 0.0 for node in side.wiring})
@@ -161,6 +181,8 @@ def main():
         "inl_p95_lsb":         np.percentile(peak_inl, 95),
         "binary_dnl_p95_lsb":  np.percentile(binary, 95),
         "units_dnl_p95_lsb":   np.percentile(peak_bare, 95),
+        "offset4_missing":     offset_missing,
+        "offset4_inl_lsb":     offset_inl,
         **{name: value for name, value, _ in rows},
         "run_s":               time.perf_counter() - started,
     }
