@@ -316,6 +316,25 @@ sampling edges by order refused the run. Codes are now paired by latency
 (``sopsar/waves.py``), which gave the same figures on every sine and ripple
 run of that sign-off.
 
+The next sign-off took 69 minutes, so four more changes were made, each
+checked on one run.
+
+- Every sine transient now ends about ten nanoseconds after the valid pulse
+  of its last counted code (sine 975 ns, sine5 3560 ns, sine28 715 ns).
+- The ripple bench keeps three clean and eight rippled conversions. Their
+  7 MHz phases still leave no gap wider than a quarter of a period. The typ
+  run gave 128 in all eleven conversions in 586 s.
+- sine5 returned to the trapezoidal method at a 100 ps step limit. At the slow
+  corner, where it had stopped before, it gave the same sixteen codes as the
+  gear run of the last sign-off, in 1313 s against about 2200 s.
+- With any XSPICE device in a circuit ngspice lowers trtol from 7 to 1, which
+  halves its time step. ``set xtrtol=7`` ran the typical sine in 398 s
+  against 732 s, but 5 of the 16 codes moved by one, so it was not taken.
+  ``xtrtol`` of 2 and 3, run on the gated controller of section 6.4,
+  differed from each other in two codes. The codes of this converter sit
+  close enough to their transitions that the simulator's own time-step
+  error reaches one code, which the model agreement of section 8 shows too.
+
 5.3 One conversion short
 ------------------------
 
@@ -645,9 +664,19 @@ fine_offset_sigma_mv         6.2       4.1       9.0
 
 The offset sigmas rest on six and four draws. The fine comparator's are above
 its 3.5 mV budget at every corner, but four draws are too few to settle it, so
-it is on the pending list. The segmented array's DNL is close to that of the
-binary DAC, because each thermometer step moves 32 units against a group of the
-same size.
+it is on the pending list.
+
+The segmented array's DNL is above that of the binary DAC because of the
+drawn wiring. Every group carries about 6 % of extra top-plate wiring
+capacitance, which the thermometer groups and the binary groups do not share
+in exact proportion, so the nominal extracted array already has -0.139 LSB
+of DNL at codes 111 and 144 (the +-16 LSB thresholds) and -0.123 LSB at 46
+and 209. The units alone, without the wiring, give 0.118 LSB at the 95th
+percentile against the binary DAC's 0.174 LSB (``units_dnl_p95_lsb`` at typ).
+
+With every coarse offset at 4 sigma of the corner's draws (all one way, the
+other way and alternating) and the fine offset at 4 sigma, the model's ramp
+showed no missing code and a peak INL of 0.114 LSB at typ.
 
 8.4 Agreement with the transistors
 ----------------------------------
