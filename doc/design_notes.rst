@@ -600,7 +600,10 @@ noise draw, and each one switches the next binary group (16 to 1 units) down
 on the higher side. The code is 96 + 32k + F, clamped to 0..255.
 
 kT/C noise is drawn once a conversion with a differential sigma of
-sqrt(2 kT / Cs), where Cs is one side's array and top-plate parasitic. A
+sqrt(2 kT / Cs), where Cs is one side's array and top-plate parasitic. The
+bootstrap's peak track error is drawn with the sample as if it were an rms
+error, and the DAC's worst residue 1.2 ns after a switch edge likewise at
+every fine decision after the first, which overstates both. A
 mismatch draw gives every unit its own Gaussian error. StrongARM noise is not
 modelled, because it has no estimate yet.
 
@@ -634,6 +637,9 @@ comparator offsets       ``tb/blocks/model_offsets.sp`` run by the bench with MO
                          -15..15 mV ramps
 coarse attenuation       coarse_th capacitors from the netlist and the StrongARM's
                          input capacitance in reset from the same run
+track error              ``tb/blocks/bootstrap.sp`` run by the bench
+DAC residue              ``tb/blocks/cdac_drv.sp`` run by the bench on the
+                         extracted array and drivers
 =======================  ==========================================================
 
 Note that the extraction is made once, so the wiring and Cp (14.7 fF a side)

@@ -79,7 +79,9 @@ The findings of the first review are listed in the following table.
      - Medium
      - Bootstrap track error and DAC residue of at most 0.1 LSB, fine offset
        drift over common mode of at most 0.5 mV.
-     - Pending: model ENOB from the block benches.
+     - The model bench runs ``tb/blocks/bootstrap.sp`` and
+       ``tb/blocks/cdac_drv.sp`` at its corner and draws their peak track
+       error and worst residue as rms errors in the ENOB of ``model_enob``.
    * - R8
      - 26 whole-circuit transients exceed the 30 minute CI aim.
      - Medium

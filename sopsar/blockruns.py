@@ -342,3 +342,28 @@ def comparator_offsets(corner, caps, seed):
     attenuation = sampling / (sampling + fixed + input_cap)
     raw = referred(coarse_times)
     return Offsets(raw, raw / attenuation, referred(fine_times), attenuation, input_cap)
+
+
+# --------------------------------------------------------------------------
+# Sampling and DAC settling runs
+# --------------------------------------------------------------------------
+def track_error(corner):
+    """Bootstrap track error at 8.75 MHz after a fitted delay and gain (LSB, peak)."""
+    body = inline(ROOT / "tb/blocks/bootstrap.sp")
+    figures = run_ngspice(deck("* bootstrap track error for the model", corner, body),
+                          corner.folder / "bootstrap", "bootstrap")
+    (error,) = need(figures, ["track_err_lsb"], "bootstrap")
+    if not 0 <= error < 100:
+        raise RunError(f"bootstrap: a measure failed (track_err_lsb = {error:g})")
+    return error
+
+
+def dac_residue(corner):
+    """Worst DAC residue 1.2 ns after a switch edge (LSB)."""
+    body = inline(ROOT / "tb/blocks/cdac_drv.sp")
+    figures = run_ngspice(deck("* DAC residue for the model", corner, body),
+                          corner.folder / "residue", "cdac_drv")
+    (residue,) = need(figures, ["residue_lsb"], "cdac_drv")
+    if not 0 <= residue < 100:
+        raise RunError(f"cdac_drv: residue_lsb = {residue:g} is no settled figure")
+    return residue

@@ -88,6 +88,8 @@ class Converter:
     fine_offset: float = 0.0             # V at the fine comparator input
     fine_noise: float = 0.0              # V rms a decision
     sampling_noise: float = 0.0          # V rms differential, kT/C
+    track_error: float = 0.0             # V rms, bootstrap track error taken as random
+    settling_error: float = 0.0          # V rms a decision, DAC residue taken as random
 
     @property
     def draws(self):
@@ -127,6 +129,8 @@ def convert(inputs, converter, rng=None):
     held = np.broadcast_to(inputs, shape).copy()
     if rng is not None and converter.sampling_noise > 0:
         held += converter.sampling_noise * rng.standard_normal(shape)
+    if rng is not None and converter.track_error > 0:
+        held += converter.track_error * rng.standard_normal(shape)
 
     # coarse flash
     offsets = np.zeros(6) if converter.coarse_offset is None else np.asarray(converter.coarse_offset, float)
@@ -150,6 +154,8 @@ def convert(inputs, converter, rng=None):
         seen = top + converter.fine_offset
         if rng is not None and converter.fine_noise > 0:
             seen = seen + converter.fine_noise * rng.standard_normal(shape)
+        if rng is not None and converter.settling_error > 0 and decision > 0:
+            seen = seen + converter.settling_error * rng.standard_normal(shape)
         higher = seen > 0
         fine += higher.astype(int) << (5 - decision)
         if decision < 5:
@@ -283,4 +289,5 @@ def coherent_sine(record, cycles, amplitude, phase=0.3):
 
 def nominal(converter):
     """The same converter without offsets or noise."""
-    return replace(converter, coarse_offset=np.zeros(6), fine_offset=0.0, fine_noise=0.0, sampling_noise=0.0)
+    return replace(converter, coarse_offset=np.zeros(6), fine_offset=0.0, fine_noise=0.0, sampling_noise=0.0,
+                   track_error=0.0, settling_error=0.0)

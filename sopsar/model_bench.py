@@ -113,6 +113,8 @@ def main():
         caps, side = array(corner)
         noise = blockruns.fine_noise(corner)
         offsets = blockruns.comparator_offsets(corner, caps, OFFSET_SEED)
+        track_lsb = blockruns.track_error(corner)
+        residue_lsb = blockruns.dac_residue(corner)
     except blockruns.RunError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -123,9 +125,12 @@ def main():
     nominal = nominal_side(side)
     sampling = model.sampling_noise(corner.temp, nominal.total, nominal.total)
     draw = np.random.default_rng(DRAW_SEED + 1)
+    # Peak track error and worst residue are drawn as rms errors, which
+    # overstates both.
     converter = model.Converter(drawn_side(side, 1, draw), drawn_side(side, 1, draw), vref=vref,
                                 coarse_offset=offsets.coarse, fine_offset=float(offsets.fine[0]),
-                                fine_noise=noise, sampling_noise=sampling)
+                                fine_noise=noise, sampling_noise=sampling,
+                                track_error=track_lsb * model.LSB_V, settling_error=residue_lsb * model.LSB_V)
     codes = sine_codes(converter, np.random.default_rng(NOISE_SEED))
     fit = model.sine_fit(codes, CYCLES)
     quiet = enob(model.nominal(converter), None)
@@ -162,6 +167,8 @@ def main():
         ("top_gain",               nominal.gain[0],                     "extracted array"),
         ("ktc_noise_uv",           sampling * 1e6,                      "kT/C of the extracted array"),
         ("fine_noise_mv",          noise * 1e3,                         "fine comparator .noise estimate, schematic"),
+        ("track_error_lsb",        track_lsb,                           "bootstrap track error, peak, schematic"),
+        ("dac_residue_lsb",        residue_lsb,                         "cdac_drv residue 1.2 ns after a switch edge, extracted array and drivers"),
         ("coarse_attenuation",     offsets.attenuation,                 "coarse_th capacitors and StrongARM input, schematic"),
         ("coarse_offset_sigma_mv", np.std(offsets.coarse, ddof=1) * 1e3, "six StrongARM draws, schematic"),
         ("coarse_offset_max_mv",   np.max(np.abs(offsets.coarse)) * 1e3, "six StrongARM draws, schematic"),
