@@ -234,3 +234,23 @@ def test_spectrum_reads_a_sine_at_its_level_and_bin():
     assert np.argmax(power) == cycles
     assert power[cycles] == pytest.approx(-6.02, abs=0.01)
     assert np.delete(power, cycles).max() < -200
+
+
+def test_track_error_adds_its_own_power():
+    record, cycles = 4096, 1793
+    inputs = model.coherent_sine(record, cycles, 0.95)
+    ideal = converter()
+    rough = model.Converter(ideal.positive, ideal.negative, track_error=model.LSB_V)
+    quiet = model.sine_fit(model.convert(inputs, ideal)[0], cycles)
+    noisy = model.sine_fit(model.convert(inputs, rough, np.random.default_rng(3))[0], cycles)
+    # 1 LSB rms on top of 1/sqrt(12) LSB of quantisation
+    expected = np.log2(np.sqrt(1 + 1 / 12) / np.sqrt(1 / 12))
+    assert quiet.enob_bits - noisy.enob_bits == pytest.approx(expected, abs=0.15)
+
+
+def test_settling_error_is_left_out_without_a_generator():
+    inputs = model.ramp(1 / 8) * 0.9
+    ideal = converter()
+    rough = model.Converter(ideal.positive, ideal.negative, settling_error=5 * model.LSB_V)
+    assert np.array_equal(model.convert(inputs, ideal), model.convert(inputs, rough))
+    assert not np.array_equal(model.convert(inputs, ideal), model.convert(inputs, rough, np.random.default_rng(1)))
