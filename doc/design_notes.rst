@@ -320,7 +320,7 @@ The next sign-off took 69 minutes, so four more changes were made, each
 checked on one run.
 
 - Every sine transient now ends about ten nanoseconds after the valid pulse
-  of its last counted code (sine 975 ns, sine5 3560 ns, sine28 715 ns).
+  of its last counted code (sine 975 ns, sine5 3740 ns, sine28 715 ns).
 - The ripple bench keeps three clean and eight rippled conversions. Their
   7 MHz phases still leave no gap wider than a quarter of a period. The typ
   run gave 128 in all eleven conversions in 586 s.
@@ -697,7 +697,9 @@ code is one step closer to mid-scale. The transistors' gain is thus about
 the drawn array (bootstrap switches and the fine comparator's inputs) that the
 model leaves out. The other two are at +18.6 and -18.6 LSB, where the model's
 transition (18.54 LSB) lies within 0.05 LSB of the input. The run took 12
-minutes. Slow and fast have not been run.
+minutes. On the gated controller of section 6.4, ``signoff sim ... agree``
+gave 1 LSB at slow (4 of 16 codes one apart) and 1 LSB at fast (8 of 16), so
+the row is met at every corner with no margin.
 
 8.5 Planted fault
 -----------------
