@@ -387,6 +387,8 @@ at the slow Liberty corner, 0.581 ns at typical and 0.382 ns at fast, on the
 present controller. The d_cosim delay takes the figure that matches the supply
 (1.08, 1.2 or 1.32 V). The slow corner's sine scored 0 LSB with an earlier
 figure of 0.943 ns, before the comparator changes of sections 3.3 and 3.7.
+The gated controller of section 6.4 raised the figures to 1.084, 0.691 and
+0.447 ns.
 
 6. Controller flow
 ==================
@@ -410,7 +412,8 @@ The StrongARM of section 3.3 moved the coarse window to 0.42 to 1.26 ns, and
 setup fell to -0.057 ns. Registering a count in place of k gained only 0.011
 ns, because the path still ran through the popcount. The thermometer groups
 are now bounds on the count built from the counts of each half of th, and th
-itself is registered for the output code. Setup holds by 0.152 ns with the new
+itself is registered for the output code (the gated controller of section 6.4
+takes the count from tp and tn instead). Setup holds by 0.152 ns with the new
 window. The fine decisions of section 3.7 arrive 0.32 to 1.54 ns after the
 falling edge and have a window of their own.
 
@@ -423,7 +426,7 @@ Synthesis with ``-noabc`` turned the popcount into a chain of adders and gave
 6.3 Controller clock power
 --------------------------
 
-The 47 flip-flops on a free-running 200 MHz clock take 0.62 mW with no data
+The 53 flip-flops on a free-running 200 MHz clock take 0.62 mW with no data
 toggling, 0.48 mW of it in their clock pins. The routed figure of 0.84 mW is
 over the 400 uW budgeted for the controller, although the 1.5 mW total
 holds with the analog power. Section 6.4 gives the fix.
@@ -491,8 +494,14 @@ clk_to_out_fast_ns               0.382         0.447
 
 Of the 0.290 mW, the registers take 0.18 mW, the
 gates 0.05 mW and the input and repair buffers 0.03 mW. The d_cosim delay of
-``cells/sopsar_ctrl.spice`` takes the new clock-to-output figures. The
-whole-converter benches have not been run with them.
+``cells/sopsar_ctrl.spice`` takes the new clock-to-output figures, and
+every whole-converter run of the sign-off in the README (section 1) uses
+them.
+
+The propagated figure is OpenSTA's vectorless estimate. It rests on 0.2
+transitions a cycle at the inputs (which overstates rst_n and lp) and on the
+tool's own propagation through the registers, not on the activity of a
+simulated conversion.
 
 7. Runs outside CI
 ==================
