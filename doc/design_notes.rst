@@ -320,7 +320,8 @@ The next sign-off took 69 minutes, so four more changes were made, each
 checked on one run.
 
 - Every sine transient now ends about ten nanoseconds after the valid pulse
-  of its last counted code (sine 975 ns, sine5 3740 ns, sine28 715 ns).
+  of its last counted code and after the power window of sixteen conversions
+  from the first counted sample (sine 975 ns, sine5 3760 ns, sine28 715 ns).
 - The ripple bench keeps three clean and eight rippled conversions. Their
   7 MHz phases still leave no gap wider than a quarter of a period. The typ
   run gave 128 in all eleven conversions in 586 s.

@@ -161,6 +161,7 @@ On a fresh machine of the kind this project runs on (IHP SG13G2 under
 ```
 make            # installs the Python requirements, builds the tables, the controller and the layout, runs the nominal sine at typical
 make test       # pytest, then signoff run on every configuration in signoff/
+make plots      # the datasheet's plots from the run folders of the last make test
 ```
 
 Both were run in clean clones of commit 7d056cb with an empty HOME: `make`
@@ -181,8 +182,8 @@ The project is laid out as follows.
 | layout/ | the gdstk script of the DAC array and drivers, and the kit device generator |
 | rtl/ | the conversion controller and its co-simulation wrapper |
 | tb/ | converter benches; tb/blocks/ holds the block benches, run with the development configurations tb/*.toml (tb/crossings.toml for the corner crossings) |
-| sopsar/ | Python measurement code used as bench post-processing |
-| tools/ | the gm/ID, switch and delay table sweep, the cdac netlist generator, the layout picture, the flow and logic bench scripts |
+| sopsar/ | Python measurement code used as bench post-processing, and the error and noise model with its two command benches |
+| tools/ | the gm/ID, switch and delay table sweep, the cdac netlist generator, the layout picture, the datasheet plots, the flow and logic bench scripts |
 | tests/ | pytest cases and planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review record, design notes and the layout picture |
+| doc/ | datasheet with its plots, design review record, design notes and the layout picture |
