@@ -45,7 +45,7 @@ def read_figures(log):
             unparsed.add(name)
             continue
         found[name] = float(value)
-    errors += [f"{log}: {name} missing" for name in FIGURES if name not in found | unparsed]
+    errors += [f"{log}: {name} missing" for name in FIGURES if name not in found.keys() | unparsed]
     if not errors and found["failed_meas"] != 0:
         errors.append(f"{log}: {found['failed_meas']:g} measures failed")
     if not errors and found["search_clipped"] != 0:
