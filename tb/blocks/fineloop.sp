@@ -176,7 +176,7 @@ cw_fine_o fine   vss    5f
 
 .control
 set num_threads=1
-save vdd clk_buf smp fine_clk fine fine_p fine_n topp topn bp4 acc vbp
+save vdd clk_buf smp fine_clk fine fine_p fine_n topp topn bp4 acc vbp xfine.d1 xfine.d2
 tran 10p 1.74u 0 100p
 
 meas tran vsupply avg v(vdd) from=600n to=700n
@@ -186,6 +186,7 @@ let failed = 0
 let vdiff = v(topp) - v(topn)
 let vcom = (v(topp) + v(topn))/2
 let win = v(fine_p) + v(fine_n)
+let drains = (v(xfine.d1) + v(xfine.d2))/2
 
 * The first conversion samples one period after the clock starts, so
 * conversion j starts where smp falls for the jth time. Its decision i
@@ -203,6 +204,8 @@ let dmax = 0
 let odmin = 1
 let wrong = 0
 let sat = 0
+let headhi = -1
+let headlo = -1
 let j = 1
 while j < 21
   let tsmp = -1
@@ -280,6 +283,20 @@ while j < 21
         if dns > dmax
           let dmax = dns
         end
+
+        * pair drains above their gates where the outputs cross
+        let dtrip = -10
+        meas tran dtrip find drains at=$&td
+        if dtrip < -5
+          let failed = failed + 1
+        end
+        let head = dtrip - c0
+        if phase eq 0 and head > headhi
+          let headhi = head
+        end
+        if phase eq 1 and head > headlo
+          let headlo = head
+        end
         if phase eq 0
           let od = abs(v0 - (lohi + hilo)/2)
         else
@@ -317,6 +334,16 @@ meas tran vbias0 avg v(vbp) from=700n to=750n
 meas tran vbias1 avg v(vbp) from=1.69u to=1.74u
 let vbp_drift = abs(vbias1 - vbias0)*1e3
 
+* tail bias during each search, so a drift is not read as a common-mode change
+let vbphi = -10
+let vbplo = -10
+meas tran vbphi avg v(vbp) from=750n to=1.15u
+meas tran vbplo avg v(vbp) from=1.25u to=1.65u
+if vbphi < -5 or vbplo < -5
+  let failed = failed + 1
+end
+let vbp_shift = (vbphi - vbplo)*1e3
+
 echo "offset_hi_mv = $&offhi"
 echo "offset_lo_mv = $&offlo"
 echo "offset_change_mv = $&offchange"
@@ -332,6 +359,9 @@ echo "overdrive_min_mv = $&odminmv"
 echo "wrong_1mv = $&wrong"
 echo "search_clipped = $&sat"
 echo "vbp_drift_mv = $&vbp_drift"
+echo "vbp_search_shift_mv = $&vbp_shift"
+echo "drain_over_gate_hi_v = $&headhi"
+echo "drain_over_gate_lo_v = $&headlo"
 echo "failed_meas = $&failed"
 .endc
 .end
