@@ -167,6 +167,102 @@ plate) and 1.0 mV common mode, nominal at typ. The cause of the failure of
 section 3.6 in the converter was not confirmed: the stronger-precharge cell
 resolved correctly on the fine-loop bench at typ and 0.28 V.
 
+3.8 Fine comparator in its loop over mismatch
+---------------------------------------------
+
+The fine-loop bench (``tb/blocks/fineloop.sp``) holds the comparator on the
+floating top plates of both DAC halves, with their drivers, the bias, the
+clock gating, the NOR latch and the co-simulated controller. A binary search
+on the first fine decision finds the top-plate threshold to 0.12 mV, at a
+top-plate common mode of 0.299 V and again at -0.022 V. Two trials 1.12 mV
+either side of each threshold give the decision time, from the comparator
+clock at mid-rail to the sum of its outputs at mid-rail. The kick is the
+largest differential top-plate step across one decision, from 20 ps before
+the clock falls to 0.4 ns after it rises while the DAC is held, and is turned
+into charge with 680 fF a plate.
+
+Ten mismatch samples were run at typ in three groups, to keep to three
+simulations at once: ``signoff sim tb/fineloop.toml fineloop --corner typ
+--samples 4 -j 2`` (seeds 1 to 4), the same with ``--seed 1`` (seeds 10001
+to 10004), and ``--samples 2 --seed 2 -j 1`` (seeds 20001 and 20002). The
+nominal rows come from ``--samples 0`` at typ and at slow. Every search
+closed within its range, every 1 mV trial decided the right way and every
+measure ran. ``tools/fineloop_stats.py`` collects the figures, which the
+following table gives per run. The change is the offset at 0.30 V less the
+offset at -0.02 V.
+
+==============  ==========  ==========  ==========  ========  ========  ==========
+Run             Offset at   Offset at   Change      Kick      Kick      Decision
+                0.30 V      -0.02 V                                     at 1 mV
+                (mV)        (mV)        (mV)        (mV)      (fC)      (ns)
+==============  ==========  ==========  ==========  ========  ========  ==========
+seed 1          7.63        19.13       -11.50      0.600     0.204     0.469
+seed 2          2.58        2.02        0.57        0.503     0.171     0.458
+seed 3          3.13        4.70        -1.57       0.521     0.177     0.463
+seed 4          -8.14       -8.39       0.26        0.519     0.176     0.474
+seed 10001      1.98        6.00        -4.02       0.536     0.182     0.460
+seed 10002      1.04        1.66        -0.62       0.510     0.173     0.460
+seed 10003      -1.38       -8.74       7.36        0.573     0.195     0.454
+seed 10004      -3.82       -7.69       3.87        0.540     0.183     0.451
+seed 20001      -1.05       -3.11       2.06        0.540     0.184     0.450
+seed 20002      4.19        9.41        -5.22       0.560     0.190     0.458
+nominal, typ    0.03        0.03        0.00        0.507     0.172     0.457
+nominal, slow   0.03        0.03        0.00        1.004     0.341     1.059
+==============  ==========  ==========  ==========  ========  ========  ==========
+
+The following table sets the ten samples against the budgets.
+
+==================================  ===============  ==========
+Figure                              Ten samples      Budget
+==================================  ===============  ==========
+offset mean at 0.30 V               0.62 mV
+offset sigma at 0.30 V              4.44 mV          3.5 mV
+offset mean at -0.02 V              1.50 mV
+offset sigma at -0.02 V             8.90 mV          3.5 mV
+offset change, largest              11.50 mV         0.5 mV
+offset change, sigma                5.21 mV
+kick per decision, largest          0.60 mV, 0.20 fC
+common-mode kick, largest           2.32 mV
+decision at 1 mV, typ               0.474 ns         1.0 ns
+decision at 1 mV, slow (nominal)    1.059 ns         1.2 ns
+==================================  ===============  ==========
+
+The decision time and the kick are well within their budgets. The offset
+misses its sigma at both common modes, and its change reaches 23 times its
+budget. In nine of the ten samples the offset is larger at -0.02 V, mostly by
+1.5 to 3 times, and its sigma doubles. This is what a loss of pair gain at
+the low common mode would give, because the mismatch behind the pair is then
+divided by a smaller gain. The block bench gave 0.9 to 3.7 mV of change over
+four samples (section 3.7). The two decks draw their mismatch differently, so
+their samples do not correspond. Nominal at typ the kick is now 0.51 mV
+differential and 2.1 mV common mode, against 0.55 mV and 1.0 mV from the
+earlier run quoted in section 3.7. At slow it is 1.00 mV (0.34 fC).
+
+vbp falls by 14 to 16 mV between the first and the last conversion of every
+run (12.6 mV at slow), so the tail current is not the same in the two
+searches. The bench now prints vbp averaged over each search and the mean of
+the pair drains where the outputs cross. Seeds 1 and 2 were run again with it
+(``--samples 2 -j 2``) and gave the same offsets. vbp sits 4.9 and 5.3 mV
+lower in the low common-mode search, roughly 5 % more tail current. That is
+far too little to explain changes of several millivolts, but it is not
+negligible against the 0.5 mV budget. The drains stand 0.38 to 0.40 V above
+the gates at 0.30 V and 0.69 to 0.72 V above them at -0.02 V, so at the low
+common mode the pair is well into triode by the time the latch has decided.
+
+The fast corner, mismatch at slow and fast, and more than ten samples were
+not run on this bench. Its transient is noiseless, so the noise budget is
+still judged by the estimate of section 3.4. The gate capacitance is not
+measured here.
+
+The comparator is not changed, because the whole converter is being verified
+on the present cell, and no small change has been found. The latch trips
+when the drains reach an NMOS threshold, which at -0.02 V is likely to lie
+above the triode edge of the pair. This was not measured at the start of
+regeneration. Lowering the trip level or letting the latch respond
+to the drain difference rather than the drain level would need a new latch,
+and a larger pair for the sigma at 0.30 V would add to the gate capacitance
+that already misses its budget (section 3.5). Both are open.
+
 4. Sampling front end and ladder
 ================================
 
