@@ -212,20 +212,20 @@ nominal, slow   0.03        0.03        0.00        1.004     0.341     1.059
 
 The following table sets the ten samples against the budgets.
 
-==================================  ===============  ==========
-Figure                              Ten samples      Budget
-==================================  ===============  ==========
+==================================  ==================  ==========
+Figure                              Ten samples         Budget
+==================================  ==================  ==========
 offset mean at 0.30 V               0.62 mV
-offset sigma at 0.30 V              4.44 mV          3.5 mV
+offset sigma at 0.30 V              4.44 mV             3.5 mV
 offset mean at -0.02 V              1.50 mV
-offset sigma at -0.02 V             8.90 mV          3.5 mV
-offset change, largest              11.50 mV         0.5 mV
+offset sigma at -0.02 V             8.90 mV             3.5 mV
+offset change, largest              11.50 mV            0.5 mV
 offset change, sigma                5.21 mV
 kick per decision, largest          0.60 mV, 0.20 fC
 common-mode kick, largest           2.32 mV
-decision at 1 mV, typ               0.474 ns         1.0 ns
-decision at 1 mV, slow (nominal)    1.059 ns         1.2 ns
-==================================  ===============  ==========
+decision at 1 mV, typ               0.474 ns            1.0 ns
+decision at 1 mV, slow (nominal)    1.059 ns            1.2 ns
+==================================  ==================  ==========
 
 The decision time and the kick are well within their budgets. The offset
 misses its sigma at both common modes, and its change reaches 23 times its
