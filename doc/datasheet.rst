@@ -87,5 +87,185 @@ process corners                tt, ss, ff         ss at 1.08 V and -40 C,
 =============================  =================  ===========================
 
 The measured input range is narrower than the nominal one. The top-plate
-parasitic gives the codes a gain of G over the input, so the codes clamp at
-0 and 255 for a differential input beyond +-1 V / G.
+parasitic gives the codes a gain G over the input, so the codes clamp at 0 and
+255 for a differential input beyond +-1 V / G. The following table gives G
+from the endpoint fits of the 20 MS/s sine (extracted DAC).
+
+=============  ========  ========  ========
+figure         typ       slow      fast
+=============  ========  ========  ========
+code gain G    1.024     1.022     1.031
+clamp input    +-0.976 V +-0.979 V +-0.970 V
+=============  ========  ========  ========
+
+5. Timing
+=========
+
+A conversion takes ten clock cycles, c0 to c9, as given in the following
+table. Cycles are counted from the rising clock edge. The comparators decide
+in the low half of a cycle and the DAC settles in the high half.
+
+=========  ===================================================================
+cycle      event
+=========  ===================================================================
+c8 to c0   track: DAC bottom plates on vrefp, coarse bottom plates on the input
+c1 rise    smpe opens the coarse top plates, then smp opens the bootstrapped
+           switches (the sampling instant)
+c1 low     the six StrongARMs fire on the held coarse samples
+c2 rise    the thermometer code is registered and the thermometer groups switch
+c2 to c7   six fine decisions, one a cycle in the low half, each registered
+           at the next rising edge, which switches the next binary group
+c8 rise    last fine bit registered, DAC reset, track starts
+c9 rise    d[7:0] is updated and valid goes high for one clock period
+=========  ===================================================================
+
+The code of the input sampled at a c1 rising edge appears on d at the c9
+rising edge of the same conversion, eight clock periods later (40 ns at
+20 MS/s), and stays until the next valid pulse. The benches read d at the
+falling edge of valid.
+
+After rst_n rises the first conversion samples at the second rising clock
+edge. The bias filter is bypassed through the first two conversions, and the
+benches count codes from the third conversion on.
+
+lp is taken at the c8 rising edge. The two conversions that follow a change
+of lp, and any conversion sampled while the pin differs from the registered
+value, keep valid low and leave d unchanged, while the bias and the ladder
+settle. The clock should be changed together with lp.
+
+6. Electrical characteristics
+=============================
+
+The following table gives the characteristics at the three corners: typ (tt,
+1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff,
+1.32 V, 85 C, best-case passives). Every figure comes from one sign-off run,
+``.ci/run`` in a clean clone of commit cca050f with an empty HOME. Transistor
+figures simulate every block as its transistor schematic, except the DAC
+array and its drivers, which are extracted from their layout. The sine is
+16 points at 7/16 of the sample rate and -1 dBFS, and the code error is taken
+after an endpoint fit.
+
+======================================  ==========  ========  ========  ========  ===========
+characteristic                          source      typ       slow      fast      limit
+======================================  ==========  ========  ========  ========  ===========
+resolution                                          8 bits
+peak code error, 20 MS/s (LSB)          extr. DAC   1         0         0         1.5 (1 typ)
+peak code error, five mismatch          extr. DAC   0, 1, 1,                      1.5
+samples at typ (LSB)                                1, 1
+peak code error, 5 MS/s (LSB)           extr. DAC   1         1         1         1.5
+peak code error, 28 MS/s (LSB)          extr. DAC   0                             1 (stretch)
+code deviation, 30 mV at 7 MHz on vdd   extr. DAC   0         0         0         1
+(LSB)
+the same, five mismatch samples (LSB)   extr. DAC   0 in each                     1
+aperture delay (ps)                     extr. DAC   66        62        78
+ENOB near Nyquist, -1 dBFS (bits)       model       7.68      7.76      7.67      7.3
+DNL, 95th percentile of 500 draws (LSB) model       0.219     0.204     0.233     0.5
+INL, 95th percentile of 500 draws (LSB) model       0.196     0.189     0.207
+model against transistor codes (LSB)    model       1         1         1         1
+missing codes, offsets at 4 sigma       model       0         0         0         0
+bias current after a 1 us supply ramp,  schematic   0.9998    0.9995    0.9999    0.9 to 1.1
+over its operating point
+======================================  ==========  ========  ========  ========  ===========
+
+The model takes its parameters from block simulations that its bench runs at
+the same corner (Sopsar design notes, section 8). The fine comparator's offset sigma in those
+draws and on the fine-loop bench is above its 3.5 mV budget (section 10),
+which the coarse-fine redundancy absorbs, as the ramp with every offset at
+4 sigma shows.
+
+7. Power
+========
+
+The following table gives the power at the typical corner. The supply and
+reference figures come from the sine runs of the sign-off, the ladder, tail
+and bias currents from ``signoff sim tb/frontend.toml ladder --corner typ``
+and ``signoff sim tb/comparators.toml bias --corner typ`` (schematic), and the
+controller from the routed flow. The flow's figure is OpenSTA's vectorless
+estimate, with 0.2 transitions a cycle at the inputs propagated through the
+logic and the clock gates.
+
+==============================================  ============  ============
+block                                           20 MS/s (mW)  5 MS/s (mW)
+==============================================  ============  ============
+ladder, from vrefp (143 uA at 20 MS/s)          0.143
+DAC switching, rest of vrefp                    0.015
+fine comparator tail and bias (57 uA)           0.069
+comparators, switches, drivers, buffers         0.081
+  (rest of vdd)
+vdd and vrefp together                          0.308         0.085
+controller, routed                              0.290         0.072
+total                                           0.598         0.158
+limit                                           1.5           0.5
+==============================================  ============  ============
+
+At 5 MS/s lp cuts the ladder to 31 uA and the tail to 6.2 uA (the same block
+runs).
+
+8. Linearity and spectrum
+=========================
+
+The plots are drawn by ``make plots`` (``tools/plots.py``) from the run
+folders of the sign-off run of section 6. The code error of the transistor
+sine at each corner is shown below (extracted DAC).
+
+.. image:: code_error.png
+
+The model's DNL and INL of one mismatch draw of the extracted capacitors, at
+the slow corner and without noise, are shown below. The largest steps sit at
+the coarse thresholds (codes 46, 111, 144 and 209) and every 32 codes, where
+the conversion moves between thermometer and binary groups, whose drawn
+wiring differs by about 0.14 LSB.
+
+.. image:: dnl_inl.png
+
+The model's spectrum of a 4096-point sine at 8.755 MHz and -1 dBFS at
+20 MS/s, at the slow corner with every noise and offset of that corner, is
+shown below.
+
+.. image:: spectrum.png
+
+The peak DNL of the 500 mismatch draws at the slow corner is compared below
+with that of the same units without the extracted wiring and with that of a
+plain binary 8-bit DAC of the same units. The units alone give 0.107 LSB at
+the 95th percentile against the binary DAC's 0.174 LSB. The wiring of the
+drawn array adds a systematic step at the coarse thresholds and brings the
+segmented array to 0.204 LSB.
+
+.. image:: dnl_segmented_binary.png
+
+9. Layout
+=========
+
+The DAC unit array and its bottom-plate drivers are drawn by ``layout/cdac.py``
+from the kit's own cap_cmim and MOS cells, in common centroid with a ring of
+dummy units. One side (array and drivers) measures 67.2 x 44.3 um, and the
+converter holds two. Every converter run above simulates both from their
+extraction, and the array passes DRC and LVS (``signoff/cdac.toml``). The
+worst group lies 0.052 LSB from its share of the array and the top-plate
+parasitic is at most 2.25 % of the array. The routed controller occupies a
+core of 100 x 100 um. The other blocks are not drawn.
+
+.. image:: cdac_layout.png
+
+10. Known limitations
+=====================
+
+The following items are open and listed in ``signoff/pending``.
+
+- The fine comparator misses its offset budget. On the fine-loop bench over
+  ten mismatch samples at typ its offset sigma is 4.4 mV at 0.30 V and 8.9 mV
+  at -0.02 V common mode against 3.5 mV, and its offset moves by up to 11.5 mV
+  over that range against 0.5 mV, because its input pair enters triode at the
+  low common mode before the latch decides. Its noise estimate (0.91 mV at
+  typ, 1.12 mV at fast) and its gate capacitance (11.6 fF) are over their
+  budgets too.
+- StrongARM noise has no estimate, and the model leaves it out.
+- The coarse sample lies 20.2 mV from the DAC's at the slow corner against
+  20 mV.
+- The bias tail current rejects supply ripple at 7 MHz by 25 to 32 dB against
+  30 dB, and the bootstrap puts up to 1.07 times vdd across a device for tens
+  of picoseconds at its edges.
+- At ss, 1.08 V and -40 C with best-case passives the ladder draws 209 uA
+  against 200 uA.
+- Only the DAC array and drivers and the controller are drawn.
+- The 9-bit version is not started.

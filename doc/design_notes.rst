@@ -754,14 +754,15 @@ do not follow the capacitor corner while the units do.
 8.3 Results
 -----------
 
-The following table gives the model's figures from ``signoff sim
-signoff/sopsar.toml model --corner C --samples 0`` at each corner, with the
-extracted array. Every run took about 2 minutes on one core.
+The following table gives the model's figures at each corner from the
+sign-off run recorded in the README (``.ci/run`` in a clean clone of commit
+cca050f), with the extracted array. Every run took about 3 minutes on one
+core.
 
 ===========================  ========  ========  ========  ============
 figure                       typ       slow      fast      limit
 ===========================  ========  ========  ========  ============
-enob_bits                    7.70      7.75      7.65      7.3
+enob_bits                    7.68      7.76      7.67      7.3
 dnl_p95_lsb, 500 draws       0.219     0.204     0.233     0.5
 inl_p95_lsb                  0.196     0.189     0.207
 binary_dnl_p95_lsb           0.174     0.174     0.174
@@ -769,6 +770,8 @@ unit_cap_ff                  5.148     5.634     4.662
 top_gain                     0.979     0.981     0.977
 ktc_noise_uv                 108       91        123
 fine_noise_mv (.noise)       0.91      0.63      1.12
+track_error_lsb              0.0056    0.0059    0.0120
+dac_residue_lsb              0.024     0.038     0.019
 coarse_attenuation           0.313     0.325     0.299
 coarse_offset_sigma_mv       8.9       9.4       7.9
 fine_offset_sigma_mv         6.2       4.1       9.0
@@ -813,4 +816,6 @@ the row is met at every corner with no margin.
 The planted fault cdac_31_units leaves b_t2 with 31 units in both the netlist
 generator and the layout script. On a patched copy at typ the model bench read
 31 units on b_t2 from the extraction and gave dnl_p95_lsb = 0.791 (model_dnl
-missed) and enob_bits = 7.12. The other corners were not run by hand.
+missed) and enob_bits = 7.12. In the sign-off run of commit cca050f the
+fault gave 0.775 to 0.823 LSB over the three corners and was caught. LVS of
+a patched copy against its patched netlist was not run.

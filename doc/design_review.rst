@@ -176,7 +176,9 @@ following table gives both sets of cases.
      - The latch has no tail of its own and is driven only through the
        integrating nodes, which sit at vss in reset (design notes, 3.7).
      - ``code_error_mismatch`` (five samples at typ);
-       ``tb/blocks/fineloop.sp`` on the floating top plates, outside CI.
+       ``tb/blocks/fineloop.sp`` on the floating top plates with ten mismatch
+       samples at typ, outside CI (design notes, 3.8). Pending: the
+       offset sigma and its change over common mode, both over budget.
    * - C2
      - A StrongARM raw offset of 5.7 mV at an attenuation of 0.30 put four
        sigma of the coarse offset and the fine offset, with skew, taps and
@@ -187,7 +189,9 @@ following table gives both sets of cases.
        is 115 mV at slow (design notes, 4.8).
      - ``coarse_decisions`` and the coarse input rows at every corner;
        ``tb/blocks/strongarm.sp`` with ten samples and ``tb/blocks/coarse.sp``
-       outside CI. Pending: the StrongARM noise and the model ramp (R2).
+       outside CI; the model ramp with every offset at 4 sigma
+       (``offset_missing_codes``, ``offset_inl``). Pending: the StrongARM
+       noise.
    * - C3
      - The vbp filter (about 150 ns) was still settling when valid rose two
        conversions after an lp change, and when the benches counted their
@@ -210,6 +214,8 @@ following table gives both sets of cases.
        to give the same codes on one run, a shorter ripple bench, and the
        planted tap fault on a short bench (design notes, 5.2).
      - CPU time of every bench, recorded in the README from the CI run.
+       sine5 later returned to the trapezoidal method at 100 ps, and the
+       benches were cut to the conversions they count. Pending: ``ci_time``.
    * - C6
      - lp falls just after the c8 edge and the user raises the clock at the
        next conversion. The next conversion runs at 20 MS/s with lp_q still

@@ -25,72 +25,68 @@ converter run simulates them from their extraction.
 The following table gives every locked row and every row of the project's
 own with its result. Every figure was made by `.ci/run` (pytest, then
 `signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
-clone of commit 7d056cb on this machine with an empty HOME. The commits after
-it change the documents, the pending list and comments, and let the two
-post-processing scripts share their edge search, which gave the same output
-on that run's folders. The whole-converter rows simulate
-the drawn `cdac` and `cdac_drv` from their extraction and every other block as
-its transistor schematic (marked "extracted DAC"). The coarse flash and
-start-up rows simulate schematics, the flow rows come from the routed
-controller, and the model rows come from the model.
+clone of commit cca050f on this machine with an empty HOME. The
+whole-converter rows simulate the drawn `cdac` and `cdac_drv` from their
+extraction and every other block as its transistor schematic (marked
+"extracted DAC"). The coarse flash and start-up rows simulate schematics, the
+flow rows come from the routed controller, and the model rows come from the
+error and noise model with the extracted array and parameters from block runs
+at the same corner. The datasheet (`doc/datasheet.rst`) gives the same
+figures.
 
 | row | figure | limit | source | result (typ / slow / fast) |
 |---|---|---|---|---|
 | code_error_typ | sine.code_err_lsb | at most 1 LSB, typ | extracted DAC | 1 LSB |
-| code_error | sine.code_err_lsb | at most 1.5 LSB | extracted DAC | 1 / 1 / 0 LSB |
-| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 1, 1, 1, 1, 0 LSB |
-| code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | extracted DAC | 0 / 0 / 1 LSB |
+| code_error | sine.code_err_lsb | at most 1.5 LSB | extracted DAC | 1 / 0 / 0 LSB |
+| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 0, 1, 1, 1, 1 LSB |
+| code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | extracted DAC | 1 / 1 / 1 LSB |
 | supply_ripple | ripple.code_dev_lsb | at most 1 LSB | extracted DAC | 0 / 0 / 0 LSB |
 | supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 0, 0, 0, 0, 0 LSB |
 | bias_startup | startup.ibias_ratio | 0.9 to 1.1 | schematic | 0.9998 / 0.9995 / 0.9999 |
 | fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
 | power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.308 mW |
 | power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.085 mW |
-| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller | 0.915 mW |
-| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller | 0.229 mW |
-| power_20_total_mw (goal) | sum | at most 1.5 mW | | 1.223 mW |
-| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.314 mW |
+| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller | 0.290 mW |
+| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller | 0.0724 mW |
+| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.598 mW |
+| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.158 mW |
+| model_enob | model.enob_bits | at least 7.3 bit | model | 7.68 / 7.76 / 7.67 bit |
+| model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.68 / 7.76 / 7.67 bit |
+| model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model | 0.219 / 0.204 / 0.233 LSB |
+| model_agreement | agree.code_diff_lsb | at most 1 LSB | model against extracted DAC | 1 / 1 / 1 LSB |
 | logic_mismatches | logic.mismatches | 0 | Icarus | 0 |
 | logic_codes | logic.codes_checked | at least 256 | Icarus | 998 |
 | logic_reset | logic.reset_unknowns | 0 | Icarus | 0 |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | routed controller | 0.152 ns |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed controller | 0.167 ns |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | routed controller | 0.180 ns |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed controller | 0.147 ns |
 | flow_violations | flow.violations | 0 | routed controller | 0 |
 | flow_period | flow.period_ns | at most 5 ns | routed controller | 5.0 ns |
 | coarse_decisions (own) | coarse_codes.wrong_decisions | 0 | schematic | 0 / 0 / 0 |
 | coarse_input_high (own) | coarse_codes.inputs_max_v | at most 1.08 V | schematic | 1.066 / 1.069 / 1.061 V |
 | coarse_input_low (own) | coarse_codes.inputs_min_v | at least 0 V | schematic | 0.275 / 0.327 / 0.220 V |
 | smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 56.4 / 88.6 / 39.1 ps |
-| lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow (0 at typ and fast outside CI, design notes 7.3) |
-| group_error (own, cdac) | ratio.group_error_lsb | at most 0.1 LSB | extracted array | 0.044 to 0.052 LSB (0.052 at fast) |
-| top_parasitic (own, cdac) | ratio.cp_pct | at most 5 % | extracted array | 1.89 to 2.25 % |
-| model_enob | model.enob_bits | at least 7.3 bit | model, extracted array | 7.70 / 7.75 / 7.65 bit |
-| model_enob_stretch | model.enob_bits | at least 7.6 bit | model, extracted array | 7.70 / 7.75 / 7.65 bit |
-| model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model, extracted array | 0.219 / 0.204 / 0.233 LSB |
-| model_agreement | agree.code_diff_lsb | at most 1 LSB | model against extracted DAC | 1 LSB at typ; slow and fast not run (pending) |
+| lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow |
+| offset_missing_codes (own) | model.offset4_missing | 0 | model | 0 / 0 / 0 |
+| offset_inl (own) | model.offset4_inl_lsb | at most 1 LSB | model | 0.114 / 0.101 / 0.120 LSB |
+| group_error (own, cdac) | ratio.group_error_lsb | at most 0.1 LSB | extracted array | at most 0.052 LSB |
+| top_parasitic (own, cdac) | ratio.cp_pct | at most 5 % | extracted array | at most 2.25 % |
 
-The model rows were not part of that CI run. They come from `signoff sim
-signoff/sopsar.toml model --corner C --samples 0` at each corner and from one
-`agree` run at typ, on the commit that added the model (design notes,
-section 8).
+The five mismatch samples list their figures in sample order. The flow's 15
+whole-chip density findings are printed apart and not counted as violations,
+because only the chip's fill can meet them. All four planted faults were
+caught: the +48 LSB pair on the -48 LSB taps (failing `coarse_decisions`),
+the correction constant 97 (failing `logic_mismatches`), the 31-unit b_t2 group
+in both the netlist generator and the layout script (failing `model_dnl`
+with 0.775 to 0.823 LSB) and a b_t3 unit on the b_t2 wire (failing LVS in
+`signoff/cdac.toml`).
 
-The five mismatch samples of the sine list their code error in sample order.
-The flow's 15 whole-chip density findings are printed apart and not counted
-as violations, because only the chip's fill can meet them. Both planted
-faults in the converter configuration (the +48 LSB pair on the -48 LSB taps,
-failing `coarse_decisions`, and the correction constant 97, failing
-`logic_mismatches`) and the one in the layout (a b_t3 unit on the b_t2 wire,
-failing LVS) were caught. The tap fault gave 5 to 6 wrong thermometer bits
-at the three corners and the constant fault 1958 mismatches. The fault of a 31-unit
-b_t2 group (cdac_31_units, aimed at model_dnl) came after that run. On a
-patched copy at typ only, the model bench gave a DNL of 0.791 LSB.
-
-The typical sine also printed an aperture delay of 30 ps
-(`sine.aperture_ps`) and a peak vrefp-vrefn deviation of 0.73 mV at the fine
-decisions (`sine.ref_dev_mv`). The flow gave a clock-to-output of 0.938 ns
-(slow), 0.581 ns (typical) and 0.382 ns (fast), which the co-simulated
-controller uses at each supply, and a slack of -0.563 ns at 3.57 ns, the 28
-MS/s period, which has no row. sine28 printed a margin of 1.17 ns from the fine decision to the register edge (`sine28.decision_margin_ps`).
+The typical sine also printed an aperture delay of 66 ps
+(`sine.aperture_ps`) and a peak vrefp-vrefn deviation of 0.68 mV at the fine
+decisions (`sine.ref_dev_mv`). The gated controller's clock-to-output is
+1.084 ns (slow), 0.691 ns (typical) and 0.447 ns (fast), which the
+co-simulated controller uses at each supply. Its slack at 3.57 ns, the 28
+MS/s period, is -0.535 ns and has no row, and sine28 printed a margin of
+1.18 ns from the fine decision to the register edge.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints, together with the block budgets that are still missed and the
@@ -126,31 +122,31 @@ with `valid` high around both changes at the slow corner.
 
 ### 1.3 Run time
 
-`.ci/run` took 4127 s (69 minutes) in the CI run named above, 428 minutes of
-CPU on 8 cores: 57 s of pytest, under a minute for `signoff/cdac.toml`, 3926 s
-for the rows of `signoff/sopsar.toml` and 105 s for its faults. For its first
-50 minutes one to three other simulations shared the machine (the lp change
-runs at typ and fast and a check of `make` in another clean clone), so the
-times are somewhat high. The following table gives the wall time of each run,
-eight at a time.
+`.ci/run` took 2825 s (47 minutes) in the CI run named above, with nothing
+else running on the machine: 43 s of pytest, under a minute for
+`signoff/cdac.toml`, 2406 s for the rows of `signoff/sopsar.toml` and 349 s
+for its three faults (the 31-unit fault reruns the model bench at every
+corner). The following table gives the wall time of each run, eight at a
+time.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| sine | 8 | 1330 to 1425 |
-| ripple | 8 | 866 to 1134 |
-| sine5 | 3 | 2173 to 2291 |
-| sine28 | 1 | 1035 |
-| lp_change | 1 | 952 |
-| coarse_codes | 3 | 88 to 107 |
-| startup | 3 | 4 to 5 |
-| flow | 1 | 132 |
+| sine | 8 | 659 to 696 |
+| sine5 | 3 | 1024 to 1112 |
+| agree | 3 | 660 to 698 |
+| ripple | 8 | 473 to 511 |
+| sine28 | 1 | 653 |
+| lp_change | 1 | 631 |
+| model | 3 | 183 to 189 |
+| coarse_codes | 3 | 61 to 74 |
+| startup | 3 | 3 to 4 |
+| flow | 1 | 77 |
 
-The last landing's CI took 3176 s on another machine of this kind, so this
-one misses the aim of at most 60 % of it (1906 s) and the 30 minute aim. The
-sine5 runs, back on gear with a 100 ps step (design notes, section 5.2), are
-the longest, and they start only in the second wave. This is on the pending
-list (`ci_time`). A machine twice as slow would need about 140 minutes, over
-CI's two hours.
+The benches now end after the conversions that they count, the ripple bench
+keeps three clean and eight rippled conversions, and sine5 runs with the
+trapezoidal method (design notes, section 5.2). The aim of 30 minutes is
+still missed, and a machine twice as slow would need about 95 minutes of
+CI's two hours. This is on the pending list (`ci_time`).
 
 ## 2. Getting started
 
@@ -164,9 +160,9 @@ make test       # pytest, then signoff run on every configuration in signoff/
 make plots      # the datasheet's plots from the run folders of the last make test
 ```
 
-Both were run in clean clones of commit 7d056cb with an empty HOME: `make`
-ended with exit status 0 after 21 minutes with other simulations beside it,
-and `make test` is the CI run of section 1.
+`make test` is the CI run of section 1. `make` was last run in a clean clone
+of commit 7d056cb with an empty HOME, where it ended with exit status 0 after
+21 minutes.
 
 `signoff` is the sign-off tool this project needs. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
