@@ -418,6 +418,11 @@ checked on one run.
 - Every sine transient now ends about ten nanoseconds after the valid pulse
   of its last counted code and after the power window of sixteen conversions
   from the first counted sample (sine 975 ns, sine5 3760 ns, sine28 715 ns).
+  sine5 was first cut to 3560 ns, which held only 17 of its 18 conversions
+  at fast, and then to 3740 ns, which ended 1 ns before its power window in
+  the first sign-off run of these changes, so every sine5 post refused its
+  run. Both misses were found by the posts, which check the count and the
+  window.
 - The ripple bench keeps three clean and eight rippled conversions. Their
   7 MHz phases still leave no gap wider than a quarter of a period. The typ
   run gave 128 in all eleven conversions in 586 s.
