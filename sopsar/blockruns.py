@@ -347,23 +347,25 @@ def comparator_offsets(corner, caps, seed):
 # --------------------------------------------------------------------------
 # Sampling and DAC settling runs
 # --------------------------------------------------------------------------
+def settled_figure(corner, bench, title, figure):
+    """One figure of a block deck at this corner, refused if its measures failed.
+
+    The bootstrap deck prints 1e3 and the residue deck 99 in place of a figure
+    whose measures failed, so anything from 99 up is refused.
+    """
+    body = inline(ROOT / "tb" / "blocks" / f"{bench}.sp")
+    figures = run_ngspice(deck(f"* {title} for the model", corner, body), corner.folder / bench, bench)
+    (value,) = need(figures, [figure], bench)
+    if not 0 <= value < 99:
+        raise RunError(f"{bench}: {figure} = {value:g} is no settled figure")
+    return value
+
+
 def track_error(corner):
     """Bootstrap track error at 8.75 MHz after a fitted delay and gain (LSB, peak)."""
-    body = inline(ROOT / "tb/blocks/bootstrap.sp")
-    figures = run_ngspice(deck("* bootstrap track error for the model", corner, body),
-                          corner.folder / "bootstrap", "bootstrap")
-    (error,) = need(figures, ["track_err_lsb"], "bootstrap")
-    if not 0 <= error < 100:
-        raise RunError(f"bootstrap: a measure failed (track_err_lsb = {error:g})")
-    return error
+    return settled_figure(corner, "bootstrap", "bootstrap track error", "track_err_lsb")
 
 
 def dac_residue(corner):
     """Worst DAC residue 1.2 ns after a switch edge (LSB)."""
-    body = inline(ROOT / "tb/blocks/cdac_drv.sp")
-    figures = run_ngspice(deck("* DAC residue for the model", corner, body),
-                          corner.folder / "residue", "cdac_drv")
-    (residue,) = need(figures, ["residue_lsb"], "cdac_drv")
-    if not 0 <= residue < 100:
-        raise RunError(f"cdac_drv: residue_lsb = {residue:g} is no settled figure")
-    return residue
+    return settled_figure(corner, "cdac_drv", "DAC residue", "residue_lsb")

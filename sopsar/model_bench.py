@@ -7,7 +7,6 @@ import os
 import sys
 import time
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 
@@ -78,12 +77,13 @@ def offset_ramp(side, vref, coarse_sigma, fine_sigma, sigmas=4.0):
     """Missing codes and peak INL on a ramp with every offset at sigmas, in both directions and alternating."""
     missing, worst = 0, 0.0
     patterns = [np.ones(6), -np.ones(6), np.array([1, -1] * 3), np.array([-1, 1] * 3)]
+    inputs = model.ramp(RAMP_STEP_LSB)
     for coarse_signs in patterns:
         for fine_sign in (1, -1):
             converter = model.Converter(nominal_side(side), nominal_side(side), vref=vref,
                                         coarse_offset=coarse_signs * sigmas * coarse_sigma,
                                         fine_offset=fine_sign * sigmas * fine_sigma)
-            dnl = model.ramp_dnl(model.convert(model.ramp(RAMP_STEP_LSB), converter))
+            dnl = model.ramp_dnl(model.convert(inputs, converter))
             missing += int(np.count_nonzero(dnl <= -1))
             worst = max(worst, float(model.peak(model.inl_from_dnl(dnl))[0]))
     return missing, worst
@@ -147,7 +147,7 @@ def main():
     peak_bare, _ = dnl_draws(bare, vref, np.random.default_rng(DRAW_SEED))
 
     # plot data: the sine's draw without noise, its spectrum, every draw's peak DNL
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = corner.folder
     dnl = model.ramp_dnl(model.convert(model.ramp(RAMP_STEP_LSB), model.nominal(converter)))[0]
     inl = model.inl_from_dnl(dnl)[0]
     write_csv(folder / "linearity.csv", ["code", "dnl_lsb", "inl_lsb"],
@@ -170,9 +170,9 @@ def main():
         ("track_error_lsb",        track_lsb,                           "bootstrap track error, peak, schematic"),
         ("dac_residue_lsb",        residue_lsb,                         "cdac_drv residue 1.2 ns after a switch edge, extracted array and drivers"),
         ("coarse_attenuation",     offsets.attenuation,                 "coarse_th capacitors and StrongARM input, schematic"),
-        ("coarse_offset_sigma_mv", np.std(offsets.coarse, ddof=1) * 1e3, "six StrongARM draws, schematic"),
+        ("coarse_offset_sigma_mv", coarse_sigma * 1e3,                  "six StrongARM draws, schematic"),
         ("coarse_offset_max_mv",   np.max(np.abs(offsets.coarse)) * 1e3, "six StrongARM draws, schematic"),
-        ("fine_offset_sigma_mv",   np.std(offsets.fine, ddof=1) * 1e3,  "four fine comparator draws, schematic"),
+        ("fine_offset_sigma_mv",   fine_sigma * 1e3,                    "four fine comparator draws, schematic"),
         ("fine_offset_used_mv",    offsets.fine[0] * 1e3,               "first fine comparator draw, schematic"),
     ]
     for name, value, source in rows:
