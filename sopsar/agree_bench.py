@@ -3,7 +3,6 @@
 # ==========================================================================
 """Transistor sine of tb/sine.sp at this corner, and the model on the same inputs."""
 
-import os
 import sys
 
 import numpy as np
@@ -24,8 +23,8 @@ def transistor_sine(corner):
 def main():
     try:
         corner = blockruns.corner_from_environment()
-        vref = float(os.environ.get("SIGNOFF_VREFP", "1.0")) - float(os.environ.get("SIGNOFF_VREFN", "0.0"))
         _, side = model_bench.array(corner)
+        vref = corner.vref
         params, _, sampled, codes, fit = transistor_sine(corner)
     except (blockruns.RunError, BenchDataError, ValueError) as error:
         print(f"agree: {error}", file=sys.stderr)

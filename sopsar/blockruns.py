@@ -38,6 +38,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    vref: float
     seed: str = ""
 
     def describe(self):
@@ -47,7 +48,7 @@ class Corner:
 def corner_from_environment(environ=None):
     environ = os.environ if environ is None else environ
     needed = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-              "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+              "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VREFP", "SIGNOFF_VREFN"]
     missing = [name for name in needed if not environ.get(name)]
     if missing:
         raise RunError(f"not run by signoff: {', '.join(missing)} unset")
@@ -59,6 +60,7 @@ def corner_from_environment(environ=None):
         header=Path(environ["SIGNOFF_HEADER"]),
         netlist=Path(environ["SIGNOFF_NETLIST"]),
         folder=Path(environ["SIGNOFF_DIR"]),
+        vref=float(environ["SIGNOFF_VREFP"]) - float(environ["SIGNOFF_VREFN"]),
         seed=environ.get("SIGNOFF_SEED", ""),
     )
     for path in (corner.header, corner.netlist):

@@ -3,7 +3,6 @@
 # ==========================================================================
 """Model ENOB and DNL at the corner that signoff gives, from this corner's own runs."""
 
-import os
 import sys
 import time
 from dataclasses import replace
@@ -109,8 +108,8 @@ def main():
     started = time.perf_counter()
     try:
         corner = blockruns.corner_from_environment()
-        vref = float(os.environ.get("SIGNOFF_VREFP", "1.0")) - float(os.environ.get("SIGNOFF_VREFN", "0.0"))
         caps, side = array(corner)
+        vref = corner.vref
         noise = blockruns.fine_noise(corner)
         offsets = blockruns.comparator_offsets(corner, caps, OFFSET_SEED)
         track_lsb = blockruns.track_error(corner)
