@@ -3,7 +3,9 @@
 # ==========================================================================
 """Transistor sine of tb/sine.sp at this corner, and the model on the same inputs."""
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -12,11 +14,83 @@ from sopsar.post_sine import LSB_V, sine_conversions
 from sopsar.waves import BenchDataError
 
 
+TITLE = "* transistor sine for the model agreement"
+
+
+# --------------------------------------------------------------------------
+# The sine run of the same signoff run
+# --------------------------------------------------------------------------
+# signoff runs tb/sine.sp at every corner for the code-error rows, in
+# SIGNOFF_DIR/../../sine/CORNER. Where that run has finished and simulated the
+# very deck that this bench would (same header, same deck lines, same cells,
+# a controller library no newer than its waves), its codes are the transistor
+# codes of this corner, and simulating them again would only cost CI time.
+# Anything else, or any doubt, and the bench simulates the sine itself.
+def spice_lines(text):
+    """A deck's statements: continuations joined, comments and blank lines dropped,
+    inline $ comments cut, blanks squeezed, lower case."""
+    text = re.sub(r"\n\+", " ", text)
+    lines = []
+    for line in text.split("\n"):
+        line = re.sub(r"\s\$\s.*$", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        lines.append(" ".join(line.lower().split()))
+    return lines
+
+
+def subcircuits(text):
+    """Every .subckt ... .ends block of a netlist as its statements, sorted."""
+    blocks, block = [], None
+    for line in spice_lines(text):
+        if line.startswith(".subckt"):
+            block = [line]
+        elif block is not None:
+            block.append(line)
+            if line.startswith(".ends"):
+                blocks.append(tuple(block))
+                block = None
+    return sorted(blocks)
+
+
+def in_order(wanted, lines):
+    """True when every line of wanted occurs in lines, in the same order."""
+    found = iter(lines)
+    return all(any(line == have for have in found) for line in wanted)
+
+
+def shared_sine_run(corner, body):
+    """The finished sine run of this signoff run at this corner, or None and the reason."""
+    run = corner.folder.parent.parent / "sine" / corner.name
+    names = ["run.sp", "cells.spice", "waves.txt", "params.txt", "post.log"]
+    missing = [name for name in names if not (run / name).is_file()]
+    if missing:
+        return None, f"{run} has no {', '.join(missing)}"
+    if not re.search(r"(?m)^code_err_lsb = ", (run / "post.log").read_text()):
+        return None, f"the post of {run} has not printed its code error"
+    if subcircuits((run / "cells.spice").read_text()) != subcircuits(corner.netlist.read_text()):
+        return None, f"the cells of {run} differ from this bench's netlist"
+    ours = [line for line in spice_lines(blockruns.deck(TITLE, corner, body))
+            if not line.startswith(".include") and line != ".end"]
+    if not in_order(ours, spice_lines((run / "run.sp").read_text())):
+        return None, f"the deck of {run} differs from tb/sine.sp with this corner's header"
+    waves_time = (run / "waves.txt").stat().st_mtime
+    for library in re.findall(r'(?i)simulation\s*=\s*"([^"]+)"', body):
+        if not Path(library).is_file() or Path(library).stat().st_mtime > waves_time:
+            return None, f"{library} is missing or newer than the waves of {run}"
+    return run, f"codes of the signoff sine run in {run}, whose header, deck and cells equal this bench's"
+
+
 def transistor_sine(corner):
-    """Run tb/sine.sp as it stands, with this corner's header and netlist."""
+    """The transistor sine of tb/sine.sp at this corner: signoff's own run, else a new one."""
     body = blockruns.inline(blockruns.ROOT / "tb/sine.sp")
-    folder = corner.folder / "sine"
-    blockruns.run_ngspice(blockruns.deck("* transistor sine for the model agreement", corner, body), folder, "sine")
+    folder, reason = shared_sine_run(corner, body)
+    if folder is None:
+        print(f"simulating the sine: {reason}")
+        folder = corner.folder / "sine"
+        blockruns.run_ngspice(blockruns.deck(TITLE, corner, body), folder, "sine")
+    else:
+        print(f"transistor sine: {reason}")
     return sine_conversions(folder)
 
 

@@ -318,7 +318,7 @@ class Offsets:
 
 
 OFFSET_RAMP_V   = 0.03           # each ramp spans -15..15 mV
-OFFSET_RAMP_S   = 300e-9
+OFFSET_RAMP_S   = 150e-9
 OFFSET_START_S  = 10e-9
 OFFSET_CLOCK_S  = 2e-9           # first rising clock edge
 OFFSET_PERIOD_S = 5e-9
@@ -332,9 +332,10 @@ def comparator_offsets(corner, caps, seed):
     figures = run_ngspice(text, corner.folder / "offsets", "model_offsets")
 
     def referred(times):
-        # ramp value at the clock edge that fired the flip
+        # The offset lies between the ramp values at the clock edge that fired
+        # the flip and at the edge before it (1 mV apart); take the middle.
         cycles = np.floor((np.array(times) - OFFSET_CLOCK_S) / OFFSET_PERIOD_S)
-        edges = OFFSET_CLOCK_S + cycles * OFFSET_PERIOD_S
+        edges = OFFSET_CLOCK_S + cycles * OFFSET_PERIOD_S - OFFSET_PERIOD_S / 2
         return -OFFSET_RAMP_V / 2 + OFFSET_RAMP_V * (edges - OFFSET_START_S) / OFFSET_RAMP_S
 
     coarse_times = need(figures, [f"coarse_flip{index}" for index in range(6)], "model_offsets")

@@ -3,7 +3,9 @@ model_offsets: comparator offsets from slow ramps, one mismatch draw each
 * model_offsets.sp: comparator offsets for the error and noise model
 * ==========================================================================
 
-.option method=gear reltol=1e-4
+* The header's method and tolerance apply (trapezoidal, reltol 1e-3). At typ
+* this ramp of 1 mV a clock put the ten flips within 0.7 mV of those of a ramp
+* of 0.5 mV a clock under gear at reltol 1e-4, in 51 s against about 110 s.
 
 * --------------------------------------------------------------------------
 * Supply, bias and clock
@@ -15,9 +17,9 @@ rclk  clks  clkin 50
 xbuf  clk   clkin vdd 0 sg13g2_buf_8
 
 * --------------------------------------------------------------------------
-* Differential ramps, -15..15 mV from 10 ns to 310 ns
+* Differential ramps, -15..15 mV from 10 ns to 160 ns: 1 mV a clock period
 * --------------------------------------------------------------------------
-vrc   rc    0     pwl(0 -0.015 10n -0.015 310n 0.015)
+vrc   rc    0     pwl(0 -0.015 10n -0.015 160n 0.015)
 bcp   scp   0     v = 0.75 + v(rc) / 2
 bcn   scn   0     v = 0.75 - v(rc) / 2
 bfp   sfp   0     v = 0.15 + v(rc) / 2
@@ -120,7 +122,7 @@ xsac  cia   cib   0 coa cob vdd 0 strongarm
 .control
 set num_threads=1
 save vdd cq0 cq1 cq2 cq3 cq4 cq5 fq0 fq1 fq2 fq3 vca#branch
-tran 20p 320n
+tran 20p 170n
 meas tran vsupply avg v(vdd) from=0 to=1n
 let half = vsupply / 2
 
