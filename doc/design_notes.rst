@@ -345,21 +345,39 @@ The coarse decision may err by the 125 mV redundancy before the fine search
 clips. The following table gives the budget at the slow corner before and
 after the changes of sections 3.3 and 4.3 to 4.7.
 
-==========================================  ============  ============
-Term                                        Before        After
-==========================================  ============  ============
-StrongARM raw sigma, ten samples at typ     5.68 mV       3.38 mV
-Attenuation at slow                         0.295         0.265
-4 x quadrature with the fine 3.5 mV         80 mV         53 mV
-Coarse sample near the thresholds           34 mV         20.2 mV
-Taps, twice the worst tap error             10 mV         5.9 mV
-Top-plate gain at k = 3 (plan figure)       36 mV         36 mV
-Sum against 125 mV                          161 mV        115 mV
-==========================================  ============  ============
+==========================================  =============  ============
+Term                                        Before         After
+==========================================  =============  ============
+StrongARM raw sigma, ten samples at typ     5.68 mV        3.38 mV
+StrongARM noise at slow, rms                not estimated  0.18 mV
+Attenuation at slow                         0.295          0.265
+4 x quadrature with the fine 3.5 mV         80 mV          53 mV
+Coarse sample near the thresholds           34 mV          20.2 mV
+Taps, twice the worst tap error             10 mV          5.9 mV
+Top-plate gain at k = 3 (plan figure)       36 mV          36 mV
+Sum against 125 mV                          161 mV         115 mV
+==========================================  =============  ============
 
-About 10 mV is left for the StrongARM's noise, which is not estimated yet and
-is on the pending list. The ±16 and ±48 LSB thresholds have more room, because
-the gain term there is about 12 and 24 mV.
+The StrongARM's noise is added to its offset in quadrature before the
+attenuation. It is a .noise estimate of the input pair weighted by the
+integration window, from the clock edge until the latch outputs have fallen by
+a tenth of vdd (``tb/blocks/strongarm_noise.sp`` on the schematic through
+``signoff sim`` at typ, slow and fast). The following table gives the figures
+at the StrongARM input.
+
+================================  ========  ========  ========
+figure                            typ       slow      fast
+================================  ========  ========  ========
+noise_mv_rms                      0.24      0.18      0.29
+integration_ns                    0.125     0.177     0.104
+noise_density_nv (at 100 MHz)     3.90      3.55      4.32
+================================  ========  ========  ========
+
+At slow the noise is 0.69 mV rms at the converter input. The fast figure with
+the slow attenuation still leaves the quadrature term at 53 mV, so about 10 mV
+of the redundancy is spare. The estimate leaves out the latch devices and
+takes the pair at one bias point. The ±16 and ±48 LSB thresholds have more
+room, because the gain term there is about 12 and 24 mV.
 
 5. Converter benches
 ====================
