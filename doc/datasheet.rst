@@ -259,7 +259,8 @@ The following items are open and listed in ``signoff/pending``.
   low common mode before the latch decides. Its noise estimate (0.91 mV at
   typ, 1.12 mV at fast) and its gate capacitance (11.6 fF) are over their
   budgets too.
-- StrongARM noise has no estimate, and the model leaves it out.
+- The model leaves out StrongARM noise, which is estimated at 0.18 to 0.29 mV
+  rms at the comparator input (design notes, section 4.8).
 - The coarse sample lies 20.2 mV from the DAC's at the slow corner against
   20 mV.
 - The bias tail current rejects supply ripple at 7 MHz by 25 to 32 dB against

@@ -734,7 +734,9 @@ bootstrap's peak track error is drawn with the sample as if it were an rms
 error, and the DAC's worst residue 1.2 ns after a switch edge likewise at
 every fine decision after the first, which overstates both. A
 mismatch draw gives every unit its own Gaussian error. StrongARM noise is not
-modelled, because it has no estimate yet.
+modelled. Its estimate of section 4.8 (0.18 to 0.29 mV rms at the comparator
+input) is a small part of the coarse budget, and the redundancy takes coarse
+errors up to 125 mV.
 
 DNL is taken from the hits of a ramp of 1/64 LSB steps over codes 1 to 254,
 and INL is its running sum, which is the endpoint fit. ENOB comes from a

@@ -239,7 +239,8 @@ following table gives both sets of cases.
        StrongARM noise was not counted.
      - Medium
      - The coarse sample is also taken within 16 LSB of each threshold (20.2
-       mV at slow). The noise stays listed with the 10 mV left for it.
-     - ``tb/blocks/coarse.sp`` at slow, outside CI. Pending:
-       ``strongarm_noise`` and ``coarse_sample``.
+       mV at slow). The StrongARM noise was estimated at 0.18 mV rms at slow
+       and leaves the budget at 115 mV (design notes, 4.8).
+     - ``tb/blocks/coarse.sp`` at slow and ``tb/blocks/strongarm_noise.sp``
+       at typ, slow and fast, outside CI. Pending: ``coarse_sample``.
 
