@@ -20,12 +20,10 @@ TITLE = "* transistor sine for the model agreement"
 # --------------------------------------------------------------------------
 # The sine run of the same signoff run
 # --------------------------------------------------------------------------
-# signoff runs tb/sine.sp at every corner for the code-error rows, in
-# SIGNOFF_DIR/../../sine/CORNER. Where that run has finished and simulated the
-# very deck that this bench would (same header, same deck lines, same cells,
-# a controller library no newer than its waves), its codes are the transistor
-# codes of this corner, and simulating them again would only cost CI time.
-# Anything else, or any doubt, and the bench simulates the sine itself.
+# signoff has already run tb/sine.sp at this corner for the code-error rows.
+# Its codes are taken when that run has finished on the same header, deck
+# lines and cells, with a controller library no newer than its waves, to avoid
+# a second identical transient. Otherwise the sine is simulated here.
 def spice_lines(text):
     """A deck's statements: continuations joined, comments and blank lines dropped,
     inline $ comments cut, blanks squeezed, lower case."""
