@@ -139,7 +139,7 @@ settle. The clock should be changed together with lp.
 The following table gives the characteristics at the three corners: typ (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff,
 1.32 V, 85 C, best-case passives). Every figure comes from one sign-off run,
-``.ci/run`` in a clean clone of commit cca050f with an empty HOME. Transistor
+``.ci/run`` in a clean clone of commit 28da3e1 with an empty HOME. Transistor
 figures simulate every block as its transistor schematic, except the DAC
 array and its drivers, which are extracted from their layout. The sine is
 16 points at 7/16 of the sample rate and -1 dBFS, and the code error is taken
@@ -158,7 +158,7 @@ code deviation, 30 mV at 7 MHz on vdd   extr. DAC   0         0         0       
 (LSB)
 the same, five mismatch samples (LSB)   extr. DAC   0 in each                     1
 aperture delay (ps)                     extr. DAC   66        62        78
-ENOB near Nyquist, -1 dBFS (bits)       model       7.68      7.76      7.67      7.3
+ENOB near Nyquist, -1 dBFS (bits)       model       7.69      7.75      7.67      7.3
 DNL, 95th percentile of 500 draws (LSB) model       0.219     0.204     0.233     0.5
 INL, 95th percentile of 500 draws (LSB) model       0.196     0.189     0.207
 model against transistor codes (LSB)    model       1         1         1         1

@@ -455,6 +455,36 @@ checked on one run.
   close enough to their transitions that the simulator's own time-step
   error reaches one code, which the model agreement of section 8 shows too.
 
+The bar is 60 % of the CI time of commit 9e5b6a0, the first whole-converter
+sign-off, on the same machine. A clean clone of 9e5b6a0 ran ``.ci/run`` on
+this machine in 4245 s (rows 3152 s, faults 1039 s), so the bar is 2547 s.
+Three more changes were made.
+
+- The agreement bench takes the transistor codes of signoff's own sine run
+  at its corner when that run has finished on the same header, deck lines and
+  cells, with a controller library no newer than its waves. Otherwise it
+  simulates the sine itself. In the sign-off run of cca050f its own sine gave
+  the same sixteen codes as the sine bench at every corner, so the second
+  transient cost about 2000 s of CPU and told nothing new.
+- The model's offset deck ramps by 1 mV a clock under the header's
+  trapezoidal method instead of 0.5 mV under gear at reltol 1e-4. At typ its
+  ten flips moved by at most 0.7 mV, and the deck took 51 s instead of about
+  110 s. The offset is now taken halfway between the two ramp values around
+  the flip. The model bench took 127 to 140 s, and the 31-unit fault, which
+  reruns it at every corner, 227 s instead of 349 s.
+- The lp_change row is named first among the project's own rows, because
+  the benches start in the order in which rows first name them.
+
+``.ci/run`` of 28da3e1 then took 2934 s, 69 % of the reference, so the bar is
+still missed. The two runs are not a clean pair, because this machine's speed
+drifts. The same benches ran 15 to 28 % faster in the sign-off run of cca050f
+earlier that day (sine 660 to 696 s against 713 to 784 s, ripple 472 to 510 s
+against 593 to 642 s). In the run of 28da3e1 the benches used about 17300 s
+of CPU, which is at least 2160 s on 8 cores. The rest is the queue: the
+longest runs of the project's own rows (lp_change, 705 s) can only start
+after every bench of the locked rows, so lp_change started 1915 s into the
+rows and ended them.
+
 5.3 One conversion short
 ------------------------
 
@@ -781,13 +811,13 @@ do not follow the capacitor corner while the units do.
 
 The following table gives the model's figures at each corner from the
 sign-off run recorded in the README (``.ci/run`` in a clean clone of commit
-cca050f), with the extracted array. Every run took about 3 minutes on one
+28da3e1), with the extracted array. Every run took 127 to 140 s on one
 core.
 
 ===========================  ========  ========  ========  ============
 figure                       typ       slow      fast      limit
 ===========================  ========  ========  ========  ============
-enob_bits                    7.68      7.76      7.67      7.3
+enob_bits                    7.69      7.75      7.67      7.3
 dnl_p95_lsb, 500 draws       0.219     0.204     0.233     0.5
 inl_p95_lsb                  0.196     0.189     0.207
 binary_dnl_p95_lsb           0.174     0.174     0.174
@@ -798,8 +828,8 @@ fine_noise_mv (.noise)       0.91      0.63      1.12
 track_error_lsb              0.0056    0.0059    0.0120
 dac_residue_lsb              0.024     0.038     0.019
 coarse_attenuation           0.313     0.325     0.299
-coarse_offset_sigma_mv       8.9       9.4       7.9
-fine_offset_sigma_mv         6.2       4.1       9.0
+coarse_offset_sigma_mv       9.1       9.3       9.1
+fine_offset_sigma_mv         6.0       4.6       9.0
 ===========================  ========  ========  ========  ============
 
 The offset sigmas rest on six and four draws. The fine comparator's are above
@@ -841,6 +871,6 @@ the row is met at every corner with no margin.
 The planted fault cdac_31_units leaves b_t2 with 31 units in both the netlist
 generator and the layout script. On a patched copy at typ the model bench read
 31 units on b_t2 from the extraction and gave dnl_p95_lsb = 0.791 (model_dnl
-missed) and enob_bits = 7.12. In the sign-off run of commit cca050f the
+missed) and enob_bits = 7.12. In the sign-off run of commit 28da3e1 the
 fault gave 0.775 to 0.823 LSB over the three corners and was caught. LVS of
 a patched copy against its patched netlist was not run.

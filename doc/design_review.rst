@@ -214,8 +214,10 @@ following table gives both sets of cases.
        to give the same codes on one run, a shorter ripple bench, and the
        planted tap fault on a short bench (design notes, 5.2).
      - CPU time of every bench, recorded in the README from the CI run.
-       sine5 later returned to the trapezoidal method at 100 ps, and the
-       benches were cut to the conversions they count. Pending: ``ci_time``.
+       sine5 later returned to the trapezoidal method at 100 ps, the benches
+       were cut to the conversions they count, and the agreement bench reads
+       the sine bench's codes. CI of 28da3e1 took 2934 s against 4245 s for
+       9e5b6a0 on the same machine, 69 % against 60 %. Pending: ``ci_time``.
    * - C6
      - lp falls just after the c8 edge and the user raises the clock at the
        next conversion. The next conversion runs at 20 MS/s with lp_q still

@@ -25,7 +25,7 @@ converter run simulates them from their extraction.
 The following table gives every locked row and every row of the project's
 own with its result. Every figure was made by `.ci/run` (pytest, then
 `signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
-clone of commit cca050f on this machine with an empty HOME. The
+clone of commit 28da3e1 on this machine with an empty HOME. The
 whole-converter rows simulate the drawn `cdac` and `cdac_drv` from their
 extraction and every other block as its transistor schematic (marked
 "extracted DAC"). The coarse flash and start-up rows simulate schematics, the
@@ -50,8 +50,8 @@ figures.
 | ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller | 0.0724 mW |
 | power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.598 mW |
 | power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.158 mW |
-| model_enob | model.enob_bits | at least 7.3 bit | model | 7.68 / 7.76 / 7.67 bit |
-| model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.68 / 7.76 / 7.67 bit |
+| model_enob | model.enob_bits | at least 7.3 bit | model | 7.69 / 7.75 / 7.67 bit |
+| model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.69 / 7.75 / 7.67 bit |
 | model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model | 0.219 / 0.204 / 0.233 LSB |
 | model_agreement | agree.code_diff_lsb | at most 1 LSB | model against extracted DAC | 1 / 1 / 1 LSB |
 | logic_mismatches | logic.mismatches | 0 | Icarus | 0 |
@@ -67,7 +67,7 @@ figures.
 | smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 56.4 / 88.6 / 39.1 ps |
 | lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow |
 | offset_missing_codes (own) | model.offset4_missing | 0 | model | 0 / 0 / 0 |
-| offset_inl (own) | model.offset4_inl_lsb | at most 1 LSB | model | 0.114 / 0.101 / 0.120 LSB |
+| offset_inl (own) | model.offset4_inl_lsb | at most 1 LSB | model | 0.114 / 0.101 / 0.117 LSB |
 | group_error (own, cdac) | ratio.group_error_lsb | at most 0.1 LSB | extracted array | at most 0.052 LSB |
 | top_parasitic (own, cdac) | ratio.cp_pct | at most 5 % | extracted array | at most 2.25 % |
 
@@ -122,31 +122,34 @@ with `valid` high around both changes at the slow corner.
 
 ### 1.3 Run time
 
-`.ci/run` took 2825 s (47 minutes) in the CI run named above, with nothing
-else running on the machine: 43 s of pytest, under a minute for
-`signoff/cdac.toml`, 2406 s for the rows of `signoff/sopsar.toml` and 349 s
+`.ci/run` took 2934 s (49 minutes) in the CI run named above, with nothing
+else running on the machine: 53 s of pytest, under a minute for
+`signoff/cdac.toml`, 2620 s for the rows of `signoff/sopsar.toml` and 227 s
 for its three faults (the 31-unit fault reruns the model bench at every
 corner). The following table gives the wall time of each run, eight at a
 time.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| sine | 8 | 659 to 696 |
-| sine5 | 3 | 1024 to 1112 |
-| agree | 3 | 660 to 698 |
-| ripple | 8 | 473 to 511 |
-| sine28 | 1 | 653 |
-| lp_change | 1 | 631 |
-| model | 3 | 183 to 189 |
-| coarse_codes | 3 | 61 to 74 |
-| startup | 3 | 3 to 4 |
-| flow | 1 | 77 |
+| sine | 8 | 713 to 784 |
+| sine5 | 3 | 1284 to 1361 |
+| ripple | 8 | 593 to 642 |
+| sine28 | 1 | 796 |
+| lp_change | 1 | 705 |
+| model | 3 | 127 to 140 |
+| coarse_codes | 3 | 77 to 88 |
+| flow | 1 | 94 |
+| startup | 3 | 4 to 5 |
+| agree | 3 | 0 to 1 |
 
-The benches now end after the conversions that they count, the ripple bench
-keeps three clean and eight rippled conversions, and sine5 runs with the
-trapezoidal method (design notes, section 5.2). The aim of 30 minutes is
-still missed, and a machine twice as slow would need about 95 minutes of
-CI's two hours. This is on the pending list (`ci_time`).
+The agreement bench reads the codes of the sine bench's run at its corner,
+because it is the same simulation (design notes, section 5.2). The aim is
+60 % of the CI time of commit 9e5b6a0 on the same machine. A clean clone of
+9e5b6a0 took 4245 s on this machine the same day, so the aim is 2547 s, and
+2934 s (69 %) still misses it. The machine's speed drifts by up to a quarter
+over a day, so the two runs are not an exact pair. A machine twice as slow
+would need about 98 minutes of CI's two hours. This is on the pending list
+(`ci_time`).
 
 ## 2. Getting started
 
