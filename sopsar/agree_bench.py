@@ -57,7 +57,7 @@ def in_order(wanted, lines):
     return all(any(line == have for have in found) for line in wanted)
 
 
-def shared_sine_run(corner, body):
+def shared_sine_run(corner, text):
     """The finished sine run of this signoff run at this corner, or None and the reason."""
     run = corner.folder.parent.parent / "sine" / corner.name
     names = ["run.sp", "cells.spice", "waves.txt", "params.txt", "post.log"]
@@ -68,12 +68,11 @@ def shared_sine_run(corner, body):
         return None, f"the post of {run} has not printed its code error"
     if subcircuits((run / "cells.spice").read_text()) != subcircuits(corner.netlist.read_text()):
         return None, f"the cells of {run} differ from this bench's netlist"
-    ours = [line for line in spice_lines(blockruns.deck(TITLE, corner, body))
-            if not line.startswith(".include") and line != ".end"]
+    ours = [line for line in spice_lines(text) if not line.startswith(".include") and line != ".end"]
     if not in_order(ours, spice_lines((run / "run.sp").read_text())):
         return None, f"the deck of {run} differs from tb/sine.sp with this corner's header"
     waves_time = (run / "waves.txt").stat().st_mtime
-    for library in re.findall(r'(?i)simulation\s*=\s*"([^"]+)"', body):
+    for library in re.findall(r'(?i)simulation\s*=\s*"([^"]+)"', text):
         if not Path(library).is_file() or Path(library).stat().st_mtime > waves_time:
             return None, f"{library} is missing or newer than the waves of {run}"
     return run, f"codes of the signoff sine run in {run}, whose header, deck and cells equal this bench's"
@@ -81,12 +80,12 @@ def shared_sine_run(corner, body):
 
 def transistor_sine(corner):
     """The transistor sine of tb/sine.sp at this corner: signoff's own run, else a new one."""
-    body = blockruns.inline(blockruns.ROOT / "tb/sine.sp")
-    folder, reason = shared_sine_run(corner, body)
+    text = blockruns.deck(TITLE, corner, blockruns.inline(blockruns.ROOT / "tb/sine.sp"))
+    folder, reason = shared_sine_run(corner, text)
     if folder is None:
         print(f"simulating the sine: {reason}")
         folder = corner.folder / "sine"
-        blockruns.run_ngspice(blockruns.deck(TITLE, corner, body), folder, "sine")
+        blockruns.run_ngspice(text, folder, "sine")
     else:
         print(f"transistor sine: {reason}")
     return sine_conversions(folder)

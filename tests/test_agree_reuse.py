@@ -74,55 +74,56 @@ def layout(tmp_path):
     (own / "cells.spice").write_text(CELLS.format(bench="agree"))
     corner = blockruns.Corner(name="typ", process="tt", vdd=1.2, temp=27, header=own / "header.spice",
                               netlist=own / "cells.spice", folder=own, vref=1.0)
-    return spec, corner, library, BODY.format(library=library)
+    return spec, corner, library, blockruns.deck(agree_bench.TITLE, corner, BODY.format(library=library))
 
 
 def test_same_run_is_taken(layout):
-    spec, corner, library, body = layout
+    spec, corner, library, text = layout
     signoff_run(spec / "sine" / "typ", library, cells=CELLS_SWAPPED)
-    run, reason = agree_bench.shared_sine_run(corner, body)
+    run, reason = agree_bench.shared_sine_run(corner, text)
     assert run == spec / "sine" / "typ", reason
 
 
 def test_no_run(layout):
-    _, corner, _, body = layout
-    run, reason = agree_bench.shared_sine_run(corner, body)
+    _, corner, _, text = layout
+    run, reason = agree_bench.shared_sine_run(corner, text)
     assert run is None and "has no" in reason
 
 
 def test_unfinished_post(layout):
-    spec, corner, library, body = layout
+    spec, corner, library, text = layout
     signoff_run(spec / "sine" / "typ", library, post="")
-    run, reason = agree_bench.shared_sine_run(corner, body)
+    run, reason = agree_bench.shared_sine_run(corner, text)
     assert run is None and "not printed" in reason
 
 
 def test_other_cells(layout):
-    spec, corner, library, body = layout
+    spec, corner, library, text = layout
     signoff_run(spec / "sine" / "typ", library, cells=CELLS.replace("w=2u", "w=3u"))
-    run, reason = agree_bench.shared_sine_run(corner, body)
+    run, reason = agree_bench.shared_sine_run(corner, text)
     assert run is None and "cells" in reason
 
 
 def test_other_deck(layout):
-    spec, corner, library, body = layout
+    spec, corner, library, text = layout
     signoff_run(spec / "sine" / "typ", library, body=BODY.replace("975n", "900n"))
-    run, reason = agree_bench.shared_sine_run(corner, body)
+    run, reason = agree_bench.shared_sine_run(corner, text)
     assert run is None and "deck" in reason
 
 
 def test_other_corner_header(layout):
-    spec, corner, library, body = layout
+    spec, corner, library, text = layout
     signoff_run(spec / "sine" / "typ", library)
     corner.header.write_text(HEADER.replace("mos_tt", "mos_ss"))
-    run, reason = agree_bench.shared_sine_run(corner, body)
+    text = blockruns.deck(agree_bench.TITLE, corner, BODY.format(library=library))
+    run, reason = agree_bench.shared_sine_run(corner, text)
     assert run is None and "deck" in reason
 
 
 def test_controller_rebuilt_after_the_run(layout):
-    spec, corner, library, body = layout
+    spec, corner, library, text = layout
     signoff_run(spec / "sine" / "typ", library)
     later = time.time() + 60
     os.utime(library, (later, later))
-    run, reason = agree_bench.shared_sine_run(corner, body)
+    run, reason = agree_bench.shared_sine_run(corner, text)
     assert run is None and "newer" in reason
