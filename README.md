@@ -148,8 +148,9 @@ because it is the same simulation (design notes, section 5.2). The aim is
 9e5b6a0 took 4245 s on this machine the same day, so the aim is 2547 s, and
 2934 s (69 %) still misses it. The machine's speed drifts by up to a quarter
 over a day, so the two runs are not an exact pair. A machine twice as slow
-would need about 98 minutes of CI's two hours. This is on the pending list
-(`ci_time`).
+would need about 98 minutes of CI's two hours. A later run on commit
+eb0b57d gave the same figures in 3233 s (76 %), with sine runs of 809 to
+868 s. This is on the pending list (`ci_time`).
 
 ## 2. Getting started
 
