@@ -470,8 +470,9 @@ Three more changes were made.
   trapezoidal method instead of 0.5 mV under gear at reltol 1e-4. At typ its
   ten flips moved by at most 0.7 mV, and the deck took 51 s instead of about
   110 s. The offset is now taken halfway between the two ramp values around
-  the flip. The model bench took 127 to 140 s, and the 31-unit fault, which
-  reruns it at every corner, 227 s instead of 349 s.
+  the flip. In the run of 28da3e1 the model bench took 127 to 140 s, and
+  the three faults, of which the 31-unit fault reruns the model bench at
+  every corner, 227 s instead of 349 s.
 - The lp_change row is named first among the project's own rows, because
   the benches start in the order in which rows first name them.
 
@@ -483,7 +484,8 @@ against 593 to 642 s). In the run of 28da3e1 the benches used about 17300 s
 of CPU, which is at least 2160 s on 8 cores. The rest is the queue: the
 longest runs of the project's own rows (lp_change, 705 s) can only start
 after every bench of the locked rows, so lp_change started 1915 s into the
-rows and ended them.
+rows and ended them. A later run of eb0b57d gave the same figures in 3233 s
+(76 %), with sine runs of 809 to 868 s.
 
 5.3 One conversion short
 ------------------------
