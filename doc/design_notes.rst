@@ -476,6 +476,10 @@ Three more changes were made.
 - The lp_change row is named first among the project's own rows, because
   the benches start in the order in which rows first name them.
 
+A step limit of 1 ns in sine5 was tried as well, on the deck of the cca050f
+run at typ. It moved one of the sixteen codes (119 to 120), and 300 ps moved
+another (136 to 135), so neither was taken.
+
 ``.ci/run`` of 28da3e1 then took 2934 s, 69 % of the reference, so the bar is
 still missed. The two runs are not a clean pair, because this machine's speed
 drifts. The same benches ran 15 to 28 % faster in the sign-off run of cca050f
