@@ -7,12 +7,13 @@ Run as the bench's post, in the project root, with SIGNOFF_DIR set to the run
 folder (or the folder as the first argument).
 """
 
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sopsar import codeerror
+from sopsar import blockruns, codeerror, model, model_bench
 from sopsar.waves import (BenchDataError, average_power, column, conversions,
                           crossings, read_params, read_waves, run_post, sample)
 
@@ -69,8 +70,36 @@ def sine_conversions(folder):
     return params, waves, sampled, codes, result
 
 
+# --------------------------------------------------------------------------
+# Model on the same inputs
+# --------------------------------------------------------------------------
+# The run folder holds the run's own deck (with the kit's capacitor corner)
+# and its netlist (with the extracted array), so the model is built from the
+# same extraction that the transistors simulated.
+def reference_span(environ=None):
+    environ = os.environ if environ is None else environ
+    missing = [name for name in ("SIGNOFF_VREFP", "SIGNOFF_VREFN") if not environ.get(name)]
+    if missing:
+        raise BenchDataError(f"{', '.join(missing)} unset, so the model has no reference")
+    return float(environ["SIGNOFF_VREFP"]) - float(environ["SIGNOFF_VREFN"])
+
+
+def model_codes(folder, params, sampled, aperture_s, vref):
+    """Codes of the nominal model, fed the run's inputs at its fitted aperture."""
+    folder = Path(folder)
+    try:
+        caps = blockruns.cap_model(folder / "run.sp")
+        side = blockruns.read_array(folder / "cells.spice", caps)
+    except (blockruns.RunError, OSError) as error:
+        raise BenchDataError(f"model: {error}") from error
+    converter = model_bench.converter_nominal(side, vref)
+    inputs = codeerror.sine_inputs(sampled, params["amplitude"], params["frequency"], params["phase"], aperture_s)
+    return model.convert(inputs, converter)[0]
+
+
 def figures(folder):
     params, waves, sampled, codes, result = sine_conversions(folder)
+    predicted = model_codes(folder, params, sampled, result.aperture_s, reference_span())
     vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
     count = int(params["count"])
     start = sampled[0]
@@ -92,14 +121,15 @@ def figures(folder):
         "ref_dev_mv": reference_deviation(waves, sampled, fired) * 1e3,
         "decision_margin_ps": decision_margin(waves, vdd, fired) * 1e12,
         "codes_counted": len(codes),
+        "code_diff_lsb": float(np.max(np.abs(predicted - np.asarray(codes)))),
     }
-    return values, codes
+    return values, codes, predicted
 
 
 def main(argv=None):
     def listed(folder):
-        values, codes = figures(folder)
-        return values, {"codes": codes}
+        values, codes, predicted = figures(folder)
+        return values, {"codes": codes, "model codes": predicted}
 
     return run_post("post_sine", sys.argv[1:] if argv is None else argv, listed)
 

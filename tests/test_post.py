@@ -24,6 +24,35 @@ def edge(time, start, stop, rise=50e-12):
     return up - down
 
 
+# --------------------------------------------------------------------------
+# Sine
+# --------------------------------------------------------------------------
+# The sine post builds the model from the run's own deck and netlist, so each
+# bench folder gets a capacitor corner and an ideal array (no parasitic, no
+# wiring), whose model is an ideal quantiser.
+ARRAY = {"b_t1": 32, "b_t2": 32, "b_t3": 32, "b16": 16, "b8": 8, "b4": 4, "b2": 2, "b1": 1}
+
+
+def write_model_files(folder):
+    kit = folder / "kit"
+    kit.mkdir(exist_ok=True)
+    (kit / "cornerCAP.lib").write_text(".LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n")
+    (kit / "capacitors_mod.lib").write_text(".model cmim_core C (TC1=3.6E-6 TNOM=27 CJ=cap_carea CJSW=40E-18)\n")
+    (kit / "capacitors_mod_mismatch.lib").write_text(".param cap_carea_mm='agauss(1, 0.01, 1)'\n")
+    (folder / "run.sp").write_text(f"* run at tt\n.lib {kit}/cornerCAP.lib cap_typ\n.include cells.spice\n")
+    lines = [".subckt cdac top b_t1 b_t2 b_t3 b16 b8 b4 b2 b1 vrefp"]
+    for node, count in ARRAY.items():
+        lines += [f"X{node}{index} top {node} cap_cmim l=1.8u w=1.8u" for index in range(count)]
+    lines += ["Xdummy top vrefp cap_cmim l=1.8u w=1.8u", ".ends cdac"]
+    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture(autouse=True)
+def reference(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREFP", "1.0")
+    monkeypatch.setenv("SIGNOFF_VREFN", "0.0")
+
+
 def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None, glitches=()):
     """A converter run: smp falls at c1, valid is high in c9, d changes at valid's rise.
 
@@ -61,6 +90,7 @@ def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None
               "phase": PHASE, "period": PERIOD, "cycles": CYCLES, "warmup": 2, "count": 16}
     values.update(params or {})
     (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
+    write_model_files(folder)
 
 
 def ideal_codes(count=18):
@@ -72,7 +102,7 @@ def ideal_codes(count=18):
 def test_sine_figures_of_an_ideal_converter(tmp_path):
     codes = ideal_codes()
     write_bench(tmp_path, codes)
-    values, read = post_sine.figures(tmp_path)
+    values, read, _ = post_sine.figures(tmp_path)
     assert list(read) == list(codes[2:])
     assert values["code_err_lsb"] == 0
     assert values["power_mw"] == pytest.approx(1.2 + 0.2, rel=1e-3)
@@ -83,7 +113,7 @@ def test_sine_figures_of_an_ideal_converter(tmp_path):
 
 def test_power_takes_each_supply_at_its_own_voltage(tmp_path):
     write_bench(tmp_path, ideal_codes(), currents=(-0.2e-3, -1e-3))
-    values, _ = post_sine.figures(tmp_path)
+    values, _, _ = post_sine.figures(tmp_path)
     assert values["power_mw"] == pytest.approx(0.24 + 1.0, rel=1e-3)
     assert values["power_vdd_mw"] == pytest.approx(0.24, rel=1e-3)
     assert values["power_vrefp_mw"] == pytest.approx(1.0, rel=1e-3)
@@ -94,7 +124,7 @@ def test_codes_are_read_after_they_settle(tmp_path):
     codes[5] = 0b10101010
     codes[6] = 0b01010101
     write_bench(tmp_path, codes)
-    _, read = post_sine.figures(tmp_path)
+    _, read, _ = post_sine.figures(tmp_path)
     assert read[3] == 0b10101010 and read[4] == 0b01010101
 
 
@@ -103,7 +133,7 @@ def test_a_wrong_code_is_scored(tmp_path):
     middle = 2 + int(np.argmin(np.abs(codes[2:] - 128)))
     codes[middle] += 3
     write_bench(tmp_path, codes)
-    values, _ = post_sine.figures(tmp_path)
+    values, _, _ = post_sine.figures(tmp_path)
     assert values["code_err_lsb"] == 2
 
 
@@ -117,7 +147,7 @@ def test_missing_vector_fails(tmp_path, drop):
 def test_smp_edges_before_the_first_conversion_are_passed_over(tmp_path):
     codes = ideal_codes()
     write_bench(tmp_path, codes, glitches=[20e-9, 40e-9])
-    values, read = post_sine.figures(tmp_path)
+    values, read, _ = post_sine.figures(tmp_path)
     assert list(read) == list(codes[2:])
     assert values["code_err_lsb"] == 0
 
@@ -146,6 +176,51 @@ def test_missing_and_garbled_files_fail(tmp_path):
     text[40] = text[40].replace(text[40].split()[3], "nan", 1)
     (tmp_path / "waves.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+
+
+# --------------------------------------------------------------------------
+# Model agreement
+# --------------------------------------------------------------------------
+def test_ideal_array_model_gives_the_ideal_codes(tmp_path):
+    codes = ideal_codes()
+    write_model_files(tmp_path)
+    sampled = START + PERIOD + np.arange(codes.size) * CYCLES * PERIOD
+    params = {"amplitude": AMPLITUDE, "frequency": FREQUENCY, "phase": PHASE}
+    predicted = post_sine.model_codes(tmp_path, params, sampled, LAG, 1.0)
+    assert list(predicted) == list(codes)
+
+
+def test_agreement_reports_the_largest_code_difference(tmp_path):
+    codes = ideal_codes()
+    write_bench(tmp_path, codes)
+    values, _, predicted = post_sine.figures(tmp_path)
+    # the fitted aperture may move a code next to a transition by one
+    assert values["code_diff_lsb"] <= 1
+    assert len(predicted) == 16
+
+    # the sine's crest, where no aperture moves the model's code
+    crest = 2 + int(np.argmax(np.abs(codes[2:] - 128)))
+    for step in (3, -2):
+        changed = codes.copy()
+        changed[crest] += step
+        write_bench(tmp_path, changed)
+        values, _, _ = post_sine.figures(tmp_path)
+        assert values["code_diff_lsb"] == abs(step)
+
+
+@pytest.mark.parametrize("lose", ["cells.spice", "run.sp"])
+def test_agreement_without_the_run_netlist_fails(tmp_path, lose):
+    write_bench(tmp_path, ideal_codes())
+    (tmp_path / lose).unlink()
+    with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+
+
+def test_agreement_without_a_reference_fails(tmp_path, monkeypatch):
+    write_bench(tmp_path, ideal_codes())
+    monkeypatch.delenv("SIGNOFF_VREFN")
+    with pytest.raises(waves.BenchDataError, match="SIGNOFF_VREFN"):
         post_sine.figures(tmp_path)
 
 
@@ -231,6 +306,7 @@ def lp_bench(folder, settled, low_power, returned, stale_code=10, params=None):
               "latency_min": 8.5 * PERIOD, "after_change": 2}
     values.update(params or {})
     (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
+    write_model_files(folder)
 
 
 @pytest.mark.parametrize("low_power, returned, expected", [
