@@ -68,7 +68,7 @@ xctrl clk_buf rst_buf lp_buf th0 th1 th2 th3 th4 th5 fine
 + bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c lp_q settle vdd vss sopsar_ctrl
 
-xsmp_pre  smp_mid  smp_c    vdd vss sg13g2_buf_2
+xsmp_pre  smp_mid  smp_c    vdd vss sg13g2_buf_4
 xsmp_buf  smp      smp_mid  vdd vss sg13g2_buf_8
 cw_smp    smp      vss      15f
 * coarse input gates on smp, left out with the coarse flash
@@ -167,12 +167,8 @@ xbn0 in_1n  bn0 vdd vss sg13g2_buf_2
 * Fine comparator, its latch and the controller input
 * --------------------------------------------------------------------------
 xfine     topp   topn   fine_clk vbp fine_p fine_n vdd vss finecmp
-cw_fp     fine_p vss    2f
-cw_fn     fine_n vss    2f
 xfine_set fine   fine_n fine_b vdd vss sg13g2_nor2_1
 xfine_rst fine_b fine_p fine   vdd vss sg13g2_nor2_1
-xfine_ld  fine_in fine  vdd vss sg13g2_buf_4
-cw_fine_o fine   vss    5f
 
 .control
 set num_threads=1
