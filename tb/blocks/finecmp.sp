@@ -37,10 +37,12 @@ cwn   outn 0 2f
 * --------------------------------------------------------------------------
 * Decision at +1 mV, common mode 0.15, -0.02 and 0.30 V
 * --------------------------------------------------------------------------
+* xd1 has a supply of its own for the clocked power
+vsup1 vdd1 0 {vdd}
 vp1 sp1 0 0.1505
 vn1 sn1 0 0.1495
 xt1 sp1 sn1 inp1 inn1 plates
-xd1 inp1 inn1 clk vbp outp1 outn1 vdd 0 finecmp
+xd1 inp1 inn1 clk vbp outp1 outn1 vdd1 0 finecmp
 xl1 outp1 outn1 vdd srload
 
 vp2 sp2 0 -0.0195
@@ -89,7 +91,7 @@ let cin_eval = abs(imag(i(vce)))/(2*pi*10e6)*1e15
 echo "cin_reset_ff = $&cin_reset"
 echo "cin_eval_ff = $&cin_eval"
 
-save vdd clk outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4
+save vdd clk outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 i(vsup1)
 tran 20p 1.2u
 
 meas tran vsupply avg v(vdd) from=0 to=1n
@@ -140,6 +142,11 @@ let offlo = (-12e-3 + 24e-3*ta/600e-9 - 0.1e-3)*1e3
 let offhi = (-12e-3 + 24e-3*(tb - 602e-9)/598e-9 - 0.1e-3)*1e3
 let offchange = abs(offhi - offlo)
 
+* tail, pre-bias and latch of xd1, clocked every period at 200 MHz
+meas tran isup1 avg i(vsup1) from=52n to=102n
+let power = -isup1*vsupply*1e6
+
+echo "power_clocked_uw = $&power"
 echo "decision_ns = $&dmid"
 echo "decision_lo_ns = $&dlo"
 echo "decision_hi_ns = $&dhi"

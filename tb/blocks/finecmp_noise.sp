@@ -39,8 +39,11 @@ hm2   m2    0     vh2 1
 .control
 set num_threads=1
 
-* integration time: clk edge until the first latch output has fallen by a
-* tenth of vdd, where the latch starts to regenerate on what d1/d2 hold
+* integration time: clk edge, where d1/d2 are released with the tail already
+* running, until the first latch output has fallen by a tenth of vdd. The
+* latch gates start just under an NMOS threshold and follow d1/d2 through
+* the coupling capacitors, so regeneration starts after 0.2 to 0.3 V of
+* drain swing and the pair stays saturated over the whole window.
 save vdd clk xd2.o1 xd2.o2
 tran 10p 10n
 meas tran vsupply avg v(vdd) from=0 to=1n
