@@ -253,12 +253,10 @@ core of 100 x 100 um. The other blocks are not drawn.
 The following items are open and listed in ``signoff/pending``.
 
 - The fine comparator misses its offset budget. On the fine-loop bench over
-  ten mismatch samples at typ its offset sigma is 4.4 mV at 0.30 V and 8.9 mV
-  at -0.02 V common mode against 3.5 mV, and its offset moves by up to 11.5 mV
-  over that range against 0.5 mV, because its input pair enters triode at the
-  low common mode before the latch decides. Its noise estimate (0.91 mV at
-  typ, 1.12 mV at fast) and its gate capacitance (11.6 fF) are over their
-  budgets too.
+  ten mismatch samples at typ its offset sigma is 4.6 mV at 0.30 V and 4.7 mV
+  at -0.02 V common mode against 3.5 mV, set mostly by its input pair. Its
+  offset moves by at most 0.33 mV over that range, within 0.5 mV. Its gate
+  capacitance (11.6 fF once decided) is over its 8 fF budget too.
 - The model leaves out StrongARM noise, which is estimated at 0.18 to 0.29 mV
   rms at the comparator input (design notes, section 4.8).
 - The coarse sample lies 20.2 mV from the DAC's at the slow corner against

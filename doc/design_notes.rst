@@ -261,7 +261,216 @@ above the triode edge of the pair. This was not measured at the start of
 regeneration. Lowering the trip level or letting the latch respond
 to the drain difference rather than the drain level would need a new latch,
 and a larger pair for the sigma at 0.30 V would add to the gate capacitance
-that already misses its budget (section 3.5). Both are open.
+that already misses its budget (section 3.5). Section 3.9 gives the new latch.
+
+3.9 Fine comparator with a pre-biased latch
+-------------------------------------------
+
+The fine comparator (``cells/finecmp.spice``) keeps its 3u/0.3u PMOS pair,
+but its tail (20u/2u, 25 uA) is no longer switched. In reset the pair current
+flows to vss through XM6 and XM7, which hold d1 and d2 18 mV above vss. The
+latch NMOS inputs (8u/0.3u) are driven from d1 and d2 through 80 fF cap_cmim
+capacitors. In reset their gates are set by two 0.5u switches to vpre, the
+gate voltage of a 24u/0.3u NMOS diode that carries 1/40 of the tail current.
+vpre sits just under the NMOS threshold and follows it over the corners
+(0.20 V at typ, 0.30 V at slow, 0.10 V at fast), so the latch starts to
+regenerate after 0.2 to 0.35 V of drain swing at both ends of the common-mode
+range. The cross-coupled devices were made 2u/0.3u against mismatch. The
+outputs are low in reset and all latch nodes are reset, so no decision is
+carried over. The ports are unchanged.
+
+The cause was found in two steps. A first cell with the coupled latch but
+the switched tail (attempt 1 of section 3.9.1) still moved its offset by up
+to 5 mV between 0.30 V and -0.02 V. Its waveforms, from an earlier form of
+``tb/blocks/finecmp_trip.sp``, showed that the tail's drain, charged to vdd in reset,
+dumped its charge into d1 and d2 at the clock edge. The drains jumped by
+0.40 V at -0.02 V and by 0.20 V at 0.30 V within 0.1 ns, and the latch started
+to regenerate 0.16 and 0.22 ns after the clock, inside that step. The gain of
+the pair therefore came from a transient whose size followed the common mode.
+With the tail left on, the drains start from their reset level with the pair
+already at its operating point, and the offset change fell to 0.4 mV sigma.
+
+The following table gives the drains where the latch starts to regenerate
+(the lower latch output 10 % below vdd), nominal at +1 mV, from
+``signoff sim tb/comparators.toml finecmp_trip --corner typ,slow,fast``. The
+pair stays saturated at -0.02 V, with its source 0.24 V or more above its
+drains.
+
+=====================================  ========  ========  ========
+Figure                                 typ       slow      fast
+=====================================  ========  ========  ========
+vpre (V)                               0.197     0.304     0.100
+regeneration start, -0.02 V (ns)       0.371     0.617     0.261
+drains at that time, -0.02 V (V)       0.282     0.219     0.348
+source above drains, -0.02 V (V)       0.299     0.357     0.237
+source above drains, 0.30 V (V)        0.610     0.670     0.540
+decision by the winner, -0.02 V (ns)   0.652     1.141     0.467
+decision by the winner, 0.30 V (ns)    0.656     1.164     0.455
+losing output, peak (V)                0.589     0.055     1.037
+=====================================  ========  ========  ========
+
+3.9.1 Attempts
+^^^^^^^^^^^^^^
+
+Each attempt was judged with ``tb/blocks/finecmp_search.sp``, which finds
+the offset of eight comparators a run at 0.30 V and then at -0.02 V by a
+binary search on ideal inputs (``signoff sim tb/comparators.toml
+finecmp_search --corner typ --samples 2``, 16 draws, the same seeds for every
+attempt, the cells passed with ``-D finecmp=``). The decision times of the
+attempts are nominal and come from an earlier form of
+``tb/blocks/finecmp_trip.sp`` that read the sum of the outputs. The following
+table gives the twelve attempts. The change is the offset at 0.30 V less the
+offset at -0.02 V.
+
+====  ===========================================  =======  =======  =======  =======  ===========  ===========
+No.   Cell                                         Sigma    Sigma    Change   Change   Decision     Decision
+                                                   0.30 V   -0.02 V  sigma    largest  typ          slow
+                                                   (mV)     (mV)     (mV)     (mV)     (ns)         (ns)
+====  ===========================================  =======  =======  =======  =======  ===========  ===========
+1     coupled latch (4u/0.3u, 40 fF, vpre          6.98     9.72     3.13     4.99     0.33..0.41
+      0.29 V), tail switched
+2     1 with the tail on through reset             5.56     5.86     0.39     0.98     0.53
+3     2 with vpre 0.23 V                           4.75     5.07     0.44     1.08     0.54
+4     2 with 2u/0.26u cross-coupled devices        5.15     5.44     0.38     0.89     0.46
+5     3 and 4 with 8u/0.3u latch inputs, 80 fF     4.32     4.44     0.20     0.46     0.63         1.22..1.24
+6     3 and 4 with vpre 0.20 V                     4.36     4.76     0.60     1.41     0.52
+7     5 with vpre 0.20 V                           4.12     4.25     0.22     0.52     0.66         1.26..1.28
+8     5 with 12u/0.3u latch inputs, 120 fF         4.31     4.40     0.15     0.36     0.75
+9     7 with 1u/0.13u cross-coupled devices        4.36     4.52     0.25     0.59     0.67..0.70   1.28..1.30
+10    7 with a clock inverter twice as wide                                                         1.26..1.28
+11    7 with 150 fF coupling                                                                        1.25..1.28
+12    7 with a 25 uA tail (20u/2u), adopted        4.20     4.37     0.28     0.66     0.61         1.13..1.15
+====  ===========================================  =======  =======  =======  =======  ===========  ===========
+
+Attempt 1 ran with a search range of 16 mV, which one draw at -0.02 V
+reached, so its sigma at -0.02 V is a lower bound. Attempts 10 and 11 were
+run only for the slow decision. Attempt 12 is the committed cell, with its
+junction areas corrected and its cross-coupled devices at 2u/0.3u.
+
+The latch inputs stopped mattering at 8u (attempt 8 gives the same sigma as
+attempt 5), so the remaining sigma of about 4.2 mV is mostly the input pair.
+Its 0.9 um2 gives 3.3 mV from threshold mismatch alone. A larger pair would
+add to the gate capacitance of section 3.5. A lower vpre raises the drain
+swing and the gain, but moves the pair towards triode at -0.02 V, so the
+change grows (attempt 6). The 25 uA tail was chosen for the slow decision.
+
+3.9.2 Results on the fine-loop bench
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The fine-loop bench now copies the converter's sampling buffer
+(``sg13g2_buf_4``), and its extra load on the fine latch output was removed.
+``tests/test_fineloop_copy.py`` compares each instance that the bench copies
+with ``cells/sopsar.spice``. Ten mismatch samples were run at typ:
+``signoff sim tb/fineloop.toml fineloop --corner typ --samples 4 -j 2 --out
+build/fl_s1`` (seeds 1 to 4), the same with ``--seed 1`` (seeds 10001 to
+10004) and ``--samples 2 --seed 2 -j 2`` (seeds 20001 and 20002). The nominal
+rows come from ``--samples 0`` at typ and at slow. The draws differ from those
+of section 3.8 because the cell's devices changed. The following table gives
+the figures per run.
+
+==============  ==========  ==========  ==========  ========  ========  ==========
+Run             Offset at   Offset at   Change      Kick      Kick      Decision
+                0.30 V      -0.02 V                                     at 1 mV
+                (mV)        (mV)        (mV)        (mV)      (fC)      (ns)
+==============  ==========  ==========  ==========  ========  ========  ==========
+seed 1          -6.24       -6.57       0.33        0.118     0.040     0.652
+seed 2          4.08        3.88        0.20        0.117     0.040     0.607
+seed 3          1.78        1.87        -0.09       0.118     0.040     0.596
+seed 4          7.25        7.43        -0.18       0.120     0.041     0.696
+seed 10001      -2.34       -2.52       0.18        0.110     0.037     0.596
+seed 10002      2.52        2.64        -0.12       0.134     0.046     0.625
+seed 10003      3.16        3.34        -0.19       0.104     0.035     0.577
+seed 10004      2.52        2.70        -0.18       0.123     0.042     0.550
+seed 20001      -5.40       -5.34       -0.06       0.113     0.038     0.639
+seed 20002      -4.69       -4.65       -0.03       0.095     0.032     0.565
+nominal, typ    0.03        0.03        0.00        0.103     0.035     0.600
+nominal, slow   0.03        0.03        0.00        0.418     0.142     1.120
+==============  ==========  ==========  ==========  ========  ========  ==========
+
+The slow_bcs decision, the gate capacitance and the power come from
+``tb/blocks/finecmp.sp``, the noise from ``tb/blocks/finecmp_noise.sp`` at typ
+and fast, and the model's sigma from ``signoff sim signoff/sopsar.toml model
+--corner typ``, which still finds all four offsets with the new cell. The
+following table sets the cell against the budgets.
+
+====================================  =====================  ==========
+Figure                                This cell              Budget
+====================================  =====================  ==========
+offset mean at 0.30 V                 0.26 mV
+offset sigma at 0.30 V                4.59 mV                3.5 mV
+offset mean at -0.02 V                0.28 mV
+offset sigma at -0.02 V               4.69 mV                3.5 mV
+offset change, largest                0.33 mV                0.5 mV
+offset change, sigma                  0.19 mV
+kick per decision, largest            0.13 mV, 0.046 fC
+common-mode kick, largest             1.07 mV
+decision at 1 mV, typ (samples)       0.696 ns               1.0 ns
+decision at 1 mV, slow (nominal)      1.120 ns               1.2 ns
+decision at 1 mV, slow_bcs, 0.30 V    1.062 ns               1.2 ns
+noise, typ and fast                   0.65 and 0.78 mV       0.8 mV
+gate capacitance, reset, decided      5.3 and 11.6 fF        8 fF
+clocked power, typ and slow_bcs       73.5 and 52.3 uW
+tail current, all the time            25 uA
+offset sigma, model bench, typ        4.20 mV (4 draws)      3.5 mV
+====================================  =====================  ==========
+
+The offset no longer follows the common mode. Its change is within the
+0.5 mV budget in every sample, and its sigma is 4.6 and 4.7 mV at the two
+ends against 4.4 and 8.9 mV before, but still above 3.5 mV. The kick fell to a
+fifth, because the common source no longer jumps at the clock edge. The
+noise estimate is now within its budget, because the window is longer and
+the pair stays saturated through it. The noise bench's window ends where the
+lower latch output has fallen by a tenth of vdd, as before, which is now
+0.2 to 0.3 V of drain swing after the clock.
+
+The decision times of the fine-loop bench and of ``tb/blocks/finecmp.sp``
+are read where the sum of the two outputs crosses mid-rail. At typ and fast
+the losing output of this cell rises too (0.59 V at typ and 1.04 V at fast),
+because both latch sides fall together before the 2u/0.3u PMOS pair takes
+over, so the sum crosses early. The winning output crosses at 0.65 ns at typ
+(``finecmp_trip``), against 0.60 ns from the sum. At slow the losing output
+stays below 0.06 V and both readings agree. The NOR latch ends in the right
+state, and every 1 mV trial decided the right way, but the latch output
+toggles twice in such a decision. Shortening the PMOS pair to 2u/0.13u
+(attempt 13, not committed) kept the losing output below 0.17 V at every
+corner, gave 0.645, 1.108 and 0.487 ns by the winning output at typ, slow and
+fast, and 4.24 and 4.40 mV of sigma with 0.27 mV of change sigma on
+``finecmp_search``. On the fine-loop bench, nominal, it decided 1 mV in 0.612 ns at typ and 1.071 ns at slow, with kicks of 0.10 and
+0.42 mV (``signoff sim tb/fineloop.toml fineloop -D finecmp=...
+--samples 0`` at typ and slow). It was not committed, because the ten
+fine-loop samples could not be run again on it in the time left, and it is
+the suggested next change.
+
+The power is that of one cell clocked every period at 200 MHz, from
+``tb/blocks/finecmp.sp`` (``signoff sim tb/comparators.toml finecmp --corner
+typ`` and ``signoff sim tb/crossings.toml finecmp --corner slow_bcs``). The
+tail alone draws 25 uA all the time (30 uW at typ). The fine comparator tail
+and bias line of the datasheet's power table was not measured again.
+
+The following table gives the CPU time of each run, with user and system
+time together, taken with ``/usr/bin/time`` around ``signoff sim``. The
+fine-loop runs shared the machine with up to five other simulations.
+
+==========================================================  ============
+Run                                                         CPU (s)
+==========================================================  ============
+fine loop, typ, seeds 1 to 4 (``-j 2``)                     3994
+fine loop, typ, seeds 10001 to 10004 (``-j 2``)             3841
+fine loop, typ, seeds 20001 and 20002 (``-j 2``)            1938
+fine loop, typ, nominal                                     1014
+fine loop, slow, nominal                                    945
+fine loop, typ, nominal, attempt 13                         975
+fine loop, slow, nominal, attempt 13                        919
+``finecmp``, typ                                            192
+``finecmp``, slow_bcs (``tb/crossings.toml``)               196
+``finecmp_noise``, typ and fast, each                       2
+``finecmp_search``, typ, two samples, per attempt           about 65
+model bench, typ                                            110
+==========================================================  ============
+
+Not run: mismatch at slow and fast, more than ten fine-loop samples, the fast
+corner on the fine-loop bench, the crossings other than slow_bcs,
+``tb/blocks/finecmp_offset.sp``, and the whole-converter benches.
 
 4. Sampling front end and ladder
 ================================
