@@ -36,6 +36,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd_b) v(xadc.smp) v(valid) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 tran 10p 1330n 0 100p
+rusage all
 
 let vdd_mean = mean(v(vdd_b))
 echo "vdd = $&vdd_mean" > params.txt

@@ -21,6 +21,7 @@ save v(vdd_b) v(vrefp_b) i(vvdd) i(vvrefp) v(vrefp) v(vrefn) v(xadc.smp) v(valid
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xadc.clk_buf) v(xadc.fine_clk)
 + v(xadc.fine_p) v(xadc.fine_n)
 tran 10p 715n 0 100p
+rusage all
 
 let vdd_mean   = mean(v(vdd_b))
 let vrefp_mean = mean(v(vrefp_b))
