@@ -546,6 +546,153 @@ figure of 0.943 ns, before the comparator changes of sections 3.3 and 3.7.
 The gated controller of section 6.4 raised the figures to 1.084, 0.691 and
 0.447 ns.
 
+5.7 Transient cost and solver settings
+--------------------------------------
+
+The typical sine at the CI setting was profiled with ``rusage all`` after its
+transient (``signoff sim signoff/sopsar.toml sine --corner typ --samples 0
+--out build/prof_typ``). The converter decks now print these statistics in
+every run log. The following table gives the figures of that run.
+
+==================================  ============
+Quantity                            prof_typ
+==================================  ============
+CPU time                            670 s
+Circuit equations                   2667
+MOS instances                       561
+Accepted time points                43029
+Rejected time points                16556
+Newton iterations                   186292
+Device load                         579 s (87 %)
+Matrix factor and solve             65 s
+Truncation error                    12 s
+==================================  ============
+
+The device evaluation of the PSP MOS model is the cost, and the matrix takes a
+tenth of it. The MOS instances and the internal nodes of the netlist are
+placed in the blocks as the following table shows. The MOS model adds its own
+internal nodes, which make up most of the 2667 equations. Every cap_cmim unit
+of the kit is a subcircuit with a 55 mOhm series resistor and a node of its
+own, so the two extracted arrays add 362 nodes and no MOS device.
+
+=====================  =========  =====  ========  ==========
+Block                  Instances  MOS    cap_cmim  Nodes
+=====================  =========  =====  ========  ==========
+cdac (extracted)       2          0      360       362
+cdac_drv (extracted)   2          58     0         0
+coarse_th              1          78     48        67
+strongarm              6          102    0         30
+finecmp                1          22     0         9
+bootstrap              2          36     2         20
+bias                   1          32     0         18
+ladder                 1          13     10        36
+decap_ref, decap_vdd   2          4      0         2
+standard cells         52         216    0         56
+=====================  =========  =====  ========  ==========
+
+After the two wake-up conversions the run takes 227 accepted points in each 5
+ns clock cycle, with a median step of 12 ps. Only 4 % of the steps reach the
+100 ps limit. The points cluster in two windows. The 1.5 ns after the rising
+clock edge hold 109 points a cycle (coarse decisions, the controller's outputs
+0.69 ns after the edge, DAC settling), and the nanosecond after the falling
+edge holds 71 (the fine decision). The rest of the cycle takes 48. The
+breakpoints come from the corners of the bench clock (four a cycle), the start
+and end of the 50 ps edges that the dac_bridge drives after each controller
+event, and the adc_bridge events 1 ps after each crossing of its inputs. The
+supplies, the reset and the sine sources add none after the start. At about
+three of them a cycle the step falls to between 0.1 and 2 ps and then doubles
+over a few steps. These ramps hold about 10 of the 227 points, so the
+breakpoints cost about 5 % of the run, and the local truncation error in the
+two windows sets the rest. The bridges' delays and edges are set in
+``cells/sopsar_ctrl.spice`` and were not changed.
+
+A setting is judged against a converged reference run of the same bench and
+corner, made by ``tb/reference.toml``. It holds the cells of
+``signoff/sopsar.toml`` and the same decks with ``method=trap reltol=1e-4``,
+the CI's method with a reltol ten times tighter and ngspice's default trtol
+for XSPICE circuits (1). A reference of a step limit keeps the deck's 100 ps.
+Every run was made with ``signoff sim CONFIG BENCH --corner CORNER --samples 0
+--out build/RUN`` at seed 1, and CPU is the user time of the whole command
+from ``/usr/bin/time``. Up to three of these runs and the runs of other
+workers shared the 8 cores. The load time of one Newton iteration ranged from
+2.5 to 3.1 ms between runs of the same circuit, so the accepted points are the
+fairer measure of cost. Codes are compared sample by sample with the
+reference's. The sine28 and lp_change runs were made before their decks
+printed the statistics. The following table gives the runs of the sine
+benches.
+
+======  ======  ================  =================  =======  ======  ===========  =============  ============  ==========
+Bench   Corner  Setting           Run                CPU (s)  Points  Codes        Aperture (ps)  smp lag (ps)  Power (mW)
+======  ======  ================  =================  =======  ======  ===========  =============  ============  ==========
+sine    typ     reference         ref_sine_typ       1311     92555   reference    64             56.1          0.3084
+sine    typ     CI                prof_typ           670      43029   yes          66             56.4          0.3083
+sine    typ     xtrtol 2          x2_sine_typ        441      33903   yes          65             56.5          0.3082
+sine    slow    reference         ref_sine_slow      1304     87053   reference    59             88.5          0.2765
+sine    slow    xtrtol 2          x2_sine_slow       468      31831   yes          63             89.3          0.2762
+sine    fast    reference         ref_sine_fast      1186     92964   reference    75             38.8          0.4111
+sine    fast    xtrtol 2          x2_sine_fast       461      34710   yes          79             39.2          0.4113
+sine5   typ     reference         ref_sine5_typ      1665     142545  reference    215            -             0.0853
+sine5   typ     xtrtol 2          x2_sine5_typ       722      68210   no, 2 moved  83             -             0.0853
+sine5   typ     xtrtol 2, 200 ps  x2_sine5_typ_200p  617      53822   no, 1 moved  143            -             0.0853
+sine28  typ     reference         ref_sine28_typ     1077     -       reference    58             -             0.3571
+sine28  typ     xtrtol 2          x2_sine28_typ      363      -       yes          61             -             0.3569
+======  ======  ================  =================  =======  ======  ===========  =============  ============  ==========
+
+The following table gives the runs of the ripple and lp_change benches, whose
+figure is the largest code deviation.
+
+=========  ======  =========  ===============  =======  ======  =========  ===============
+Bench      Corner  Setting    Run              CPU (s)  Points  Codes      Deviation (LSB)
+=========  ======  =========  ===============  =======  ======  =========  ===============
+ripple     typ     reference  ref_ripple_typ   859      67603   reference  0
+ripple     typ     xtrtol 2   x2_ripple_typ    329      24782   yes        0
+ripple     slow    reference  ref_ripple_slow  803      63889   reference  0
+ripple     slow    xtrtol 2   x2_ripple_slow   311      23572   yes        0
+lp_change  slow    reference  ref_lp_slow      985      -       reference  0
+lp_change  slow    xtrtol 2   x2_lp_slow       383      -       yes        0
+=========  ======  =========  ===============  =======  ======  =========  ===============
+
+xtrtol 2 gave the codes of the reference at every corner of the sine, with the
+aperture within 4 ps, the smp lag within 1 ps and the power within 0.1 %, and
+the codes of the reference on the ripple bench at typ and slow. On the typical
+sine it took a fifth fewer Newton iterations than the CI's setting (148887
+against 186292) and a third less CPU, of which the part beyond the iterations
+comes from the machine's load. On sine5 it moved two of the sixteen codes (119
+to 120 and 136 to 135), the same two that the 1 ns and 300 ps step limits of
+section 5.2 moved, with the aperture at 83 against 215 ps. xtrtol 2 with a 200
+ps limit (the deck changed for that run only) moved the first of them. sine5
+therefore unsets xtrtol before its transient and keeps trtol 1 and its 100 ps
+limit. At xtrtol 2 that limit sets 43 % of the steps of sine5 (156 points in
+each 20 ns cycle, against 12 in each 5 ns cycle of the sine), so sine5's time
+is now mostly in its quiet phases, but no looser limit has been shown to hold
+its codes.
+
+The configuration sets xtrtol 2 for every simulation through its ``[spice]``
+init. It only acts on a circuit with XSPICE devices, which are the sine,
+ripple, sine28 and lp_change decks and the agreement bench's own sine run. On
+sine28 at typ and lp_change at slow, the only corners of their rows, xtrtol 2
+gave the codes of the reference as well. Every run log states the trtol that
+its run used (``Override trtol to 2`` or ``Reducing trtol to 1``).
+
+The following table gives the expected CPU of the CI benches. It starts from
+the run times of the CI run of 28da3e1 and takes 20 % off every run of a bench
+that uses xtrtol 2, from the iterations of the typical sine. The agreement
+bench takes the sine's codes and is left out.
+
+==============  ====  ==============  ============== Bench           Runs  28da3e1 (s)     Expected (s) ==============  ====  ==============  ============== sine            8     6000            4800 sine5           3     3960            3960 ripple          8     4920            3940 sine28          1     796             640 lp_change       1     705             560 model           3     400             400 coarse_codes    3     246             246 flow, startup   4     108             108 Total                 17135           14654 ==============  ====  ==============  ==============
+
+The bar of 10000 s of CPU is therefore not met by the solver setting. The
+remaining time is in the local truncation error of the two active windows of
+every clock cycle, in sine5's 100 ps limit, and in the sixteen sine and ripple
+runs that the corners and mismatch samples need. The breakpoints of the
+controller's bridges hold about 5 % of the points, and shortening their edges
+or the adc_bridge delay would be a change of ``cells/sopsar_ctrl.spice`` and
+of the controller's drive, which was not made.
+
+The CI's own setting was checked against the reference on the typical sine
+only. Not run: the CI setting at slow and fast, sine5 at slow and fast, ripple
+at fast, and the mismatch samples at xtrtol 2. All runs are on the present
+fine comparator.
 6. Controller flow
 ==================
 
