@@ -632,6 +632,7 @@ sine    slow    xtrtol 2          x2_sine_slow       468      31831   yes       
 sine    fast    reference         ref_sine_fast      1186     92964   reference    75             38.8          0.4111
 sine    fast    xtrtol 2          x2_sine_fast       461      34710   yes          79             39.2          0.4113
 sine5   typ     reference         ref_sine5_typ      1665     142545  reference    215            -             0.0853
+sine5   typ     CI                ci_sine5_typ       814      79735   yes          218            -             0.0852
 sine5   typ     xtrtol 2          x2_sine5_typ       722      68210   no, 2 moved  83             -             0.0853
 sine5   typ     xtrtol 2, 200 ps  x2_sine5_typ_200p  617      53822   no, 1 moved  143            -             0.0853
 sine28  typ     reference         ref_sine28_typ     1077     -       reference    58             -             0.3571
@@ -648,24 +649,28 @@ ripple     typ     reference  ref_ripple_typ   859      67603   reference  0
 ripple     typ     xtrtol 2   x2_ripple_typ    329      24782   yes        0
 ripple     slow    reference  ref_ripple_slow  803      63889   reference  0
 ripple     slow    xtrtol 2   x2_ripple_slow   311      23572   yes        0
+ripple     fast    reference  ref_ripple_fast  810      68033   reference  0
+ripple     fast    xtrtol 2   x2_ripple_fast   315      25332   yes        0
 lp_change  slow    reference  ref_lp_slow      985      -       reference  0
 lp_change  slow    xtrtol 2   x2_lp_slow       383      -       yes        0
 =========  ======  =========  ===============  =======  ======  =========  ===============
 
 xtrtol 2 gave the codes of the reference at every corner of the sine, with the
 aperture within 4 ps, the smp lag within 1 ps and the power within 0.1 %, and
-the codes of the reference on the ripple bench at typ and slow. On the typical
-sine it took a fifth fewer Newton iterations than the CI's setting (148887
-against 186292) and a third less CPU, of which the part beyond the iterations
-comes from the machine's load. On sine5 it moved two of the sixteen codes (119
-to 120 and 136 to 135), the same two that the 1 ns and 300 ps step limits of
-section 5.2 moved, with the aperture at 83 against 215 ps. xtrtol 2 with a 200
-ps limit (the deck changed for that run only) moved the first of them. sine5
-therefore unsets xtrtol before its transient and keeps trtol 1 and its 100 ps
-limit. At xtrtol 2 that limit sets 43 % of the steps of sine5 (156 points in
-each 20 ns cycle, against 12 in each 5 ns cycle of the sine), so sine5's time
-is now mostly in its quiet phases, but no looser limit has been shown to hold
-its codes.
+the codes of the reference on the ripple bench at typ, slow and fast. On the
+typical sine it took a fifth fewer Newton iterations than the CI's setting
+(148887 against 186292) and a third less CPU, of which the part beyond the
+iterations comes from the machine's load. On sine5 it moved two of the sixteen
+codes (119 to 120 and 136 to 135), the same two that the 1 ns and 300 ps step
+limits of section 5.2 moved, with the aperture at 83 against 215 ps. xtrtol 2
+with a 200 ps limit (the deck changed for that run only) moved the first of
+them. sine5 therefore unsets xtrtol before its transient and keeps trtol 1 and
+its 100 ps limit. With trtol 1 the deck gave the reference's sixteen codes at
+typ and an aperture of 218 ps (run ci_sine5_typ), in 79735 points against
+68210 at xtrtol 2. At xtrtol 2 the 100 ps limit sets 43 % of the steps of
+sine5 (156 points in each 20 ns cycle, against 12 in each 5 ns cycle of the
+sine), so sine5's time is mostly in its quiet phases, but no looser limit has
+been shown to hold its codes.
 
 The configuration sets xtrtol 2 for every simulation through its ``[spice]``
 init. It only acts on a circuit with XSPICE devices, which are the sine,
@@ -679,7 +684,19 @@ the run times of the CI run of 28da3e1 and takes 20 % off every run of a bench
 that uses xtrtol 2, from the iterations of the typical sine. The agreement
 bench takes the sine's codes and is left out.
 
-==============  ====  ==============  ============== Bench           Runs  28da3e1 (s)     Expected (s) ==============  ====  ==============  ============== sine            8     6000            4800 sine5           3     3960            3960 ripple          8     4920            3940 sine28          1     796             640 lp_change       1     705             560 model           3     400             400 coarse_codes    3     246             246 flow, startup   4     108             108 Total                 17135           14654 ==============  ====  ==============  ==============
+==============  ====  ==============  ==============
+Bench           Runs  28da3e1 (s)     Expected (s)
+==============  ====  ==============  ==============
+sine            8     6000            4800
+sine5           3     3960            3960
+ripple          8     4920            3940
+sine28          1     796             640
+lp_change       1     705             560
+model           3     400             400
+coarse_codes    3     246             246
+flow, startup   4     108             108
+Total                 17135           14654
+==============  ====  ==============  ==============
 
 The bar of 10000 s of CPU is therefore not met by the solver setting. The
 remaining time is in the local truncation error of the two active windows of
@@ -689,10 +706,11 @@ controller's bridges hold about 5 % of the points, and shortening their edges
 or the adc_bridge delay would be a change of ``cells/sopsar_ctrl.spice`` and
 of the controller's drive, which was not made.
 
-The CI's own setting was checked against the reference on the typical sine
-only. Not run: the CI setting at slow and fast, sine5 at slow and fast, ripple
-at fast, and the mismatch samples at xtrtol 2. All runs are on the present
-fine comparator.
+The CI's own setting was checked against the reference on the typical sine and
+sine5 only. Not run: the CI setting of the sine at slow and fast, sine5 at
+slow and fast, and the mismatch samples at xtrtol 2. All runs are on the
+present fine comparator.
+
 6. Controller flow
 ==================
 
