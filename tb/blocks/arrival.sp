@@ -11,8 +11,11 @@ arrival: comparator decisions at the controller after the falling clock edge
 vsup  vdd   0     {vdd}
 xbias 0     0     vbp   vdd 0 bias
 
-* The enables change at the rising edge, so they are held high here.
-ven   en    0     {vdd}
+* The enables rise with the first clock edge, so that the operating point
+* has every comparator in reset as the controller holds them. The fine
+* comparator's latch gates float while it decides, and an operating point
+* taken mid-decision leaves their pre-bias off by a few hundred millivolts.
+ven   en    0     pwl(0 0 1.9n 0 2n {vdd})
 
 * --------------------------------------------------------------------------
 * Clock tree as in the top level
