@@ -24,7 +24,8 @@ from the sign-off run named in section 6.
 - 2 Vpp differential input at 0.5 V common mode, Vrefp = 1.0 V, Vrefn = 0 V
 - one 1.2 V supply, 1.08 to 1.32 V, -40 to 85 C
 - bootstrapped top-plate sampling, six StrongARM coarse comparators, one
-  p-input dynamic fine comparator with a tail current
+  p-input fine comparator with a continuous tail and a capacitively coupled,
+  pre-biased latch
 - segmented differential DAC of 128 cap_cmim units a side, drawn in common
   centroid
 - redundancy correction, code = 96 + 32k + F
@@ -72,31 +73,30 @@ valid      output     high for one clock period when a new code is on d
 
 The converter is specified under the conditions in the following table.
 
-=============================  =================  ===========================
-condition                      value              note
-=============================  =================  ===========================
-supply vdd                     1.08 to 1.32 V     1.2 V typical
+=============================  ===================  =================================================
+condition                      value                note
+=============================  ===================  =================================================
+supply vdd                     1.08 to 1.32 V       1.2 V typical
 temperature                    -40 to 85 C
 Vrefp, Vrefn                   1.0 V, 0 V
 input common mode              0.5 V
-input range, nominal           2 Vpp differential 1 LSB = 7.8125 mV
-clock, 20 MS/s                 200 MHz            lp low
-clock, 5 MS/s                  50 MHz             lp high
-process corners                tt, ss, ff         ss at 1.08 V and -40 C,
-                                                  ff at 1.32 V and 85 C
-=============================  =================  ===========================
+input range, nominal           2 Vpp differential   1 LSB = 7.8125 mV
+clock, 20 MS/s                 200 MHz              lp low
+clock, 5 MS/s                  50 MHz               lp high
+process corners                tt, ss, ff           ss at 1.08 V and -40 C, ff at 1.32 V and 85 C
+=============================  ===================  =================================================
 
 The measured input range is narrower than the nominal one. The top-plate
 parasitic gives the codes a gain G over the input, so the codes clamp at 0 and
 255 for a differential input beyond +-1 V / G. The following table gives G
 from the endpoint fits of the 20 MS/s sine (extracted DAC).
 
-=============  ========  ========  ========
-figure         typ       slow      fast
-=============  ========  ========  ========
-code gain G    1.024     1.022     1.031
-clamp input    +-0.976 V +-0.979 V +-0.970 V
-=============  ========  ========  ========
+=============  ===========  ===========  ===========
+figure         typ          slow         fast
+=============  ===========  ===========  ===========
+code gain G    1.028        1.021        1.035
+clamp input    +-0.973 V    +-0.979 V    +-0.966 V
+=============  ===========  ===========  ===========
 
 5. Timing
 =========
@@ -139,39 +139,46 @@ settle. The clock should be changed together with lp.
 The following table gives the characteristics at the three corners: typ (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff,
 1.32 V, 85 C, best-case passives). Every figure comes from one sign-off run,
-``.ci/run`` in a clean clone of commit 28da3e1 with an empty HOME. Transistor
+``.ci/run`` in a clean clone of commit 686149c with an empty HOME. Transistor
 figures simulate every block as its transistor schematic, except the DAC
 array and its drivers, which are extracted from their layout. The sine is
 16 points at 7/16 of the sample rate and -1 dBFS, and the code error is taken
 after an endpoint fit.
 
-======================================  ==========  ========  ========  ========  ===========
-characteristic                          source      typ       slow      fast      limit
-======================================  ==========  ========  ========  ========  ===========
-resolution                                          8 bits
-peak code error, 20 MS/s (LSB)          extr. DAC   1         0         0         1.5 (1 typ)
-peak code error, five mismatch          extr. DAC   0, 1, 1,                      1.5
-samples at typ (LSB)                                1, 1
-peak code error, 5 MS/s (LSB)           extr. DAC   1         1         1         1.5
-peak code error, 28 MS/s (LSB)          extr. DAC   0                             1 (stretch)
-code deviation, 30 mV at 7 MHz on vdd   extr. DAC   0         0         0         1
-(LSB)
-the same, five mismatch samples (LSB)   extr. DAC   0 in each                     1
-aperture delay (ps)                     extr. DAC   66        62        78
-ENOB near Nyquist, -1 dBFS (bits)       model       7.69      7.75      7.67      7.3
-DNL, 95th percentile of 500 draws (LSB) model       0.219     0.204     0.233     0.5
-INL, 95th percentile of 500 draws (LSB) model       0.196     0.189     0.207
-model against transistor codes (LSB)    model       1         1         1         1
-missing codes, offsets at 4 sigma       model       0         0         0         0
-bias current after a 1 us supply ramp,  schematic   0.9998    0.9995    0.9999    0.9 to 1.1
-over its operating point
-======================================  ==========  ========  ========  ========  ===========
+==========================================  ==========  ===============  ========  ========  ===========
+characteristic                              source      typ              slow      fast      limit
+==========================================  ==========  ===============  ========  ========  ===========
+resolution (bits)                                       8
+peak code error, 20 MS/s (LSB)              extr. DAC   0                0         0         1.5 (1 typ)
+peak code error, five samples at typ (LSB)  extr. DAC   1, 0, 1, 1, 1                        1.5
+peak code error, 5 MS/s (LSB)               extr. DAC   1                1         1         1.5
+peak code error, 28 MS/s (LSB)              extr. DAC   0                                    1 (stretch)
+code deviation, 30 mV at 7 MHz (LSB)        extr. DAC   0                0         0         1
+the same, five samples at typ (LSB)         extr. DAC   1, 0, 0, 0, 0                        1
+aperture delay (ps)                         extr. DAC   89               0         25
+ENOB near Nyquist, -1 dBFS (bits)           model       7.73             7.77      7.68      7.3
+DNL, 95th percentile of 500 draws (LSB)     model       0.219            0.204     0.233     0.5
+INL, 95th percentile of 500 draws (LSB)     model       0.196            0.189     0.207
+model against transistor codes (LSB)        model       1                1         1         1
+missing codes, offsets at 4 sigma           model       0                0         0         0
+bias current after a 1 us ramp (ratio)      schematic   0.9998           0.9995    0.9999    0.9 to 1.1
+==========================================  ==========  ===============  ========  ========  ===========
+
+The code deviation is taken at mid-scale with 30 mV of ripple at 7 MHz on
+vdd through the package, and the bias current after the supply ramp is given
+over its operating point. The aperture delay is fitted within 0 to 0.5 ns, and
+a run whose codes fit equally well over a range of delays (slow) reports the
+lower end.
 
 The model takes its parameters from block simulations that its bench runs at
-the same corner (Sopsar design notes, section 8). The fine comparator's offset sigma in those
-draws and on the fine-loop bench is above its 3.5 mV budget (section 10),
-which the coarse-fine redundancy absorbs, as the ramp with every offset at
-4 sigma shows.
+the same corner (Sopsar design notes, section 8). The fine comparator's offset
+sigma is above its 3.5 mV budget, at 4.20 to 4.32 mV in the model bench's
+four draws and 4.6 to 4.7 mV on the fine-loop bench (section 10). The
+coarse-fine redundancy absorbs the constant part of the fine offset, as the
+ramp with every offset at 4 sigma shows. A part that changes from one fine
+decision to the next is not absorbed. On the fine-loop bench that change is
+at most 0.33 mV over the common-mode range of the fine decisions, and the
+model does not yet include it.
 
 7. Power
 ========
@@ -189,16 +196,17 @@ block                                           20 MS/s (mW)  5 MS/s (mW)
 ==============================================  ============  ============
 ladder, from vrefp (143 uA at 20 MS/s)          0.143
 DAC switching, rest of vrefp                    0.015
-fine comparator tail and bias (57 uA)           0.069
-comparators, switches, drivers, buffers         0.081
+fine comparator tail and bias (64 uA)           0.077
+comparators, switches, drivers, buffers         0.110
   (rest of vdd)
-vdd and vrefp together                          0.308         0.085
-controller, routed                              0.290         0.072
-total                                           0.598         0.158
+vdd and vrefp together                          0.345         0.092
+controller, routed                              0.291         0.073
+total                                           0.636         0.164
 limit                                           1.5           0.5
 ==============================================  ============  ============
 
-At 5 MS/s lp cuts the ladder to 31 uA and the tail to 6.2 uA (the same block
+The fine comparator's tail draws 37.5 uA at all times, and the bias 27.0 uA.
+At 5 MS/s lp cuts the ladder to 31 uA and the tail to 7.6 uA (the same block
 runs).
 
 8. Linearity and spectrum

@@ -472,6 +472,53 @@ Not run: mismatch at slow and fast, more than ten fine-loop samples, the fast
 corner on the fine-loop bench, the crossings other than slow_bcs,
 ``tb/blocks/finecmp_offset.sp``, and the whole-converter benches.
 
+3.10 Pre-bias at the operating point
+------------------------------------
+
+The arrival bench (``tb/blocks/arrival.sp``) held the comparator enables high
+from the start, so its operating point was taken with the fine comparator
+deciding and its latch gates floating. At the first reset the drains fell
+from the source level and pulled vpre from 0.30 V to -0.12 V at slow through
+the coupling capacitors. The 0.6 uA of the replica needs about 100 ns to
+restore it, so every decision of that bench ran with vpre 0.3 to 0.4 V low,
+and the slowest 1 mV decision reached the controller 2.24 ns after the
+falling edge at slow. The enables now rise with the first clock edge, as the
+controller's do after reset, and the operating point has every comparator in
+reset. The following table gives the arrival windows of the present cell from
+``signoff sim tb/arrival.toml arrival --corner C --samples 0``.
+
+==========================  ========  ========  ========
+Arrival after falling edge  typ       slow      fast
+==========================  ========  ========  ========
+fine, large step (ns)       0.632     0.958     0.475
+fine, 1 mV (ns)             1.016     1.582     0.826
+coarse, large step (ns)     0.540     0.807     0.420
+coarse, 2 mV (ns)           0.822     1.259     0.652
+==========================  ========  ========  ========
+
+The earlier cell gave 1.54 ns for the fine 1 mV case at slow in the same
+bench. In the converter the controller holds the fine comparator in reset
+until its first conversion, so the operating point is consistent, and vpre
+rises with the supply ramp. A sine run at slow with vpre and vbp saved (the
+sine deck with two saved vectors added, run outside the project) gave vpre
+10 mV under its final 0.296 V at 100 ns and 2 mV under it at 150 ns, where the
+first counted conversion samples. The codes equalled those of the unchanged
+deck.
+
+3.11 Tail replicas of the bias benches
+-------------------------------------
+
+``tb/startup.sp`` and ``tb/blocks/bias.sp`` measure the bias through a copy of
+the fine comparator's tail, and both still carried the 16u/2u source and the
+8u clock switch of the earlier cell. The copies now hold the 20u/2u source of
+section 3.9 with the pair on its drain. At typ the tail draws 37.5 uA (30.4 uA
+in the earlier copy) and the bias 27.0 uA, and its rejection of 7 MHz supply
+ripple, referred to vbp, is 29.7 dB against 31.3 dB before, just under the
+30 dB budget (``signoff sim tb/comparators.toml bias --corner typ``). The
+start-up row gave 0.9997, 0.9994 and 0.9999 at typ, slow and fast
+(``signoff sim signoff/sopsar.toml startup``). The crossings of section 7.4
+were not run again on the new copy.
+
 4. Sampling front end and ladder
 ================================
 
@@ -674,7 +721,8 @@ Three more changes were made.
   cells, with a controller library no newer than its waves. Otherwise it
   simulates the sine itself. In the sign-off run of cca050f its own sine gave
   the same sixteen codes as the sine bench at every corner, so the second
-  transient cost about 2000 s of CPU and told nothing new.
+  transient cost about 2000 s of CPU and told nothing new. The bench was
+  later removed, and the sine post prints the agreement (section 8.4).
 - The model's offset deck ramps by 1 mV a clock under the header's
   trapezoidal method instead of 0.5 mV under gear at reltol 1e-4. At typ its
   ten flips moved by at most 0.7 mV, and the deck took 51 s instead of about
@@ -883,7 +931,7 @@ been shown to hold its codes.
 
 The configuration sets xtrtol 2 for every simulation through its ``[spice]``
 init. It only acts on a circuit with XSPICE devices, which are the sine,
-ripple, sine28 and lp_change decks and the agreement bench's own sine run. On
+ripple, sine28 and lp_change decks. On
 sine28 at typ and lp_change at slow, the only corners of their rows, xtrtol 2
 gave the codes of the reference as well. Every run log states the trtol that
 its run used (``Override trtol to 2`` or ``Reducing trtol to 1``).
@@ -891,7 +939,8 @@ its run used (``Override trtol to 2`` or ``Reducing trtol to 1``).
 The following table gives the expected CPU of the CI benches. It starts from
 the run times of the CI run of 28da3e1 and takes 20 % off every run of a bench
 that uses xtrtol 2, from the iterations of the typical sine. The agreement
-bench takes the sine's codes and is left out.
+bench, which took the sine's codes then, is left out, and has since been
+removed (section 8.4).
 
 ==============  ====  ==============  ==============
 Bench           Runs  28da3e1 (s)     Expected (s)
@@ -1033,6 +1082,16 @@ transitions a cycle at the inputs (which overstates rst_n and lp) and on the
 tool's own propagation through the registers, not on the activity of a
 simulated conversion.
 
+6.5 Decision window of the pre-biased comparator
+-------------------------------------------------
+
+The fine window of ``flow/constraint.sdc`` is that of section 3.10 widened by
+0.1 ns, 0.38 to 1.68 ns after the falling edge (0.22 to 1.64 ns before). With
+it, ``signoff sim signoff/sopsar.toml flow`` gave 0.179 ns of setup slack and
+0.148 ns of hold slack, and the new route moved the clock-to-output to 1.125,
+0.713 and 0.461 ns at slow, typical and fast (1.084, 0.691 and 0.447 ns
+before). The d_cosim delay of ``cells/sopsar_ctrl.spice`` takes these figures.
+
 7. Runs outside CI
 ==================
 
@@ -1133,7 +1192,7 @@ top-plate voltage by Vref C / (Ctot + Cp), so every step carries the top-plate
 gain g = Ctot / (Ctot + Cp). The six coarse decisions are x > T_i + o_i, with
 T_i at -80, -48, -16, 16, 48 and 80 LSB and o_i the comparator's offset
 referred to the input. k = popcount(th) - 3, the P side switches max(k, 0) + e
-thermometer groups and the N side max(-k, 0) + e, with e = 1 for |k| <= 1.
+thermometer groups and the N side max(-k, 0) + e, with e = 1 for -1 <= k <= 1.
 Six fine decisions follow on the residue plus the fine offset and a fresh
 noise draw, and each one switches the next binary group (16 to 1 units) down
 on the higher side. The code is 96 + 32k + F, clamped to 0..255.
@@ -1231,19 +1290,30 @@ showed no missing code and a peak INL of 0.114 LSB at typ.
 8.4 Agreement with the transistors
 ----------------------------------
 
-The agree bench (``python3 -m sopsar.agree_bench``) runs ``tb/sine.sp`` at its
-corner, takes the codes and the fitted aperture with the sine bench's own
-code, and converts the same 16 inputs in the nominal model. At typ the
-aperture was 30 ps and the largest difference 1 LSB, with 7 of the 16 codes
-one apart. Five of them lie beyond 90 LSB from mid-scale, where the model's
-code is one step closer to mid-scale. The transistors' gain is thus about
-0.5 % above the model's g = 0.979, which fits top-plate capacitance outside
-the drawn array (bootstrap switches and the fine comparator's inputs) that the
-model leaves out. The other two are at +18.6 and -18.6 LSB, where the model's
-transition (18.54 LSB) lies within 0.05 LSB of the input. The run took 12
-minutes. On the gated controller of section 6.4, ``signoff sim ... agree``
-gave 1 LSB at slow (4 of 16 codes one apart) and 1 LSB at fast (8 of 16), so
-the row is met at every corner with no margin.
+The sine post (``sopsar/post_sine.py``) prints the agreement from its own
+run. It reads the kit's capacitor corner from the run's deck and the extracted
+array from the run's netlist, builds the nominal model of that array, feeds it
+the run's sixteen inputs at the aperture fitted to the run's own codes, and
+prints the largest code difference as ``code_diff_lsb``. No other bench's
+folder is read, and the figure comes from the same transient as the code
+error. The mismatch samples print it too, but the row judges only the nominal
+run of each corner. ``tests/test_post.py`` gives its known answers: an ideal
+array reproduces the ideal codes, a code moved by 3 or -2 at the sine's crest
+gives 3 or 2, and a run without its deck, its netlist or the reference span
+fails.
+
+An earlier agreement bench ran ``tb/sine.sp`` a second time, or took the sine
+bench's codes from signoff's run folder when it judged that run identical. It
+was removed, because benches share no results and the second run cost a
+whole sine transient.
+
+On the fine comparator of section 3.9, with the schematic array
+(``signoff sim signoff/sopsar.toml sine --samples 0`` at typ, slow and fast,
+before the co-simulation delay of section 6.5), the difference was 1 LSB at
+every corner, with 8 (typ), 4 (slow) and all 16 (fast) of the codes one
+apart. The transistor codes still lie further from mid-scale than the
+model's, which leaves out the top-plate load of the fine comparator and the
+bootstrap switches. The row therefore holds with no margin.
 
 8.5 Planted fault
 -----------------

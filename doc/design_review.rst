@@ -177,8 +177,9 @@ following table gives both sets of cases.
        integrating nodes, which sit at vss in reset (design notes, 3.7).
      - ``code_error_mismatch`` (five samples at typ);
        ``tb/blocks/fineloop.sp`` on the floating top plates with ten mismatch
-       samples at typ, outside CI (design notes, 3.8). Pending: the
-       offset sigma and its change over common mode, both over budget.
+       samples at typ, outside CI (design notes, 3.8 and 3.9). The offset
+       change over common mode is within budget on the pre-biased latch of
+       finding D1. Pending: the offset sigma.
    * - C2
      - A StrongARM raw offset of 5.7 mV at an attenuation of 0.30 put four
        sigma of the coarse offset and the fine offset, with skew, taps and
@@ -246,3 +247,83 @@ following table gives both sets of cases.
      - ``tb/blocks/coarse.sp`` at slow and ``tb/blocks/strongarm_noise.sp``
        at typ, slow and fast, outside CI. Pending: ``coarse_sample``.
 
+
+4. Findings on the converter as built
+=====================================
+
+The converter as built was read against its runs in three parts (circuits,
+model and measurements, documents). The following table gives its findings
+and where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - The fine comparator's latch tripped with its drains about 0.69 V up,
+       which leaves the pair in triode at -0.02 V, so the offset followed the
+       common-mode walk (4.44 mV sigma at 0.30 V, 8.90 mV at -0.02 V, up to
+       11.5 mV of change over ten samples).
+     - High
+     - The tail runs all the time, and the latch is driven from the drains
+       through 80 fF capacitors from gates pre-biased just under an NMOS
+       threshold, so it fires after 0.2 to 0.35 V of drain swing with the
+       pair saturated (design notes, 3.9).
+     - ``tb/blocks/fineloop.sp``, ten samples at typ, outside CI: change at
+       most 0.33 mV; ``code_error_mismatch`` and ``supply_ripple_mismatch``.
+       Pending: ``finecmp_offset_sigma`` (4.59 and 4.69 mV) and
+       ``finecmp_loser_glitch``.
+   * - D2
+     - The model adds one fine offset, from a ramp at 0.15 V, to all six
+       fine decisions, so it cannot show a threshold that moves with the
+       common mode.
+     - High
+     - Offsets at the common mode of each fine step.
+     - Pending: ``model_fine_offset_walk``.
+   * - D3
+     - The model's top-plate load, coarse attenuation and coarse thresholds
+       are computed or typed instead of simulated.
+     - High
+     - Parameters from block runs at the corner.
+     - Pending: ``model_parameters``.
+   * - D4
+     - The agreement bench read the sine bench's run folder.
+     - High
+     - The sine post prints ``code_diff_lsb`` from its own run and netlist,
+       and the agreement bench was removed (design notes, 8.4).
+     - ``model_agreement`` on the sine bench; ``tests/test_post.py``.
+   * - D5
+     - valid is high on the two wake-up conversions after reset.
+     - High
+     - The stale flag through wake-up.
+     - Pending: ``valid_wakeup``.
+   * - D6
+     - lp and the release of rst_n are sampled raw.
+     - Medium
+     - Two-flop synchronisers.
+     - Pending: ``mode_pin_sync``.
+   * - D7
+     - lp_q and settle reach the analog blocks without kit buffers, and the
+       controller's charge per cycle never flows through the package.
+     - Medium
+     - Kit buffers on every controller output and a clocked load of kit
+       cells on vdd.
+     - Pending: ``ctrl_load``.
+   * - D8
+     - The fine-loop bench's sampling buffer was sg13g2_buf_2 where the top
+       level has sg13g2_buf_4.
+     - Medium
+     - The bench uses the top level's buffer and drops the loads that the
+       top level lacks.
+     - ``tests/test_fineloop_copy.py`` compares every instance that the
+       bench copies with ``cells/sopsar.spice``.
+   * - D9
+     - Datasheet tables do not render, and some statements do not hold.
+     - Medium
+     - A parse test of every document and statements restated from runs.
+     - Pending: ``doc_tables``.

@@ -6,11 +6,10 @@ startup: fine comparator tail current after a supply ramp
 .option method=gear reltol=1e-4
 
 * --------------------------------------------------------------------------
-* Tail replica: finecmp tail, switch held on, pair at 0.15 V
+* Tail replica: finecmp tail, always on, pair at 0.15 V
 * --------------------------------------------------------------------------
 .subckt tailrep vbp vdd vcm ia
-xm2 tail vbp vdd  vdd sg13_lv_pmos w=16u l=2u    ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xm3 s    0   tail vdd sg13_lv_pmos w=8u  l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xm2 s    vbp vdd  vdd sg13_lv_pmos w=20u l=2u    ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
 xm4 ia   vcm s    s   sg13_lv_pmos w=3u  l=0.3u  ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 xm5 ia   vcm s    s   sg13_lv_pmos w=3u  l=0.3u  ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 .ends tailrep

@@ -25,7 +25,7 @@ converter run simulates them from their extraction.
 The following table gives every locked row and every row of the project's
 own with its result. Every figure was made by `.ci/run` (pytest, then
 `signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
-clone of commit 28da3e1 on this machine with an empty HOME. The
+clone of commit 686149c on this machine with an empty HOME. The
 whole-converter rows simulate the drawn `cdac` and `cdac_drv` from their
 extraction and every other block as its transistor schematic (marked
 "extracted DAC"). The coarse flash and start-up rows simulate schematics, the
@@ -36,61 +36,66 @@ figures.
 
 | row | figure | limit | source | result (typ / slow / fast) |
 |---|---|---|---|---|
-| code_error_typ | sine.code_err_lsb | at most 1 LSB, typ | extracted DAC | 1 LSB |
-| code_error | sine.code_err_lsb | at most 1.5 LSB | extracted DAC | 1 / 0 / 0 LSB |
-| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 0, 1, 1, 1, 1 LSB |
+| code_error_typ | sine.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
+| code_error | sine.code_err_lsb | at most 1.5 LSB | extracted DAC | 0 / 0 / 0 LSB |
+| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 1, 0, 1, 1, 1 LSB |
 | code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | extracted DAC | 1 / 1 / 1 LSB |
 | supply_ripple | ripple.code_dev_lsb | at most 1 LSB | extracted DAC | 0 / 0 / 0 LSB |
-| supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 0, 0, 0, 0, 0 LSB |
+| supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 1, 0, 0, 0, 0 LSB |
 | bias_startup | startup.ibias_ratio | 0.9 to 1.1 | schematic | 0.9998 / 0.9995 / 0.9999 |
 | fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
-| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.308 mW |
-| power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.085 mW |
-| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller | 0.290 mW |
-| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller | 0.0724 mW |
-| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.598 mW |
-| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.158 mW |
-| model_enob | model.enob_bits | at least 7.3 bit | model | 7.69 / 7.75 / 7.67 bit |
-| model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.69 / 7.75 / 7.67 bit |
+| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.345 mW |
+| power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.092 mW |
+| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller | 0.291 mW |
+| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller | 0.0727 mW |
+| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.636 mW |
+| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.164 mW |
+| model_enob | model.enob_bits | at least 7.3 bit | model | 7.73 / 7.77 / 7.68 bit |
+| model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.73 / 7.77 / 7.68 bit |
 | model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model | 0.219 / 0.204 / 0.233 LSB |
-| model_agreement | agree.code_diff_lsb | at most 1 LSB | model against extracted DAC | 1 / 1 / 1 LSB |
+| model_agreement | sine.code_diff_lsb | at most 1 LSB | model against extracted DAC, same run | 1 / 1 / 1 LSB |
 | logic_mismatches | logic.mismatches | 0 | Icarus | 0 |
 | logic_codes | logic.codes_checked | at least 256 | Icarus | 998 |
 | logic_reset | logic.reset_unknowns | 0 | Icarus | 0 |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | routed controller | 0.180 ns |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed controller | 0.147 ns |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | routed controller | 0.179 ns |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed controller | 0.148 ns |
 | flow_violations | flow.violations | 0 | routed controller | 0 |
 | flow_period | flow.period_ns | at most 5 ns | routed controller | 5.0 ns |
+| lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow |
+| smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 56.9 / 89.0 / 39.4 ps |
 | coarse_decisions (own) | coarse_codes.wrong_decisions | 0 | schematic | 0 / 0 / 0 |
 | coarse_input_high (own) | coarse_codes.inputs_max_v | at most 1.08 V | schematic | 1.066 / 1.069 / 1.061 V |
 | coarse_input_low (own) | coarse_codes.inputs_min_v | at least 0 V | schematic | 0.275 / 0.327 / 0.220 V |
-| smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 56.4 / 88.6 / 39.1 ps |
-| lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow |
 | offset_missing_codes (own) | model.offset4_missing | 0 | model | 0 / 0 / 0 |
-| offset_inl (own) | model.offset4_inl_lsb | at most 1 LSB | model | 0.114 / 0.101 / 0.117 LSB |
+| offset_inl (own) | model.offset4_inl_lsb | at most 1 LSB | model | 0.114 / 0.101 / 0.123 LSB |
 | group_error (own, cdac) | ratio.group_error_lsb | at most 0.1 LSB | extracted array | at most 0.052 LSB |
 | top_parasitic (own, cdac) | ratio.cp_pct | at most 5 % | extracted array | at most 2.25 % |
 
-The five mismatch samples list their figures in sample order. The flow's 15
-whole-chip density findings are printed apart and not counted as violations,
-because only the chip's fill can meet them. All four planted faults were
-caught: the +48 LSB pair on the -48 LSB taps (failing `coarse_decisions`),
-the correction constant 97 (failing `logic_mismatches`), the 31-unit b_t2 group
-in both the netlist generator and the layout script (failing `model_dnl`
-with 0.775 to 0.823 LSB) and a b_t3 unit on the b_t2 wire (failing LVS in
+The five mismatch samples list their figures in sample order. The model
+agreement is taken by the sine bench's post from its own run: the nominal
+model of the run's extracted array converts the run's sixteen inputs at the
+aperture fitted to its codes. The flow's 15 whole-chip density findings are
+printed apart and not counted as violations, because only the chip's fill can
+meet them. All four planted faults were caught: the +48 LSB pair on the -48
+LSB taps (failing `coarse_decisions` with 5 to 6 wrong bits), the correction
+constant 97 (failing `logic_mismatches`), the 31-unit b_t2 group in both the
+netlist generator and the layout script (failing `model_dnl` with 0.775 to
+0.823 LSB) and a b_t3 unit on the b_t2 wire (failing LVS in
 `signoff/cdac.toml`).
 
-The typical sine also printed an aperture delay of 66 ps
-(`sine.aperture_ps`) and a peak vrefp-vrefn deviation of 0.68 mV at the fine
-decisions (`sine.ref_dev_mv`). The gated controller's clock-to-output is
-1.084 ns (slow), 0.691 ns (typical) and 0.447 ns (fast), which the
+The typical sine also printed an aperture delay of 89 ps
+(`sine.aperture_ps`) and a peak vrefp-vrefn deviation of 0.70 mV at the fine
+decisions (`sine.ref_dev_mv`). The routed controller's clock-to-output is
+1.125 ns (slow), 0.713 ns (typical) and 0.461 ns (fast), which the
 co-simulated controller uses at each supply. Its slack at 3.57 ns, the 28
-MS/s period, is -0.535 ns and has no row, and sine28 printed a margin of
-1.18 ns from the fine decision to the register edge.
+MS/s period, is -0.536 ns and has no row, and sine28 printed a margin of
+0.98 ns from the fine decision to the register edge.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints, together with the block budgets that are still missed and the
-findings of the corner crossings (doc/design_notes.rst, section 7.4).
+CI prints, together with the block budgets that are still missed, the
+findings of the corner crossings (doc/design_notes.rst, section 7.4) and the
+open findings of the review of the converter as built
+(doc/design_review.rst, section 4).
 
 ### 1.1 Drawn array
 
@@ -122,35 +127,46 @@ with `valid` high around both changes at the slow corner.
 
 ### 1.3 Run time
 
-`.ci/run` took 2934 s (49 minutes) in the CI run named above, with nothing
-else running on the machine: 53 s of pytest, under a minute for
-`signoff/cdac.toml`, 2620 s for the rows of `signoff/sopsar.toml` and 227 s
+`.ci/run` took 1510 s (25 minutes) in the CI run named above, with nothing
+else running on the machine: 46 s of pytest, under a minute for
+`signoff/cdac.toml`, 1237 s for the rows of `signoff/sopsar.toml` and 201 s
 for its three faults (the 31-unit fault reruns the model bench at every
-corner). The following table gives the wall time of each run, eight at a
-time.
+corner). The benches ran eight at a time. The following table gives the
+time of each run, which for the decks is ngspice's own elapsed time of a
+single-threaded run with a core to itself, and for the command benches the
+span of their run folder.
 
-| bench | runs | seconds a run |
-|---|---|---|
-| sine | 8 | 713 to 784 |
-| sine5 | 3 | 1284 to 1361 |
-| ripple | 8 | 593 to 642 |
-| sine28 | 1 | 796 |
-| lp_change | 1 | 705 |
-| model | 3 | 127 to 140 |
-| coarse_codes | 3 | 77 to 88 |
-| flow | 1 | 94 |
-| startup | 3 | 4 to 5 |
-| agree | 3 | 0 to 1 |
+| bench | runs | seconds a run | seconds in all |
+|---|---|---|---|
+| sine | 8 | 343 to 375 | 2882 |
+| sine5 | 3 | 695 to 764 | 2168 |
+| ripple | 8 | 249 to 267 | 2060 |
+| sine28 | 1 | 333 | 333 |
+| lp_change | 1 | 354 | 354 |
+| model | 3 | 97 | 291 |
+| coarse_codes | 3 | 56 to 65 | 182 |
+| flow | 1 | 66 | 66 |
+| startup | 3 | 4 to 5 | 13 |
+| logic | 1 | 1 | 1 |
+| total | | | 8350 |
 
-The agreement bench reads the codes of the sine bench's run at its corner,
-because it is the same simulation (design notes, section 5.2). The aim is
-60 % of the CI time of commit 9e5b6a0 on the same machine. A clean clone of
-9e5b6a0 took 4245 s on this machine the same day, so the aim is 2547 s, and
-2934 s (69 %) still misses it. The machine's speed drifts by up to a quarter
-over a day, so the two runs are not an exact pair. A machine twice as slow
-would need about 98 minutes of CI's two hours. A later run on commit
-eb0b57d gave the same figures in 3233 s (76 %), with sine runs of 809 to
-868 s. This is on the pending list (`ci_time`).
+The faults add about 480 s of runs (the model bench and coarse_codes at three
+corners and the logic bench). Every simulation with XSPICE devices runs at
+`xtrtol=2` except sine5, which keeps trtol 1, because at xtrtol 2 two of its
+codes moved from those of a converged reference. The sine, ripple, sine28 and
+lp_change benches gave the codes of a reltol 1e-4 reference at every corner
+of their rows at xtrtol 2 (design notes, section 5.7). The typical sine
+took 133564 Newton iterations, against 186292 for the same bench of commit
+16f0a4b at the previous setting.
+
+The aim is 60 % of the CI time of commit 9e5b6a0 on the same machine. A
+clean clone of 9e5b6a0 took 4245 s on this machine on an earlier day, so
+the aim is 2547 s, and 1510 s is 36 % of it. The machine's speed drifts: one
+Newton iteration of the typical sine took about 2.8 ms in this run, and
+about 4 ms in the sign-off of 28da3e1 (713 to 784 s for a sine of about
+186000 iterations). At that slower speed this run would have taken about
+2100 s, still within the aim. A machine twice as slow would
+need about 50 minutes of CI's two hours.
 
 ## 2. Getting started
 
@@ -182,7 +198,7 @@ The project is laid out as follows.
 | layout/ | the gdstk script of the DAC array and drivers, and the kit device generator |
 | rtl/ | the conversion controller and its co-simulation wrapper |
 | tb/ | converter benches; tb/blocks/ holds the block benches, run with the development configurations tb/*.toml (tb/crossings.toml for the corner crossings) |
-| sopsar/ | Python measurement code used as bench post-processing, and the error and noise model with its two command benches |
+| sopsar/ | Python measurement code used as bench post-processing (the sine post also prints the model agreement), and the error and noise model with its command bench |
 | tools/ | the gm/ID, switch and delay table sweep, the cdac netlist generator, the layout picture, the datasheet plots, the flow and logic bench scripts |
 | tests/ | pytest cases and planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
