@@ -956,8 +956,8 @@ flow, startup   4     108             108
 Total                 17135           14654
 ==============  ====  ==============  ==============
 
-The bar of 10000 s of CPU is therefore not met by the solver setting. The
-remaining time is in the local truncation error of the two active windows of
+By that estimate the bar of 10000 s of CPU is not met by the solver setting
+alone. The remaining time is in the local truncation error of the two active windows of
 every clock cycle, in sine5's 100 ps limit, and in the sixteen sine and ripple
 runs that the corners and mismatch samples need. The breakpoints of the
 controller's bridges hold about 5 % of the points, and shortening their edges
@@ -966,8 +966,17 @@ of the controller's drive, which was not made.
 
 The CI's own setting was checked against the reference on the typical sine and
 sine5 only. Not run: the CI setting of the sine at slow and fast, sine5 at
-slow and fast, and the mismatch samples at xtrtol 2. All runs are on the
-present fine comparator.
+slow and fast, and the mismatch samples at xtrtol 2. All runs of this
+section are on the fine comparator of section 3.8.
+
+The sign-off run of 686149c, with the fine comparator of section 3.9 and
+xtrtol 2, took 1510 s in all and 1237 s for the rows. Its runs took 8350 s,
+of which sine 2882 s, sine5 2168 s and ripple 2060 s, with the faults adding
+about 480 s, so the bar of 10000 s is met (README, section 1.3). The estimate
+above was high, because the machine ran faster than in the run of 28da3e1
+(2.8 ms against about 4 ms a Newton iteration of the typical sine) and the
+sine took 28 % fewer iterations than at the previous setting (133564 against
+186292 at typ), against 20 % in the runs of this section.
 
 6. Controller flow
 ==================
