@@ -119,6 +119,13 @@ c8 rise    last fine bit registered, DAC reset, track starts
 c9 rise    d[7:0] is updated and valid goes high for one clock period
 =========  ===================================================================
 
+The comparator decisions reach the controller 0.42 to 1.26 ns (coarse, 2 mV
+and larger) and 0.47 to 1.52 ns (fine, 1 mV and larger) after the falling
+edge over the three corners (``tb/blocks/arrival.sp``, schematic), so at
+least 0.98 ns of the low half is left at 20 MS/s. The controller's
+clock-to-output is 1.075 ns (slow), 0.684 ns (typical) and 0.443 ns (fast)
+from the routed flow.
+
 The code of the input sampled at a c1 rising edge appears on d at the c9
 rising edge of the same conversion, eight clock periods later (40 ns at
 20 MS/s), and stays until the next valid pulse. The benches read d at the

@@ -435,11 +435,11 @@ toggles twice in such a decision. Shortening the PMOS pair to 2u/0.13u
 (attempt 13, not committed) kept the losing output below 0.17 V at every
 corner, gave 0.645, 1.108 and 0.487 ns by the winning output at typ, slow and
 fast, and 4.24 and 4.40 mV of sigma with 0.27 mV of change sigma on
-``finecmp_search``. On the fine-loop bench, nominal, it decided 1 mV in 0.612 ns at typ and 1.071 ns at slow, with kicks of 0.10 and
-0.42 mV (``signoff sim tb/fineloop.toml fineloop -D finecmp=...
---samples 0`` at typ and slow). It was not committed, because the ten
-fine-loop samples could not be run again on it in the time left, and it is
-the suggested next change.
+``finecmp_search``. On the fine-loop bench, nominal, it decided 1 mV in
+0.612 ns at typ and 1.071 ns at slow, with kicks of 0.10 and 0.42 mV
+(``signoff sim tb/fineloop.toml fineloop -D finecmp=... --samples 0`` at typ
+and slow). It was adopted once the ten fine-loop samples had been run on it
+(section 3.9.3).
 
 The power is that of one cell clocked every period at 200 MHz, from
 ``tb/blocks/finecmp.sp`` (``signoff sim tb/comparators.toml finecmp --corner
@@ -484,20 +484,22 @@ restore it, so every decision of that bench ran with vpre 0.3 to 0.4 V low,
 and the slowest 1 mV decision reached the controller 2.24 ns after the
 falling edge at slow. The enables now rise with the first clock edge, as the
 controller's do after reset, and the operating point has every comparator in
-reset. The following table gives the arrival windows of the present cell from
-``signoff sim tb/arrival.toml arrival --corner C --samples 0``.
+reset. The following table gives the arrival windows from ``signoff sim
+tb/arrival.toml arrival --corner C --samples 0``, for the cell of section
+3.9.2 and for the present cell with its shorter PMOS pair (section 3.9.3).
 
-==========================  ========  ========  ========
-Arrival after falling edge  typ       slow      fast
-==========================  ========  ========  ========
-fine, large step (ns)       0.632     0.958     0.475
-fine, 1 mV (ns)             1.016     1.582     0.826
-coarse, large step (ns)     0.540     0.807     0.420
-coarse, 2 mV (ns)           0.822     1.259     0.652
-==========================  ========  ========  ========
+==============================  ========  ========  ========
+Arrival after falling edge      typ       slow      fast
+==============================  ========  ========  ========
+fine, large step (ns)           0.621     0.942     0.467
+fine, 1 mV (ns)                 0.947     1.524     0.700
+fine, 1 mV, cell of 3.9.2 (ns)  1.016     1.582     0.826
+coarse, large step (ns)         0.540     0.807     0.420
+coarse, 2 mV (ns)               0.822     1.259     0.652
+==============================  ========  ========  ========
 
-The earlier cell gave 1.54 ns for the fine 1 mV case at slow in the same
-bench. In the converter the controller holds the fine comparator in reset
+The cell of section 3.8 gave 1.54 ns for the fine 1 mV case at slow in the
+same bench. In the converter the controller holds the fine comparator in reset
 until its first conversion, so the operating point is consistent, and vpre
 rises with the supply ramp. A sine run at slow with vpre and vbp saved (the
 sine deck with two saved vectors added, run outside the project) gave vpre
@@ -506,7 +508,7 @@ first counted conversion samples. The codes equalled those of the unchanged
 deck.
 
 3.11 Tail replicas of the bias benches
--------------------------------------
+--------------------------------------
 
 ``tb/startup.sp`` and ``tb/blocks/bias.sp`` measure the bias through a copy of
 the fine comparator's tail, and both still carried the 16u/2u source and the
@@ -1094,12 +1096,16 @@ simulated conversion.
 6.5 Decision window of the pre-biased comparator
 -------------------------------------------------
 
-The fine window of ``flow/constraint.sdc`` is that of section 3.10 widened by
-0.1 ns, 0.38 to 1.68 ns after the falling edge (0.22 to 1.64 ns before). With
-it, ``signoff sim signoff/sopsar.toml flow`` gave 0.179 ns of setup slack and
-0.148 ns of hold slack, and the new route moved the clock-to-output to 1.125,
-0.713 and 0.461 ns at slow, typical and fast (1.084, 0.691 and 0.447 ns
-before). The d_cosim delay of ``cells/sopsar_ctrl.spice`` takes these figures.
+The fine window of ``flow/constraint.sdc`` is that of the present cell in
+section 3.10 widened by 0.1 ns, 0.37 to 1.63 ns after the falling edge (0.22
+to 1.64 ns before). With it, ``signoff sim signoff/sopsar.toml flow`` gave
+0.182 ns of setup slack and 0.150 ns of hold slack, and the new route moved
+the clock-to-output to 1.075, 0.684 and 0.443 ns at slow, typical and fast
+(1.084, 0.691 and 0.447 ns before). The d_cosim delay of
+``cells/sopsar_ctrl.spice`` takes these figures. The route follows its
+constraints closely: the window of the cell of section 3.9.2 (0.38 to 1.68
+ns) gave 1.125, 0.713 and 0.461 ns, and the sign-off run of 686149c used
+those.
 
 7. Runs outside CI
 ==================
@@ -1169,7 +1175,7 @@ coarse_codes wrong_decisions         0         0         0         0
 coarse_codes inputs_max_v            1.058     1.054     1.076     1.08
 coarse_fs inputs_max_v               1.055     1.050     1.074     1.08
 strongarm decision_ns at 2 mV        0.379     0.676     0.269     1.0
-finecmp decision_ns at 1 mV          0.483     1.065     0.302     1.2
+finecmp decision_ns at 1 mV          0.551     0.966     0.550     1.2
 finecmp cin_eval_ff                  11.79     11.39     11.82     8 (missed)
 bias psrr_db at 7 MHz                25.37     29.47     32.97     30 (missed)
 bias lp_ratio                        0.206     0.204     0.203     0.25
@@ -1180,7 +1186,10 @@ decap_ref_pf                         300.1     290.4     300.0     280
 decap_vdd_pf                         114.0     108.3     115.5     100
 ===================================  ========  ========  ========  ============
 
-No run failed. The misses are on the pending list: the ladder's current and
+The two finecmp rows are those of the present cell (section 3.9.3), whose
+losing output stayed under 0.18 V at all three crossings. The earlier cell
+gave 0.483, 1.065 and 0.302 ns. No run failed. The misses are on the pending
+list: the ladder's current and
 tap settling at slow_bcs, where the bcs rsil at -40 C draws more current
 (158.5 uA and 1.82 mV at the locked slow corner), the bias's supply rejection
 at fast_low and slow_bcs (31.0 to 31.4 dB at the locked corners), and the two
