@@ -275,7 +275,8 @@ gate voltage of a 24u/0.3u NMOS diode that carries 1/40 of the tail current.
 vpre sits just under the NMOS threshold and follows it over the corners
 (0.20 V at typ, 0.30 V at slow, 0.10 V at fast), so the latch starts to
 regenerate after 0.2 to 0.35 V of drain swing at both ends of the common-mode
-range. The cross-coupled devices were made 2u/0.3u against mismatch. The
+range. The cross-coupled NMOS devices are 2u/0.3u against mismatch and the
+PMOS devices 2u/0.13u (section 3.9.3). The
 outputs are low in reset and all latch nodes are reset, so no decision is
 carried over. The ports are unchanged.
 
@@ -471,6 +472,67 @@ model bench, typ                                            110
 Not run: mismatch at slow and fast, more than ten fine-loop samples, the fast
 corner on the fine-loop bench, the crossings other than slow_bcs,
 ``tb/blocks/finecmp_offset.sp``, and the whole-converter benches.
+
+3.9.3 Shortened PMOS pair
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The cross-coupled PMOS devices of the latch are now 2u/0.13u (attempt 13 of
+section 3.9.1). Their drive at L 0.13 takes over while the losing side has
+fallen only a little, so the losing output stays below 0.17 V at typ and
+fast (0.59 and 1.04 V with 2u/0.3u) and 0.04 V at slow, and the NOR latch
+toggles once (``signoff sim tb/comparators.toml finecmp_trip`` at typ, slow
+and fast). The ten samples of section 3.9.2 were run again on this cell, with
+the same seeds and the co-simulation delay of section 6.5 (``--out
+build/a13_s1``, ``build/a13_s2`` and ``build/a13_s3``), and the nominal runs
+at typ and slow. The following table gives the figures per run. The decision
+times are now read without an early losing output.
+
+==============  ==========  ==========  ==========  ========  ========  ==========
+Run             Offset at   Offset at   Change      Kick      Kick      Decision
+                0.30 V      -0.02 V                                     at 1 mV
+                (mV)        (mV)        (mV)        (mV)      (fC)      (ns)
+==============  ==========  ==========  ==========  ========  ========  ==========
+seed 1          -6.11       -6.44       0.33        0.116     0.040     0.666
+seed 2          4.33        4.12        0.21        0.115     0.039     0.620
+seed 3          1.78        1.87        -0.09       0.115     0.039     0.607
+seed 4          7.13        7.31        -0.18       0.119     0.041     0.709
+seed 10001      -2.47       -2.65       0.18        0.110     0.038     0.605
+seed 10002      2.89        3.01        -0.12       0.134     0.045     0.639
+seed 10003      3.16        3.22        -0.06       0.104     0.035     0.590
+seed 10004      2.52        2.70        -0.18       0.120     0.041     0.564
+seed 20001      -5.40       -5.34       -0.06       0.112     0.038     0.650
+seed 20002      -4.93       -4.90       -0.03       0.092     0.031     0.575
+nominal, typ    0.03        0.03        0.00        0.102     0.035     0.612
+nominal, slow   0.03        0.03        0.00        0.421     0.143     1.071
+==============  ==========  ==========  ==========  ========  ========  ==========
+
+The following table sets the present cell against the budgets. The noise is
+the estimate of ``tb/blocks/finecmp_noise.sp`` at typ, slow and fast, and the
+crossing is the ``tb/blocks/finecmp.sp`` run of section 7.4.
+
+====================================  =====================  ==========
+Figure                                Present cell           Budget
+====================================  =====================  ==========
+offset mean at 0.30 V                 0.29 mV
+offset sigma at 0.30 V                4.64 mV                3.5 mV
+offset mean at -0.02 V                0.29 mV
+offset sigma at -0.02 V               4.73 mV                3.5 mV
+offset change, largest                0.33 mV                0.5 mV
+offset change, sigma                  0.18 mV
+kick per decision, largest            0.13 mV, 0.045 fC
+common-mode kick, largest             1.05 mV
+decision at 1 mV, typ (samples)       0.709 ns               1.0 ns
+decision at 1 mV, slow (nominal)      1.071 ns               1.2 ns
+decision at 1 mV, slow_bcs            0.966 ns               1.2 ns
+noise, typ, slow and fast             0.66, 0.50, 0.79 mV    0.8 mV
+gate capacitance, decided             11.4 to 11.8 fF        8 fF
+losing output, peak                   0.17 V
+====================================  =====================  ==========
+
+The runs took 3851, 3863 and 1942 s of CPU for the three sample groups and
+919 and 880 s for the nominal runs at typ and slow, with ten to twelve
+simulations sharing the 8 cores. The whole converter with this cell is
+judged by the sign-off run named in the README.
 
 3.10 Pre-bias at the operating point
 ------------------------------------
