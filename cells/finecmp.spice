@@ -45,8 +45,8 @@ XM8  x1   g1   vss  vss sg13_lv_nmos w=8u   l=0.3u  ng=2 as=2.72p ad=1.52p ps=17
 XM9  x2   g2   vss  vss sg13_lv_nmos w=8u   l=0.3u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ matched to XM8
 XM10 o1   o2   x1   vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ 0.6 um2 against mismatch; ft 13 GHz at vgs 0.6, L 0.3 (typ table)
 XM11 o2   o1   x2   vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ matched to XM10
-XM12 o1   o2   vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ holds the winning side at vdd; short, so it takes over before the losing side falls far; ft 13.6 GHz at vsg 0.6, L 0.13, against 3.1 GHz at L 0.3 (typ table)
-XM13 o2   o1   vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ matched to XM12
+XM12 o1   o2   vdd  vdd sg13_lv_pmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ holds the winning side at vdd; 0.6 um2 as XM10
+XM13 o2   o1   vdd  vdd sg13_lv_pmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ matched to XM12
 
 * latch reset, inner nodes too so that no decision is remembered
 XM14 o1   clk  vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ ron 2.6 kohm*um at vin 1.0 (typ ron table)

@@ -22,12 +22,12 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 # comparators evaluate. Timing them from the falling edge keeps that window
 # right at other periods.
 # Windows of tb/blocks/arrival.sp, 0.1 ns wider: coarse 0.42 ns (fast) to
-# 1.26 ns (slow), fine 0.47 ns (fast) to 1.52 ns (slow).
+# 1.26 ns (slow), fine 0.48 ns (fast) to 1.58 ns (slow).
 set decisions [get_ports {th[*] fine}]
 set_input_delay -clock clk -clock_fall -min 0.32 [get_ports {th[*]}]
 set_input_delay -clock clk -clock_fall -max 1.36 [get_ports {th[*]}]
-set_input_delay -clock clk -clock_fall -min 0.37 [get_ports fine]
-set_input_delay -clock clk -clock_fall -max 1.63 [get_ports fine]
+set_input_delay -clock clk -clock_fall -min 0.38 [get_ports fine]
+set_input_delay -clock clk -clock_fall -max 1.68 [get_ports fine]
 set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y $decisions
 
 # --------------------------------------------------------------------------
