@@ -120,10 +120,10 @@ c9 rise    d[7:0] is updated and valid goes high for one clock period
 =========  ===================================================================
 
 The comparator decisions reach the controller 0.42 to 1.26 ns (coarse, 2 mV
-and larger) and 0.47 to 1.52 ns (fine, 1 mV and larger) after the falling
+and larger) and 0.48 to 1.58 ns (fine, 1 mV and larger) after the falling
 edge over the three corners (``tb/blocks/arrival.sp``, schematic), so at
-least 0.98 ns of the low half is left at 20 MS/s. The controller's
-clock-to-output is 1.075 ns (slow), 0.684 ns (typical) and 0.443 ns (fast)
+least 0.92 ns of the low half is left at 20 MS/s. The controller's
+clock-to-output is 1.125 ns (slow), 0.713 ns (typical) and 0.461 ns (fast)
 from the routed flow.
 
 The code of the input sampled at a c1 rising edge appears on d at the c9
@@ -271,7 +271,9 @@ The following items are open and listed in ``signoff/pending``.
   ten mismatch samples at typ its offset sigma is 4.6 mV at 0.30 V and 4.7 mV
   at -0.02 V common mode against 3.5 mV, set mostly by its input pair. Its
   offset moves by at most 0.33 mV over that range, within 0.5 mV. Its gate
-  capacitance (11.6 fF once decided) is over its 8 fF budget too.
+  capacitance (11.6 fF once decided) is over its 8 fF budget too. Its losing
+  output rises to 0.59 V at typ and 1.04 V at fast before the latch resolves,
+  so the NOR latch that holds the decision toggles twice in such a decision.
 - The model leaves out StrongARM noise, which is estimated at 0.18 to 0.29 mV
   rms at the comparator input (design notes, section 4.8).
 - The coarse sample lies 20.2 mV from the DAC's at the slow corner against

@@ -275,8 +275,7 @@ gate voltage of a 24u/0.3u NMOS diode that carries 1/40 of the tail current.
 vpre sits just under the NMOS threshold and follows it over the corners
 (0.20 V at typ, 0.30 V at slow, 0.10 V at fast), so the latch starts to
 regenerate after 0.2 to 0.35 V of drain swing at both ends of the common-mode
-range. The cross-coupled NMOS devices are 2u/0.3u against mismatch and the
-PMOS devices 2u/0.13u (section 3.9.3). The
+range. The cross-coupled devices were made 2u/0.3u against mismatch. The
 outputs are low in reset and all latch nodes are reset, so no decision is
 carried over. The ports are unchanged.
 
@@ -439,8 +438,8 @@ fast, and 4.24 and 4.40 mV of sigma with 0.27 mV of change sigma on
 ``finecmp_search``. On the fine-loop bench, nominal, it decided 1 mV in
 0.612 ns at typ and 1.071 ns at slow, with kicks of 0.10 and 0.42 mV
 (``signoff sim tb/fineloop.toml fineloop -D finecmp=... --samples 0`` at typ
-and slow). It was adopted once the ten fine-loop samples had been run on it
-(section 3.9.3).
+and slow). The ten fine-loop samples were run on it afterwards, but it was not
+kept (section 3.9.3).
 
 The power is that of one cell clocked every period at 200 MHz, from
 ``tb/blocks/finecmp.sp`` (``signoff sim tb/comparators.toml finecmp --corner
@@ -473,11 +472,11 @@ Not run: mismatch at slow and fast, more than ten fine-loop samples, the fast
 corner on the fine-loop bench, the crossings other than slow_bcs,
 ``tb/blocks/finecmp_offset.sp``, and the whole-converter benches.
 
-3.9.3 Shortened PMOS pair
-^^^^^^^^^^^^^^^^^^^^^^^^^
+3.9.3 Shortened PMOS pair, not kept
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The cross-coupled PMOS devices of the latch are now 2u/0.13u (attempt 13 of
-section 3.9.1). Their drive at L 0.13 takes over while the losing side has
+Cross-coupled PMOS devices of 2u/0.13u (attempt 13 of section 3.9.1) were
+tried in the latch. Their drive at L 0.13 takes over while the losing side has
 fallen only a little, so the losing output stays below 0.17 V at typ and
 fast (0.59 and 1.04 V with 2u/0.3u) and 0.04 V at slow, and the NOR latch
 toggles once (``signoff sim tb/comparators.toml finecmp_trip`` at typ, slow
@@ -506,12 +505,12 @@ nominal, typ    0.03        0.03        0.00        0.102     0.035     0.612
 nominal, slow   0.03        0.03        0.00        0.421     0.143     1.071
 ==============  ==========  ==========  ==========  ========  ========  ==========
 
-The following table sets the present cell against the budgets. The noise is
-the estimate of ``tb/blocks/finecmp_noise.sp`` at typ, slow and fast, and the
+The following table sets this cell against the budgets. The noise is the
+estimate of ``tb/blocks/finecmp_noise.sp`` at typ, slow and fast, and the
 crossing is the ``tb/blocks/finecmp.sp`` run of section 7.4.
 
 ====================================  =====================  ==========
-Figure                                Present cell           Budget
+Figure                                Shortened pair         Budget
 ====================================  =====================  ==========
 offset mean at 0.30 V                 0.29 mV
 offset sigma at 0.30 V                4.64 mV                3.5 mV
@@ -531,8 +530,20 @@ losing output, peak                   0.17 V
 
 The runs took 3851, 3863 and 1942 s of CPU for the three sample groups and
 919 and 880 s for the nominal runs at typ and slow, with ten to twelve
-simulations sharing the 8 cores. The whole converter with this cell is
-judged by the sign-off run named in the README.
+simulations sharing the 8 cores.
+
+The cell then went into the converter with its own decision window (0.37 to
+1.63 ns, section 3.10) and the clock-to-output of the route that window
+gave (1.075, 0.684 and 0.443 ns). A clean clone of commit c77a813 ran
+``.ci/run`` until the sine runs had ended. At fast two codes had moved one
+step further from mid-scale (57 and 198 against 58 and 197), so the model
+agreement read 2 LSB against its 1 LSB limit, and the code error 1 LSB. The
+run was stopped. The model's top-plate load leaves out the fine comparator
+and the bootstrap switches, so at fast every one of the sixteen transistor
+codes already lay one step further from mid-scale than the model's, and the
+row had no margin. The cell of section 3.9.2 was restored with its window and
+delay, and the losing-output glitch stays on the pending list until the model
+takes the whole top-plate load from a run.
 
 3.10 Pre-bias at the operating point
 ------------------------------------
@@ -547,18 +558,19 @@ and the slowest 1 mV decision reached the controller 2.24 ns after the
 falling edge at slow. The enables now rise with the first clock edge, as the
 controller's do after reset, and the operating point has every comparator in
 reset. The following table gives the arrival windows from ``signoff sim
-tb/arrival.toml arrival --corner C --samples 0``, for the cell of section
-3.9.2 and for the present cell with its shorter PMOS pair (section 3.9.3).
+tb/arrival.toml arrival --corner C --samples 0``, for the present cell of
+section 3.9.2 and for the shortened pair of section 3.9.3.
 
-==============================  ========  ========  ========
-Arrival after falling edge      typ       slow      fast
-==============================  ========  ========  ========
-fine, large step (ns)           0.621     0.942     0.467
-fine, 1 mV (ns)                 0.947     1.524     0.700
-fine, 1 mV, cell of 3.9.2 (ns)  1.016     1.582     0.826
-coarse, large step (ns)         0.540     0.807     0.420
-coarse, 2 mV (ns)               0.822     1.259     0.652
-==============================  ========  ========  ========
+=================================  ========  ========  ========
+Arrival after falling edge         typ       slow      fast
+=================================  ========  ========  ========
+fine, large step (ns)              0.632     0.958     0.475
+fine, 1 mV (ns)                    1.016     1.582     0.826
+fine, large step, 3.9.3 (ns)       0.621     0.942     0.467
+fine, 1 mV, 3.9.3 (ns)             0.947     1.524     0.700
+coarse, large step (ns)            0.540     0.807     0.420
+coarse, 2 mV (ns)                  0.822     1.259     0.652
+=================================  ========  ========  ========
 
 The cell of section 3.8 gave 1.54 ns for the fine 1 mV case at slow in the
 same bench. In the converter the controller holds the fine comparator in reset
@@ -1159,15 +1171,14 @@ simulated conversion.
 -------------------------------------------------
 
 The fine window of ``flow/constraint.sdc`` is that of the present cell in
-section 3.10 widened by 0.1 ns, 0.37 to 1.63 ns after the falling edge (0.22
+section 3.10 widened by 0.1 ns, 0.38 to 1.68 ns after the falling edge (0.22
 to 1.64 ns before). With it, ``signoff sim signoff/sopsar.toml flow`` gave
-0.182 ns of setup slack and 0.150 ns of hold slack, and the new route moved
-the clock-to-output to 1.075, 0.684 and 0.443 ns at slow, typical and fast
+0.179 ns of setup slack and 0.148 ns of hold slack, and the new route moved
+the clock-to-output to 1.125, 0.713 and 0.461 ns at slow, typical and fast
 (1.084, 0.691 and 0.447 ns before). The d_cosim delay of
 ``cells/sopsar_ctrl.spice`` takes these figures. The route follows its
-constraints closely: the window of the cell of section 3.9.2 (0.38 to 1.68
-ns) gave 1.125, 0.713 and 0.461 ns, and the sign-off run of 686149c used
-those.
+constraints closely: the window of the shortened pair of section 3.9.3 (0.37
+to 1.63 ns) gave 1.075, 0.684 and 0.443 ns.
 
 7. Runs outside CI
 ==================
@@ -1248,9 +1259,11 @@ decap_ref_pf                         300.1     290.4     300.0     280
 decap_vdd_pf                         114.0     108.3     115.5     100
 ===================================  ========  ========  ========  ============
 
-The two finecmp rows are those of the present cell (section 3.9.3), whose
-losing output stayed under 0.18 V at all three crossings. The earlier cell
-gave 0.483, 1.065 and 0.302 ns. No run failed. The misses are on the pending
+The two finecmp rows are those of the shortened pair of section 3.9.3, whose
+losing output stayed under 0.18 V at all three crossings. The cell of section
+3.8 gave 0.483, 1.065 and 0.302 ns. The present cell of section 3.9.2 gave
+1.062 ns at slow_bcs and 0.30 V (section 3.9.2) and was not run at the two
+fast crossings. No run failed. The misses are on the pending
 list: the ladder's current and
 tap settling at slow_bcs, where the bcs rsil at -40 C draws more current
 (158.5 uA and 1.82 mV at the locked slow corner), the bias's supply rejection

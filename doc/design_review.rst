@@ -273,12 +273,12 @@ and where each stands.
      - The tail runs all the time, and the latch is driven from the drains
        through 80 fF capacitors from gates pre-biased just under an NMOS
        threshold, so it fires after 0.2 to 0.35 V of drain swing with the
-       pair saturated (design notes, 3.9). Short PMOS cross-coupled devices
-       keep the losing output below 0.17 V.
+       pair saturated (design notes, 3.9).
      - ``tb/blocks/fineloop.sp``, ten samples at typ, outside CI: change at
-       most 0.33 mV (design notes, 3.9.3); ``code_error_mismatch`` and
-       ``supply_ripple_mismatch``. Pending: ``finecmp_offset_sigma`` (4.64
-       and 4.73 mV).
+       most 0.33 mV (design notes, 3.9.2); ``code_error_mismatch`` and
+       ``supply_ripple_mismatch``. Pending: ``finecmp_offset_sigma`` (4.59
+       and 4.69 mV) and ``finecmp_loser_glitch``, whose fix moved
+       ``model_agreement`` to 2 LSB at fast (design notes, 3.9.3).
    * - D2
      - The model adds one fine offset, from a ramp at 0.15 V, to all six
        fine decisions, so it cannot show a threshold that moves with the
