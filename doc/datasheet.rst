@@ -146,7 +146,7 @@ settle. The clock should be changed together with lp.
 The following table gives the characteristics at the three corners: typ (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff,
 1.32 V, 85 C, best-case passives). Every figure comes from one sign-off run,
-``.ci/run`` in a clean clone of commit 686149c with an empty HOME. Transistor
+``.ci/run`` in a clean clone of commit c7c2313 with an empty HOME. Transistor
 figures simulate every block as its transistor schematic, except the DAC
 array and its drivers, which are extracted from their layout. The sine is
 16 points at 7/16 of the sample rate and -1 dBFS, and the code error is taken
@@ -168,7 +168,7 @@ DNL, 95th percentile of 500 draws (LSB)     model       0.219            0.204  
 INL, 95th percentile of 500 draws (LSB)     model       0.196            0.189     0.207
 model against transistor codes (LSB)        model       1                1         1         1
 missing codes, offsets at 4 sigma           model       0                0         0         0
-bias current after a 1 us ramp (ratio)      schematic   0.9998           0.9995    0.9999    0.9 to 1.1
+bias current after a 1 us ramp (ratio)      schematic   0.9997           0.9994    0.9999    0.9 to 1.1
 ==========================================  ==========  ===============  ========  ========  ===========
 
 The code deviation is taken at mid-scale with 30 mV of ripple at 7 MHz on

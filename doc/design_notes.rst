@@ -1045,14 +1045,16 @@ sine5 only. Not run: the CI setting of the sine at slow and fast, sine5 at
 slow and fast, and the mismatch samples at xtrtol 2. All runs of this
 section are on the fine comparator of section 3.8.
 
-The sign-off run of 686149c, with the fine comparator of section 3.9 and
-xtrtol 2, took 1510 s in all and 1237 s for the rows. Its runs took 8350 s,
-of which sine 2882 s, sine5 2168 s and ripple 2060 s, with the faults adding
-about 480 s, so the bar of 10000 s is met (README, section 1.3). The estimate
-above was high, because the machine ran faster than in the run of 28da3e1
-(2.8 ms against about 4 ms a Newton iteration of the typical sine) and the
-sine took 28 % fewer iterations than at the previous setting (133564 against
-186292 at typ), against 20 % in the runs of this section.
+The sign-off run of c7c2313, with the fine comparator of section 3.9.2 and
+xtrtol 2, took 1604 s in all and 1316 s for the rows, and the whole
+``.ci/run`` used 9640 s of CPU, so the bar of 10000 s is met (README, section
+1.3). Its bench runs took 9075 s, of which sine 3458 s, sine5 2199 s and
+ripple 2191 s. The estimate above was high, because the machine ran faster
+than in the run of 28da3e1 (3.2 ms against about 4 ms a Newton iteration of
+the typical sine) and the sine took 28 % fewer iterations than at the
+previous setting (133564 against 186292 at typ), against 20 % in the runs of
+this section. An earlier run of 686149c, with the same circuit but the
+earlier start-up bench, took 1510 s.
 
 6. Controller flow
 ==================
@@ -1400,11 +1402,10 @@ bench's codes from signoff's run folder when it judged that run identical. It
 was removed, because benches share no results and the second run cost a
 whole sine transient.
 
-On the fine comparator of section 3.9, with the schematic array
-(``signoff sim signoff/sopsar.toml sine --samples 0`` at typ, slow and fast,
-before the co-simulation delay of section 6.5), the difference was 1 LSB at
-every corner, with 8 (typ), 4 (slow) and all 16 (fast) of the codes one
-apart. The transistor codes still lie further from mid-scale than the
+In the sign-off run of c7c2313, on the fine comparator of section 3.9.2 and
+the extracted array, the difference was 1 LSB at every corner, with 8 (typ),
+3 (slow) and all 16 (fast) of the codes one apart. The shortened PMOS pair of
+section 3.9.3 moved two fast codes and the difference to 2 LSB. The transistor codes still lie further from mid-scale than the
 model's, which leaves out the top-plate load of the fine comparator and the
 bootstrap switches. The row therefore holds with no margin.
 

@@ -216,9 +216,11 @@ following table gives both sets of cases.
        planted tap fault on a short bench (design notes, 5.2).
      - CPU time of every bench, recorded in the README from the CI run.
        sine5 later returned to the trapezoidal method at 100 ps, the benches
-       were cut to the conversions they count, and the agreement bench reads
-       the sine bench's codes. CI of 28da3e1 took 2934 s against 4245 s for
-       9e5b6a0 on the same machine, 69 % against 60 %. Pending: ``ci_time``.
+       were cut to the conversions they count, and every XSPICE simulation
+       but sine5 runs at xtrtol 2, checked against reltol 1e-4 references at
+       every corner (design notes, 5.7). CI of c7c2313 took 1604 s and
+       9640 s of CPU, 38 % of the 4245 s of 9e5b6a0 on this machine on an
+       earlier day.
    * - C6
      - lp falls just after the c8 edge and the user raises the clock at the
        next conversion. The next conversion runs at 20 MS/s with lp_q still

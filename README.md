@@ -25,7 +25,7 @@ converter run simulates them from their extraction.
 The following table gives every locked row and every row of the project's
 own with its result. Every figure was made by `.ci/run` (pytest, then
 `signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
-clone of commit 686149c on this machine with an empty HOME. The
+clone of commit c7c2313 on this machine with an empty HOME. The
 whole-converter rows simulate the drawn `cdac` and `cdac_drv` from their
 extraction and every other block as its transistor schematic (marked
 "extracted DAC"). The coarse flash and start-up rows simulate schematics, the
@@ -42,7 +42,7 @@ figures.
 | code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | extracted DAC | 1 / 1 / 1 LSB |
 | supply_ripple | ripple.code_dev_lsb | at most 1 LSB | extracted DAC | 0 / 0 / 0 LSB |
 | supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 1, 0, 0, 0, 0 LSB |
-| bias_startup | startup.ibias_ratio | 0.9 to 1.1 | schematic | 0.9998 / 0.9995 / 0.9999 |
+| bias_startup | startup.ibias_ratio | 0.9 to 1.1 | schematic | 0.9997 / 0.9994 / 0.9999 |
 | fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
 | power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.345 mW |
 | power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.092 mW |
@@ -127,46 +127,47 @@ with `valid` high around both changes at the slow corner.
 
 ### 1.3 Run time
 
-`.ci/run` took 1510 s (25 minutes) in the CI run named above, with nothing
-else running on the machine: 46 s of pytest, under a minute for
-`signoff/cdac.toml`, 1237 s for the rows of `signoff/sopsar.toml` and 201 s
+`.ci/run` took 1604 s (27 minutes) in the CI run named above, with nothing
+else running on the machine: 63 s of pytest, under a minute for
+`signoff/cdac.toml`, 1316 s for the rows of `signoff/sopsar.toml` and 190 s
 for its three faults (the 31-unit fault reruns the model bench at every
-corner). The benches ran eight at a time. The following table gives the
-time of each run, which for the decks is ngspice's own elapsed time of a
-single-threaded run with a core to itself, and for the command benches the
-span of their run folder.
+corner). The whole `.ci/run` used 9640 s of CPU (user and system time of all
+its processes, from `/usr/bin/time`). The benches ran eight at a time. The
+following table gives the time of each run, which for the decks is
+ngspice's own elapsed time of a single-threaded run with a core to itself,
+and for the command benches the span of their run folder.
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| sine | 8 | 343 to 375 | 2882 |
-| sine5 | 3 | 695 to 764 | 2168 |
-| ripple | 8 | 249 to 267 | 2060 |
-| sine28 | 1 | 333 | 333 |
-| lp_change | 1 | 354 | 354 |
-| model | 3 | 97 | 291 |
-| coarse_codes | 3 | 56 to 65 | 182 |
-| flow | 1 | 66 | 66 |
+| sine | 8 | 405 to 460 | 3458 |
+| sine5 | 3 | 695 to 771 | 2199 |
+| ripple | 8 | 268 to 296 | 2191 |
+| sine28 | 1 | 332 | 332 |
+| lp_change | 1 | 338 | 338 |
+| model | 3 | 93 to 106 | 298 |
+| coarse_codes | 3 | 56 to 60 | 175 |
+| flow | 1 | 70 | 70 |
 | startup | 3 | 4 to 5 | 13 |
 | logic | 1 | 1 | 1 |
-| total | | | 8350 |
+| total | | | 9075 |
 
-The faults add about 480 s of runs (the model bench and coarse_codes at three
-corners and the logic bench). Every simulation with XSPICE devices runs at
-`xtrtol=2` except sine5, which keeps trtol 1, because at xtrtol 2 two of its
-codes moved from those of a converged reference. The sine, ripple, sine28 and
-lp_change benches gave the codes of a reltol 1e-4 reference at every corner
-of their rows at xtrtol 2 (design notes, section 5.7). The typical sine
-took 133564 Newton iterations, against 186292 for the same bench of commit
-16f0a4b at the previous setting.
+Every simulation with XSPICE devices runs at `xtrtol=2` except sine5, which
+keeps trtol 1, because at xtrtol 2 two of its codes moved from those of a
+converged reference. The sine, ripple, sine28 and lp_change benches gave the
+codes of a reltol 1e-4 reference at every corner of their rows at xtrtol 2
+(design notes, section 5.7). The typical sine took 133564 Newton
+iterations, against 186292 for the same bench of commit 16f0a4b at the
+previous setting.
 
 The aim is 60 % of the CI time of commit 9e5b6a0 on the same machine. A
 clean clone of 9e5b6a0 took 4245 s on this machine on an earlier day, so
-the aim is 2547 s, and 1510 s is 36 % of it. The machine's speed drifts: one
-Newton iteration of the typical sine took about 2.8 ms in this run, and
-about 4 ms in the sign-off of 28da3e1 (713 to 784 s for a sine of about
-186000 iterations). At that slower speed this run would have taken about
-2100 s, still within the aim. A machine twice as slow would
-need about 50 minutes of CI's two hours.
+the aim is 2547 s, and 1604 s is 38 % of it. 9e5b6a0 was not run again on
+the same day, and the machine's speed drifts: one Newton iteration of the
+typical sine took about 3.2 ms in this run, and about 4 ms in the sign-off
+of 28da3e1 (713 to 784 s for a sine of about 186000 iterations). At that
+slower speed this run would have taken about 2000 s, still within the aim.
+A machine with 2 cores would need about 80 minutes of CI's two hours for the
+9640 s of CPU.
 
 ## 2. Getting started
 
