@@ -1250,7 +1250,8 @@ coarse_codes wrong_decisions         0         0         0         0
 coarse_codes inputs_max_v            1.058     1.054     1.076     1.08
 coarse_fs inputs_max_v               1.055     1.050     1.074     1.08
 strongarm decision_ns at 2 mV        0.379     0.676     0.269     1.0
-finecmp decision_ns at 1 mV          0.551     0.966     0.550     1.2
+finecmp decision_ns at 1 mV          0.521     1.033     0.514     1.2
+finecmp wrong decisions at +1 mV     3 of 3    0 of 3    3 of 3    0 (missed)
 finecmp cin_eval_ff                  11.79     11.39     11.82     8 (missed)
 bias psrr_db at 7 MHz                25.37     29.47     32.97     30 (missed)
 bias lp_ratio                        0.206     0.204     0.203     0.25
@@ -1261,11 +1262,16 @@ decap_ref_pf                         300.1     290.4     300.0     280
 decap_vdd_pf                         114.0     108.3     115.5     100
 ===================================  ========  ========  ========  ============
 
-The two finecmp rows are those of the shortened pair of section 3.9.3, whose
-losing output stayed under 0.18 V at all three crossings. The cell of section
-3.8 gave 0.483, 1.065 and 0.302 ns. The present cell of section 3.9.2 gave
-1.062 ns at slow_bcs and 0.30 V (section 3.9.2) and was not run at the two
-fast crossings. No run failed. The misses are on the pending
+The finecmp rows are those of the present cell of section 3.9.2 (``signoff
+sim tb/crossings.toml finecmp --corner C``). At fast_low and fast_wcs its
+losing output rises to 0.67 and 0.74 V before the latch resolves, and the
+three +1 mV decisions of ``tb/blocks/finecmp.sp`` (0.15, -0.02 and 0.30 V)
+all came out wrong, with a nominal offset of -1.6 to -2.2 mV at fast_low and
+-1.2 to -1.4 mV at fast_wcs. The shortened pair of section 3.9.3 decided all
+three right at every crossing, with nominal offsets within 0.03 mV and
+decisions of 0.551, 0.966 and 0.550 ns, but it is held back by the model
+agreement (section 3.9.3). The miss is listed (``crossing_finecmp``). The
+cell of section 3.8 gave 0.483, 1.065 and 0.302 ns. No other run failed. The misses are on the pending
 list: the ladder's current and
 tap settling at slow_bcs, where the bcs rsil at -40 C draws more current
 (158.5 uA and 1.82 mV at the locked slow corner), the bias's supply rejection
