@@ -273,7 +273,9 @@ The following items are open and listed in ``signoff/pending``.
   offset moves by at most 0.33 mV over that range, within 0.5 mV. Its gate
   capacitance (11.6 fF once decided) is over its 8 fF budget too. Its losing
   output rises to 0.59 V at typ and 1.04 V at fast before the latch resolves,
-  so the NOR latch that holds the decision toggles twice in such a decision.
+  so the NOR latch that holds the decision toggles twice in such a decision,
+  and at fast it gives the comparator a nominal offset of about -2 mV
+  (design notes, section 7.4).
 - The model leaves out StrongARM noise, which is estimated at 0.18 to 0.29 mV
   rms at the comparator input (design notes, section 4.8).
 - The coarse sample lies 20.2 mV from the DAC's at the slow corner against

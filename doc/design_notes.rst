@@ -1270,7 +1270,13 @@ all came out wrong, with a nominal offset of -1.6 to -2.2 mV at fast_low and
 -1.2 to -1.4 mV at fast_wcs. The shortened pair of section 3.9.3 decided all
 three right at every crossing, with nominal offsets within 0.03 mV and
 decisions of 0.551, 0.966 and 0.550 ns, but it is held back by the model
-agreement (section 3.9.3). The miss is listed (``crossing_finecmp``). The
+agreement (section 3.9.3). The same bench at the locked corners gave the
+present cell a nominal offset of -0.4 mV at typ and -1.8 to -2.2 mV at fast,
+with the three +1 mV trials wrong at fast and its losing output at 0.83 V
+(``signoff sim tb/comparators.toml finecmp --corner typ,fast``). The fast
+sine of the sign-off still scored 0 LSB, because a constant offset of a
+quarter LSB is taken up by the redundancy and the endpoint fit. The miss is
+listed (``crossing_finecmp``). The
 cell of section 3.8 gave 0.483, 1.065 and 0.302 ns. No other run failed. The misses are on the pending
 list: the ladder's current and
 tap settling at slow_bcs, where the bcs rsil at -40 C draws more current

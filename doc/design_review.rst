@@ -279,8 +279,9 @@ and where each stands.
      - ``tb/blocks/fineloop.sp``, ten samples at typ, outside CI: change at
        most 0.33 mV (design notes, 3.9.2); ``code_error_mismatch`` and
        ``supply_ripple_mismatch``. Pending: ``finecmp_offset_sigma`` (4.59
-       and 4.69 mV) and ``finecmp_loser_glitch``, whose fix moved
-       ``model_agreement`` to 2 LSB at fast (design notes, 3.9.3).
+       and 4.69 mV), ``finecmp_loser_glitch`` and ``crossing_finecmp`` (a
+       -2 mV nominal offset at fast), whose fix moved ``model_agreement`` to
+       2 LSB at fast (design notes, 3.9.3 and 7.4).
    * - D2
      - The model adds one fine offset, from a ramp at 0.15 V, to all six
        fine decisions, so it cannot show a threshold that moves with the
