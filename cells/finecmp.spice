@@ -12,7 +12,7 @@ XM1  clkb clk  vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 * A switched tail dumped the charge of its drain into d1/d2 at each clock
 * edge, by an amount that followed the common mode, and the latch decided
 * within that step. The tail now runs through reset, when XM6/XM7 sink it.
-XM2  s    vbp  vdd  vdd sg13_lv_pmos w=20u  l=2u    ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u $ 25 uA, 2.5 times the 8u/2u bias diode; 20u rather than 16u for the slow decision; gm/ID 11 at vsg 0.5, L 1.0 (typ table)
+XM2  s    vbp  vdd  vdd sg13_lv_pmos w=20u  l=2u    ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u $ 37.5 uA at typ (tb/blocks/bias.sp), 2.5 times the 8u/2u bias diode; 20u rather than 16u for the slow decision; gm/ID 11 at vsg 0.5, L 1.0 (typ table)
 
 * input pair, wells tied to the common source
 XM4  d1   inp  s    s   sg13_lv_pmos w=3u   l=0.3u  ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u  $ 0.9 um2, 3.3 mV sigma from threshold mismatch; gm/ID 10 at 4.2 uA/um, vsg 0.54, L 0.3 (typ table)

@@ -267,7 +267,7 @@ that already misses its budget (section 3.5). Section 3.9 gives the new latch.
 -------------------------------------------
 
 The fine comparator (``cells/finecmp.spice``) keeps its 3u/0.3u PMOS pair,
-but its tail (20u/2u, 25 uA) is no longer switched. In reset the pair current
+but its tail (20u/2u, 37.5 uA at typ) is no longer switched. In reset the pair current
 flows to vss through XM6 and XM7, which hold d1 and d2 18 mV above vss. The
 latch NMOS inputs (8u/0.3u) are driven from d1 and d2 through 80 fF cap_cmim
 capacitors. In reset their gates are set by two 0.5u switches to vpre, the
@@ -410,7 +410,7 @@ decision at 1 mV, slow_bcs, 0.30 V    1.062 ns               1.2 ns
 noise, typ and fast                   0.65 and 0.78 mV       0.8 mV
 gate capacitance, reset, decided      5.3 and 11.6 fF        8 fF
 clocked power, typ and slow_bcs       73.5 and 52.3 uW
-tail current, all the time            25 uA
+tail current, all the time            37.5 uA
 offset sigma, model bench, typ        4.20 mV (4 draws)      3.5 mV
 ====================================  =====================  ==========
 
@@ -444,7 +444,7 @@ kept (section 3.9.3).
 The power is that of one cell clocked every period at 200 MHz, from
 ``tb/blocks/finecmp.sp`` (``signoff sim tb/comparators.toml finecmp --corner
 typ`` and ``signoff sim tb/crossings.toml finecmp --corner slow_bcs``). The
-tail alone draws 25 uA all the time (30 uW at typ). The fine comparator tail
+tail alone draws 37.5 uA all the time at typ (45 uW, section 3.11; 25 uA was the first estimate). The fine comparator tail
 and bias line of the datasheet's power table was not measured again.
 
 The following table gives the CPU time of each run, with user and system
