@@ -79,13 +79,26 @@ def draw_side(units, sigmas, wiring, dummy, parasitic, draws, rng):
     return Side(thermometer, binary, total, dummy, parasitic)
 
 
+INPUT_CM = 0.5                   # V, the specification's input common mode, held on both top plates
+
+
 @dataclass
 class Converter:
+    """The converter's array and its comparators' errors.
+
+    Every comparator error is a trip point: a comparator says "higher" when
+    its input lies above its threshold plus its trip point, so a positive trip
+    point moves a transition up the input.
+    """
     positive: Side
     negative: Side
     vref: float = 1.0
-    coarse_offset: np.ndarray = None     # (6,) V at the converter input
-    fine_offset: float = 0.0             # V at the fine comparator input
+    input_cm: float = INPUT_CM
+    coarse_trip: np.ndarray = None       # (6,) or (draws, 6), V at the converter input
+    coarse_noise: float = 0.0            # V rms a coarse decision, at the converter input
+    fine_cm: np.ndarray = None           # (points,), V, ascending top-plate common modes
+    fine_trip: np.ndarray = None         # (points,) or (draws, points), V at the fine comparator input
+    fine_step_trip: np.ndarray = None    # (6,) or (draws, 6), V, added to the six fine decisions in turn
     fine_noise: float = 0.0              # V rms a decision
     sampling_noise: float = 0.0          # V rms differential, kT/C
     track_error: float = 0.0             # V rms, bootstrap track error taken as random
@@ -112,14 +125,47 @@ def _switched(capacitances, count):
     return np.take_along_axis(cumulative, count, axis=1)
 
 
-def convert(inputs, converter, rng=None):
+def _per_draw(values, draws, width, name):
+    """A (width,) or (draws, width) error as (draws, width); None is zero."""
+    if values is None:
+        return np.zeros((draws, width))
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 1:
+        values = np.broadcast_to(values, (draws, values.size))
+    if values.shape != (draws, width) or not np.all(np.isfinite(values)):
+        raise ModelInputError(f"{name} must hold {width} finite values, once or for each of {draws} draws")
+    return values
+
+
+def fine_trip_at(common_mode, points, trips):
+    """Trip point at each top-plate common mode, per draw, linear between points.
+
+    common_mode is (draws, inputs); points (n,) ascending; trips (draws, n).
+    Beyond the outer points the trip point stays at its end value.
+    """
+    if points.size == 1:
+        return np.broadcast_to(trips[:, :1], common_mode.shape)
+    place = np.clip(common_mode, points[0], points[-1])
+    index = np.clip(np.searchsorted(points, place, side="right") - 1, 0, points.size - 2)
+    low, high = points[index], points[index + 1]
+    weight = (place - low) / (high - low)
+    below = np.take_along_axis(trips, index, axis=1)
+    above = np.take_along_axis(trips, index + 1, axis=1)
+    return below + weight * (above - below)
+
+
+def convert(inputs, converter, rng=None, residue=False):
     """Output codes (draws, inputs) for differential inputs in volts.
 
-    Coarse: th_i = x > threshold_i + offset_i, k = popcount(th) - 3, P side
+    Coarse: th_i = x > threshold_i + trip_i, k = popcount(th) - 3, P side
     switches max(k, 0) + e thermometer groups and N side max(-k, 0) + e, with
     e = 1 at |k| <= 1. Fine: six monotonic downward decisions on the binary
-    caps. Code = 96 + 32 k + F, clamped to 0..255. With rng, kT/C and fine
-    comparator noise are drawn for every conversion and decision.
+    caps; each decision compares the differential top-plate voltage with the
+    fine comparator's trip point at the common mode that the switched groups
+    have left on the top plates. Code = 96 + 32 k + F, clamped to 0..255.
+    With rng, kT/C, coarse and fine comparator noise are drawn for every
+    conversion and decision. With residue, the differential top-plate voltage
+    at the last fine decision is returned too (draws, inputs), in volts.
     """
     inputs = np.asarray(inputs, dtype=float)
     if inputs.ndim != 1 or inputs.size == 0 or not np.all(np.isfinite(inputs)):
@@ -132,26 +178,42 @@ def convert(inputs, converter, rng=None):
     if rng is not None and converter.track_error > 0:
         held += converter.track_error * rng.standard_normal(shape)
 
-    # coarse flash
-    offsets = np.zeros(6) if converter.coarse_offset is None else np.asarray(converter.coarse_offset, float)
-    thresholds = COARSE_THRESHOLDS_LSB * LSB_V + offsets
-    k = (held[..., None] > thresholds).sum(-1) - 3
+    # coarse flash: trip points at the converter input, one set per draw
+    trips = _per_draw(converter.coarse_trip, draws, 6, "coarse_trip")
+    thresholds = COARSE_THRESHOLDS_LSB * LSB_V + trips
+    seen = np.broadcast_to(held[..., None], shape + (6,))
+    if rng is not None and converter.coarse_noise > 0:
+        seen = seen + converter.coarse_noise * rng.standard_normal(shape + (6,))
+    k = (seen > thresholds[:, None, :]).sum(-1) - 3
     extra = (np.abs(k) <= 1).astype(int)
     groups_p = np.maximum(k, 0) + extra
     groups_n = np.maximum(-k, 0) + extra
 
-    # thermometer step on both top plates
+    # thermometer step: each side falls by its switched share of vref
     positive, negative = converter.positive, converter.negative
     total_p = positive.total[:, None]
     total_n = negative.total[:, None]
-    top = (held
-           - converter.vref * _switched(positive.thermometer, groups_p) / total_p
-           + converter.vref * _switched(negative.thermometer, groups_n) / total_n)
+    top_p = converter.input_cm + held / 2 - converter.vref * _switched(positive.thermometer, groups_p) / total_p
+    top_n = converter.input_cm - held / 2 - converter.vref * _switched(negative.thermometer, groups_n) / total_n
+
+    # fine comparator trip points over the common mode, and per decision
+    if converter.fine_cm is None:
+        if converter.fine_trip is not None:
+            raise ModelInputError("fine trip points need their common modes")
+        points, fine_trips = np.zeros(1), np.zeros((draws, 1))
+    else:
+        points = np.asarray(converter.fine_cm, dtype=float)
+        if points.ndim != 1 or points.size == 0 or np.any(np.diff(points) <= 0):
+            raise ModelInputError("fine common modes must be a rising row")
+        fine_trips = _per_draw(converter.fine_trip, draws, points.size, "fine_trip")
+    step_trips = _per_draw(converter.fine_step_trip, draws, 6, "fine_step_trip")
 
     # fine SAR, monotonic downward
     fine = np.zeros(shape, dtype=int)
     for decision in range(6):
-        seen = top + converter.fine_offset
+        top = top_p - top_n
+        trip = fine_trip_at((top_p + top_n) / 2, points, fine_trips) + step_trips[:, decision:decision + 1]
+        seen = top - trip
         if rng is not None and converter.fine_noise > 0:
             seen = seen + converter.fine_noise * rng.standard_normal(shape)
         if rng is not None and converter.settling_error > 0 and decision > 0:
@@ -159,11 +221,34 @@ def convert(inputs, converter, rng=None):
         higher = seen > 0
         fine += higher.astype(int) << (5 - decision)
         if decision < 5:
-            step_p = converter.vref * positive.binary[:, decision][:, None] / total_p
-            step_n = converter.vref * negative.binary[:, decision][:, None] / total_n
-            top = np.where(higher, top - step_p, top + step_n)
+            top_p = np.where(higher, top_p - converter.vref * positive.binary[:, decision][:, None] / total_p, top_p)
+            top_n = np.where(higher, top_n, top_n - converter.vref * negative.binary[:, decision][:, None] / total_n)
 
-    return np.clip(96 + 32 * k + fine, 0, CODES - 1)
+    codes = np.clip(96 + 32 * k + fine, 0, CODES - 1)
+    return (codes, top) if residue else codes
+
+
+def fine_lsb(converter):
+    """Top-plate step of the one-unit binary group, per draw (V), mean of the two sides."""
+    step_p = converter.vref * converter.positive.binary[:, -1] / converter.positive.total
+    step_n = converter.vref * converter.negative.binary[:, -1] / converter.negative.total
+    return (step_p + step_n) / 2
+
+
+def fractional_codes(codes, residue, converter):
+    """Code plus the last decision's residue: where the held input lies in code space.
+
+    Before the last decision the DAC holds 96 + 32 k + F5, with F5 the code
+    less its last bit, and the top plate holds (position - (96 + 32 k + F5 + 1))
+    fine steps, so the position is code - b1 + 1 + residue / step, whatever
+    the last decision said.
+    """
+    codes = np.asarray(codes)
+    residue = np.asarray(residue, dtype=float)
+    if codes.shape != residue.shape or not np.all(np.isfinite(residue)):
+        raise ModelInputError("codes and residues must be finite and alike in shape")
+    step = np.reshape(fine_lsb(converter), (-1,) + (1,) * (codes.ndim - 1)) if codes.ndim > 1 else fine_lsb(converter)[0]
+    return codes - (codes & 1) + 1 + residue / step
 
 
 # --------------------------------------------------------------------------
@@ -288,6 +373,6 @@ def coherent_sine(record, cycles, amplitude, phase=0.3):
 
 
 def nominal(converter):
-    """The same converter without offsets or noise."""
-    return replace(converter, coarse_offset=np.zeros(6), fine_offset=0.0, fine_noise=0.0, sampling_noise=0.0,
-                   track_error=0.0, settling_error=0.0)
+    """The same converter without comparator errors or noise."""
+    return replace(converter, coarse_trip=None, coarse_noise=0.0, fine_cm=None, fine_trip=None,
+                   fine_step_trip=None, fine_noise=0.0, sampling_noise=0.0, track_error=0.0, settling_error=0.0)

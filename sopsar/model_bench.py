@@ -80,8 +80,8 @@ def offset_ramp(side, vref, coarse_sigma, fine_sigma, sigmas=4.0):
     for coarse_signs in patterns:
         for fine_sign in (1, -1):
             converter = model.Converter(nominal_side(side), nominal_side(side), vref=vref,
-                                        coarse_offset=coarse_signs * sigmas * coarse_sigma,
-                                        fine_offset=fine_sign * sigmas * fine_sigma)
+                                        coarse_trip=coarse_signs * sigmas * coarse_sigma,
+                                        fine_cm=np.zeros(1), fine_trip=np.array([fine_sign * sigmas * fine_sigma]))
             dnl = model.ramp_dnl(model.convert(inputs, converter))
             missing += int(np.count_nonzero(dnl <= -1))
             worst = max(worst, float(model.peak(model.inl_from_dnl(dnl))[0]))
@@ -127,7 +127,7 @@ def main():
     # Peak track error and worst residue are drawn as rms errors, which
     # overstates both.
     converter = model.Converter(drawn_side(side, 1, draw), drawn_side(side, 1, draw), vref=vref,
-                                coarse_offset=offsets.coarse, fine_offset=float(offsets.fine[0]),
+                                coarse_trip=offsets.coarse, fine_cm=np.zeros(1), fine_trip=offsets.fine[:1],
                                 fine_noise=noise, sampling_noise=sampling,
                                 track_error=track_lsb * model.LSB_V, settling_error=residue_lsb * model.LSB_V)
     codes = sine_codes(converter, np.random.default_rng(NOISE_SEED))

@@ -145,17 +145,18 @@ def test_short_thermometer_group_moves_dnl_past_half_an_lsb(group):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_fine_offset_shifts_every_code(sign):
+def test_fine_trip_point_shifts_every_code_against_it(sign):
+    # a trip point 3 LSB up needs 3 LSB more input for every transition
     shifted = converter()
-    shifted.fine_offset = sign * 3 * model.LSB_V
+    shifted.fine_cm, shifted.fine_trip = np.array([0.0]), np.array([sign * 3 * model.LSB_V])
     inputs = (np.arange(-100, 100) + 0.5) * model.LSB_V
     difference = model.convert(inputs, shifted)[0] - model.convert(inputs, converter())[0]
-    assert np.all(difference == 3 * sign)
+    assert np.all(difference == -3 * sign)
 
 
 def test_coarse_offsets_within_redundancy_change_no_code():
     shifted = converter()
-    shifted.coarse_offset = np.array([12, -12, 12, -12, 12, -12]) * model.LSB_V
+    shifted.coarse_trip = np.array([12, -12, 12, -12, 12, -12]) * model.LSB_V
     inputs = (np.arange(-128, 128) + 0.5) * model.LSB_V
     np.testing.assert_array_equal(model.convert(inputs, shifted), model.convert(inputs, converter()))
 
@@ -254,3 +255,70 @@ def test_settling_error_is_left_out_without_a_generator():
     rough = model.Converter(ideal.positive, ideal.negative, settling_error=5 * model.LSB_V)
     assert np.array_equal(model.convert(inputs, ideal), model.convert(inputs, rough))
     assert not np.array_equal(model.convert(inputs, ideal), model.convert(inputs, rough, np.random.default_rng(1)))
+
+
+# --------------------------------------------------------------------------
+# Per-step fine trip points and the last decision's residue
+# --------------------------------------------------------------------------
+@pytest.mark.parametrize("size, sign", [(1.0, 1), (1.0, -1), (0.5, 1), (0.5, -1)])
+def test_trip_point_on_the_last_decision_alone_gives_its_dnl_pattern(size, sign):
+    # With the last decision's trip point size LSB up, each odd code loses
+    # size LSB to the even code below it; down, the even code loses it to the
+    # odd code below. The ideal array's fine step is one LSB.
+    shifted = converter()
+    shifted.fine_step_trip = np.array([0, 0, 0, 0, 0, sign * size * model.LSB_V])
+    dnl = model.ramp_dnl(model.convert(model.ramp(), shifted))[0]
+    codes = np.arange(1, 255)
+    odd = codes % 2 == 1
+    expected = np.where(odd, -size, size) * sign
+    np.testing.assert_allclose(dnl, expected, atol=0.02)
+
+
+def test_trip_point_follows_the_common_mode_of_each_decision():
+    # A trip point that is zero at 0.30 V and rises to 2 LSB at -0.02 V moves
+    # the transitions that late, low decisions set, and leaves codes near the
+    # first decision's common mode alone.
+    walked = converter()
+    walked.fine_cm = np.array([-0.02, 0.30])
+    walked.fine_trip = np.array([2 * model.LSB_V, 0.0])
+    points = np.array([[0.1, 0.2, 0.30, 0.5, -0.02, -0.1]])
+    trips = model.fine_trip_at(points, walked.fine_cm, np.atleast_2d(walked.fine_trip))
+    np.testing.assert_allclose(trips[0] / model.LSB_V, [2 * 0.2 / 0.32, 2 * 0.1 / 0.32, 0, 0, 2, 2])
+    dnl = model.ramp_dnl(model.convert(model.ramp(), walked))[0]
+    assert model.peak(dnl[None])[0] > 0.2
+    assert model.peak(model.ramp_dnl(model.convert(model.ramp(), converter())))[0] < 0.02
+
+
+def test_fractional_code_of_an_ideal_array_is_the_input_position():
+    inputs = (np.arange(-120, 120) + 0.37) * model.LSB_V
+    ideal = converter()
+    codes, residue = model.convert(inputs, ideal, residue=True)
+    position = model.fractional_codes(codes, residue, ideal)[0]
+    np.testing.assert_allclose(position, inputs / model.LSB_V + 128, atol=1e-9)
+
+
+def test_fractional_code_holds_whatever_the_last_decision_said():
+    inputs = (np.arange(-120, 120) + 0.37) * model.LSB_V
+    ideal, shifted = converter(), converter()
+    shifted.fine_step_trip = np.array([0, 0, 0, 0, 0, 0.9 * model.LSB_V])
+    codes, residue = model.convert(inputs, shifted, residue=True)
+    assert np.any(codes != model.convert(inputs, ideal))
+    np.testing.assert_allclose(model.fractional_codes(codes, residue, shifted)[0], inputs / model.LSB_V + 128, atol=1e-9)
+
+
+def test_fractional_code_refuses_garbled_residue():
+    with pytest.raises(model.ModelInputError):
+        model.fractional_codes(np.array([[3, 4]]), np.array([[0.0, np.nan]]), converter())
+    with pytest.raises(model.ModelInputError):
+        model.fractional_codes(np.array([[3, 4]]), np.array([[0.0]]), converter())
+
+
+def test_trip_points_of_the_wrong_size_fail():
+    bad = converter()
+    bad.coarse_trip = np.zeros(5)
+    with pytest.raises(model.ModelInputError):
+        model.convert([0.0], bad)
+    bad = converter()
+    bad.fine_cm, bad.fine_trip = np.array([0.3, -0.02]), np.zeros(2)
+    with pytest.raises(model.ModelInputError):
+        model.convert([0.0], bad)
