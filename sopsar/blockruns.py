@@ -119,7 +119,10 @@ def cap_model(header):
     if not (area and perimeter and matching):
         raise RunError("the kit's cap_cmim area, perimeter or matching could not be read")
     # the kit gives the plate sizes in um, so CJ is per um2 and CJSW per um
-    return CapModel(_number(area[1]), _number(perimeter[1]), _number(matching[1]) * 100)
+    try:
+        return CapModel(_number(area[1]), _number(perimeter[1]), _number(matching[1]) * 100)
+    except ValueError as error:
+        raise RunError(f"the kit's cap_cmim terms are not numbers: {error}") from None
 
 
 # --------------------------------------------------------------------------

@@ -100,19 +100,31 @@ def _least_squares_aperture(apertures, inputs, codes):
     return int(np.argmin(residuals))
 
 
-def fit(codes, times, amplitude_lsb, frequency, phase):
-    """Endpoint fit of codes against the sine sampled at times (seconds)."""
+def fit(codes, times, amplitude_lsb, frequency, phase, aperture_s=None):
+    """Endpoint fit of codes against the sine sampled at times (seconds).
+
+    A model, whose inputs are known exactly, gives its aperture_s, and then
+    only the endpoint line is searched.
+    """
     codes, times = _check(codes, times)
     if not amplitude_lsb > 0 or not frequency > 0:
         raise ValueError("amplitude and frequency must be positive")
-    apertures = np.arange(0.0, APERTURE_MAX_S + APERTURE_STEP_S / 2, APERTURE_STEP_S)
+    if aperture_s is None:
+        apertures = np.arange(0.0, APERTURE_MAX_S + APERTURE_STEP_S / 2, APERTURE_STEP_S)
+    elif np.isfinite(aperture_s):
+        apertures = np.array([float(aperture_s)])
+    else:
+        raise ValueError("the given aperture is not finite")
     inputs = np.stack([sine_inputs(times, amplitude_lsb, frequency, phase, a) for a in apertures])
 
     # The aperture comes from a least-squares fit and is only trimmed by the
     # endpoint search, because a freely floating aperture hides a step of one code.
-    centre = _least_squares_aperture(apertures, inputs, codes)
-    trim = int(round(APERTURE_TRIM_S / APERTURE_STEP_S))
-    window = slice(max(0, centre - trim), min(len(apertures), centre + trim + 1))
+    if aperture_s is None:
+        centre = _least_squares_aperture(apertures, inputs, codes)
+        trim = int(round(APERTURE_TRIM_S / APERTURE_STEP_S))
+        window = slice(max(0, centre - trim), min(len(apertures), centre + trim + 1))
+    else:
+        window = slice(0, 1)
     distance, spread, gain, offset = _score(inputs[window], codes)
     key = np.where(gain > 0, distance + 1e-9 * spread, np.inf)
     if not np.isfinite(key).any():

@@ -101,3 +101,22 @@ def test_garbled_input_fails(codes, times):
 def test_constant_input_fails():
     with pytest.raises(ValueError):
         codeerror.fit(np.full(16, 128), TIMES, AMPLITUDE_LSB, FREQUENCY * 0, 0.3)
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_given_aperture_skips_the_search_and_still_scores_a_step(step):
+    times = np.arange(16) * 50e-9
+    amplitude = 0.8913 / (2 / 256)
+    inputs = codeerror.sine_inputs(times, amplitude, 8.75e6, 0.349, 0.0)
+    codes = np.floor(inputs + 128).astype(int)
+    assert codeerror.fit(codes, times, amplitude, 8.75e6, 0.349, aperture_s=0.0).code_error_lsb == 0
+    worst = int(np.argmin(np.abs(inputs)))
+    codes[worst] += 3 * step
+    result = codeerror.fit(codes, times, amplitude, 8.75e6, 0.349, aperture_s=0.0)
+    assert result.aperture_s == 0.0 and result.code_error_lsb >= 2
+
+
+def test_given_aperture_must_be_finite():
+    times = np.arange(16) * 50e-9
+    with pytest.raises(ValueError):
+        codeerror.fit(np.arange(16), times, 100, 8.75e6, 0.349, aperture_s=np.nan)

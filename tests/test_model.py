@@ -322,3 +322,44 @@ def test_trip_points_of_the_wrong_size_fail():
     bad.fine_cm, bad.fine_trip = np.array([0.3, -0.02]), np.zeros(2)
     with pytest.raises(model.ModelInputError):
         model.convert([0.0], bad)
+
+
+# --------------------------------------------------------------------------
+# Parameter functions
+# --------------------------------------------------------------------------
+def test_sampling_noise_of_one_picofarad_a_side_at_300_kelvin():
+    assert model.sampling_noise(300 - 273.15, np.array([1e-12]), np.array([1e-12])) == pytest.approx(91.0e-6, rel=0.002)
+
+
+def write_kit(folder, area="0.9*1.5E-15", perimeter="40E-18", matching="0.01"):
+    (folder / "cornerCAP.lib").write_text(
+        f".lib cap_wcs\n.param cap_carea = {area}\n.endl cap_wcs\n.lib cap_typ\n.param cap_carea = 1.5E-15\n.endl cap_typ\n")
+    (folder / "capacitors_mod.lib").write_text(f".model cmim_core C (TC1=3.6E-6 CJ=cap_carea CJSW={perimeter})\n")
+    (folder / "capacitors_mod_mismatch.lib").write_text(f".param cap_carea_mm = 'agauss(1, {matching}, 1)'\n")
+    header = folder / "header.spice"
+    header.write_text(f"* slow\n.lib {folder}/cornerCAP.lib cap_wcs\n")
+    return header
+
+
+def test_kit_capacitor_terms_at_the_header_corner(tmp_path):
+    caps = blockruns.cap_model(write_kit(tmp_path))
+    assert caps.area_f_per_um2 == pytest.approx(1.35e-15)
+    assert caps.perimeter_f_per_um == pytest.approx(40e-18)
+    assert caps.matching_pct_um == pytest.approx(1.0)
+    assert caps.unit(1.8, 1.8) == pytest.approx(1.8 * 1.8 * 1.35e-15 + 4 * 1.8 * 40e-18)
+
+
+@pytest.mark.parametrize("garble", [{"area": "lots"}, {"perimeter": ""}, {"matching": "x"}])
+def test_garbled_kit_file_fails(tmp_path, garble):
+    with pytest.raises(blockruns.RunError):
+        blockruns.cap_model(write_kit(tmp_path, **garble))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_coarse_trips_are_referred_to_the_input_through_the_attenuation(sign):
+    from types import SimpleNamespace
+    params = model_bench.Parameters(None, None, None, None, SimpleNamespace(attenuation=0.25, strongarm_noise=1e-3,
+                                                                            sample_error=0.0),
+                                    SimpleNamespace(coarse_raw=np.array([sign * 2e-3])), 0, 0, 0)
+    assert params.coarse_trip_draws[0] == pytest.approx(sign * 8e-3)
+    assert params.coarse_noise == pytest.approx(4e-3)
