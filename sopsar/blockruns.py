@@ -11,11 +11,14 @@ project's block decks.
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from sopsar.waves import BenchDataError, read_waves
 
 ROOT = Path(__file__).resolve().parent.parent
 DAC_NODES = ("b_t1", "b_t2", "b_t3", "b16", "b8", "b4", "b2", "b1")
@@ -67,6 +70,50 @@ def corner_from_environment(environ=None):
         if not path.is_file():
             raise RunError(f"{path} is missing")
     return corner
+
+
+RUN_INCLUDE = re.compile(r"""(?i)^\s*\.include\s+["']?cells\.spice["']?\s*$""")
+RUN_SUBFOLDER = "model"
+
+
+def corner_of_run(environ=None):
+    """The corner of a deck bench's run, for a post that runs block decks of its own.
+
+    signoff gives a post no header file, so the header is taken from the
+    lines of run.sp ahead of its cells and written to a subfolder of the run
+    folder, where the block runs then work.
+    """
+    environ = os.environ if environ is None else environ
+    needed = ["SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+              "SIGNOFF_VREFP", "SIGNOFF_VREFN"]
+    missing = [name for name in needed if not environ.get(name)]
+    if missing:
+        raise RunError(f"not run by signoff: {', '.join(missing)} unset")
+    folder = Path(environ["SIGNOFF_DIR"])
+    run, cells = folder / "run.sp", folder / "cells.spice"
+    for path in (run, cells):
+        if not path.is_file():
+            raise RunError(f"{path} is missing")
+
+    lines = run.read_text().split("\n")
+    place = next((index for index, line in enumerate(lines) if RUN_INCLUDE.match(line)), None)
+    if place is None:
+        raise RunError(f"{run} does not include cells.spice")
+    header = lines[:place]
+    if not any(re.match(r"(?i)^\s*\.lib\s+\S+cornerMOSlv\.lib\s+\w+", line) for line in header):
+        raise RunError(f"{run} loads no MOS corner ahead of its cells")
+    try:
+        vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+        vref = float(environ["SIGNOFF_VREFP"]) - float(environ["SIGNOFF_VREFN"])
+    except ValueError as error:
+        raise RunError(f"a corner value is not a number: {error}") from None
+
+    work = folder / RUN_SUBFOLDER
+    work.mkdir(exist_ok=True)
+    (work / "header.spice").write_text("\n".join(header) + "\n")
+    return Corner(name=environ["SIGNOFF_CORNER"], process=environ["SIGNOFF_PROCESS"], vdd=vdd, temp=temp,
+                  header=work / "header.spice", netlist=cells, folder=work, vref=vref,
+                  seed=environ.get("SIGNOFF_SEED", ""))
 
 
 # --------------------------------------------------------------------------
@@ -287,6 +334,18 @@ def run_ngspice(text, folder, name):
     return figures
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_timed(text, folder, name):
+    """run_ngspice, with the CPU seconds that the run took."""
+    started = child_cpu()
+    figures = run_ngspice(text, folder, name)
+    return figures, child_cpu() - started
+
+
 def need(figures, names, run):
     missing = [name for name in names if name not in figures or not np.isfinite(figures[name])]
     if missing:
@@ -372,3 +431,262 @@ def track_error(corner):
 def dac_residue(corner):
     """Worst DAC residue 1.2 ns after a switch edge (LSB)."""
     return settled_figure(corner, "cdac_drv", "DAC residue", "residue_lsb")
+
+
+# --------------------------------------------------------------------------
+# Top-plate load
+# --------------------------------------------------------------------------
+# Bench order of the switched groups: T1 on both sides, then every binary
+# group one side a cycle, P before N. Each step is read between two fine
+# clock edges, one cycle apart.
+TOP_STEPS = [("both", "b_t1")] + [(place, node) for node in ("b16", "b8", "b4", "b2", "b1") for place in ("p", "n")]
+TOP_COLUMNS = {"b_t1": "bt1", "b_t2": "bt2", "b_t3": "bt3", "b16": "b16", "b8": "b8", "b4": "b4", "b2": "b2", "b1": "b1"}
+FINE_CLOCK_LINES = re.compile(r"(?im)^X(fine|fine_set|fine_rst|bias)\s.*$")
+
+
+@dataclass
+class TopPlateLoad:
+    """Top-plate capacitance to fixed nodes that the model's Side.parasitic takes (F)."""
+    positive: float              # from the P side's binary steps, differential
+    negative: float              # from the N side's binary steps, differential
+    common: float                # from the T1 step on both sides, single-ended, mean of the sides
+    array: float                 # the extracted array's own, from the netlist
+    sampling_gain: float = 1.0   # held differential over the differential input before T1
+    bootstrap: float = None      # added by the sampling switches, with parts only
+    comparator: float = None     # added by the fine comparator, with parts only
+    cpu_s: float = 0.0
+
+    @property
+    def parasitic(self):
+        return (self.positive + self.negative) / 2
+
+
+def group_capacitances(side):
+    """Group capacitance by bottom node (units and top-plate wiring), as the model counts it."""
+    return {node: sum(side.units[node]) + side.wiring[node] for node in DAC_NODES}
+
+
+def fine_clock_edges(time, clock, vdd, count):
+    """Rising fine clock edges; the bench must give exactly count of them."""
+    above = clock > vdd / 2
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    v0, v1 = clock[index], clock[index + 1]
+    edges = time[index] + (vdd / 2 - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+    if edges.size != count:
+        raise RunError(f"the fine clock rose {edges.size} times, {count} expected")
+    return edges
+
+
+def step_instants(time, clock, vdd):
+    """Fine clock edges of the bench, with the instant one cycle ahead of the first."""
+    edges = fine_clock_edges(time, clock, vdd, len(TOP_STEPS))
+    return np.concatenate([[edges[0] - (edges[1] - edges[0])], edges])
+
+
+def held_gain(waves, vdd):
+    """Differential top-plate voltage over the differential input, held, before T1 switches."""
+    names = ["time", "fine_clk", "topp", "topn", "vinp", "vinn"]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise RunError(f"the top-plate run wrote no {', '.join(missing)}")
+    time = np.asarray(waves["time"], dtype=float)
+    before = step_instants(time, np.asarray(waves["fine_clk"], dtype=float), vdd)[0]
+    held, applied = (np.interp(before, time, waves[plus]) - np.interp(before, time, waves[minus])
+                     for plus, minus in (("topp", "topn"), ("vinp", "vinn")))
+    if abs(applied) < 1e-4:
+        raise RunError(f"the differential input is {applied * 1e3:.3f} mV, too small for a gain")
+    return held / applied
+
+
+def step_table(waves, vdd, groups, dummy):
+    """Top-plate steps and switched charges of each bench step.
+
+    Returns arrays (steps,) of the P and N top-plate steps (V) and the charge
+    that every bottom plate and the dummy moved on each side, sum C dV (C).
+    The first edge of the fine clock comes one cycle after T1 switched, so
+    the voltages before T1 are taken one cycle ahead of it.
+    """
+    def get(name):
+        if name not in waves:
+            raise RunError(f"the top-plate run wrote no {name}")
+        return np.asarray(waves[name], dtype=float)
+
+    time = get("time")
+    instants = step_instants(time, get("fine_clk"), vdd)
+
+    def steps(name):
+        values = np.interp(instants, time, get(name))
+        return np.diff(values)
+
+    top = {place: steps(f"top{place}") for place in ("p", "n")}
+    rail = steps("vrefp")
+    charge = {}
+    for place in ("p", "n"):
+        total = dummy * rail
+        for node in DAC_NODES:
+            total = total + groups[node] * steps(f"{TOP_COLUMNS[node]}_{place}")
+        charge[place] = total
+    return top["p"], top["n"], charge["p"], charge["n"]
+
+
+def effective_totals(top_p, top_n, charge_p, charge_n):
+    """Whole top-plate capacitance of each side from the steps (F).
+
+    The binary steps fit dVp - dVn = Qp / Cp - Qn / Cn in least squares,
+    so a step that one side's switching couples into the other's top plate
+    counts as the model will see it. The T1 step gives each side's
+    single-ended Q / dV.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (top_p, top_n, charge_p, charge_n)]
+    if any(values.shape != (len(TOP_STEPS),) or not np.all(np.isfinite(values)) for values in arrays):
+        raise RunError(f"the top-plate steps must be {len(TOP_STEPS)} finite values a column")
+    top_p, top_n, charge_p, charge_n = arrays
+    design = np.stack([charge_p[1:], -charge_n[1:]], axis=1)
+    (inverse_p, inverse_n), *_ = np.linalg.lstsq(design, top_p[1:] - top_n[1:], rcond=None)
+    if inverse_p <= 0 or inverse_n <= 0 or top_p[0] == 0 or top_n[0] == 0:
+        raise RunError("the top plates did not follow the switched groups")
+    common = (charge_p[0] / top_p[0] + charge_n[0] / top_n[0]) / 2
+    return 1 / inverse_p, 1 / inverse_n, common
+
+
+def _top_load_run(corner, side, name, text):
+    figures, cpu = run_timed(text, corner.folder / name, name)
+    try:
+        waves = read_waves(corner.folder / name / "top_load.txt")
+    except BenchDataError as error:
+        raise RunError(f"{name}: {error}") from None
+    groups = group_capacitances(side)
+    array = sum(groups.values()) + side.dummy
+    totals = effective_totals(*step_table(waves, corner.vdd, groups, side.dummy))
+    return [total - array for total in totals], held_gain(waves, corner.vdd), cpu
+
+
+def top_plate_load(corner, caps, side=None, parts=False):
+    """Top-plate capacitance to fixed nodes, per side, from a run at this corner.
+
+    side is the netlist's array (read_array) and is read here when None.
+    With parts, a second run without the fine comparator splits the load.
+    """
+    if side is None:
+        side = read_array(corner.netlist, caps)
+    body = inline(ROOT / "tb/blocks/top_load.sp")
+    (positive, negative, common), gain, cpu = _top_load_run(
+        corner, side, "top_load", deck("* top-plate load for the model", corner, body))
+    load = TopPlateLoad(positive, negative, common, side.parasitic, gain, cpu_s=cpu)
+    if parts:
+        bare, count = FINE_CLOCK_LINES.subn("", body)
+        if count != 4:
+            raise RunError("top_load.sp no longer holds the fine comparator, its latch and its bias as expected")
+        (alone_p, alone_n, _), _, cpu = _top_load_run(
+            corner, side, "top_load_bare", deck("* top-plate load without the fine comparator", corner, bare))
+        alone = (alone_p + alone_n) / 2
+        load.bootstrap = alone - side.parasitic
+        load.comparator = load.parasitic - alone
+        load.cpu_s += cpu
+    return load
+
+
+# --------------------------------------------------------------------------
+# Coarse path
+# --------------------------------------------------------------------------
+# Pair i compares the input with a tap difference, (plus tap, minus tap).
+COARSE_TAPS = [("t3", "t13"), ("t5", "t11"), ("t7", "t9"), ("t9", "t7"), ("t11", "t5"), ("t13", "t3")]
+COARSE_LEVELS_LSB = np.array([-80, -48, -16, 16, 48, 80])
+COARSE_SAMPLES = 4               # the first charges the boost capacitors and is not judged
+COARSE_NEAR_LSB = 16
+
+
+@dataclass
+class CoarseErrors:
+    attenuation: float           # StrongARM input over converter input, near mid-scale
+    tap_trip: np.ndarray         # (6,) V at the converter input, -80..80 LSB; positive moves a threshold up
+    sample_error: float          # V, largest coarse sample less the DAC's, near each pair's threshold
+    strongarm_noise: float       # V rms at the StrongARM input
+    cpu_s: float
+
+
+def coarse_table(waves, vdd):
+    """Voltages at each judged coarse decision: DAC sample, tap differences and pair inputs.
+
+    Returns the DAC sample (samples,), the tap differences (samples, 6) and
+    the pair inputs cp - cn (samples, 6), read at the rising coarse clock.
+    """
+    names = ["time", "coarse_clk", "topp", "topn"] + [f"t{tap}" for tap in (3, 5, 7, 9, 11, 13)] + \
+            [f"c{side}{index}" for side in "pn" for index in range(6)]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise RunError(f"the coarse run wrote no {', '.join(missing)}")
+    time = np.asarray(waves["time"], dtype=float)
+    clock = np.asarray(waves["coarse_clk"], dtype=float)
+    above = clock > vdd / 2
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if index.size != COARSE_SAMPLES:
+        raise RunError(f"the coarse clock rose {index.size} times, {COARSE_SAMPLES} expected")
+    rise = time[index] + (vdd / 2 - clock[index]) * (time[index + 1] - time[index]) / (clock[index + 1] - clock[index])
+    instants = rise[1:]
+
+    def at(name):
+        return np.interp(instants, time, waves[name])
+
+    dac = at("topp") - at("topn")
+    taps = np.stack([at(plus) - at(minus) for plus, minus in COARSE_TAPS], axis=1)
+    pairs = np.stack([at(f"cp{index}") - at(f"cn{index}") for index in range(6)], axis=1)
+    return dac, taps, pairs
+
+
+def coarse_figures(dac, taps, pairs, vref):
+    """Attenuation, tap trip points and sample error from the decision table.
+
+    Pairs 2 and 3 see the same input through thresholds two tap steps apart,
+    so their difference over that step is the attenuation, as in coarse.sp;
+    it is taken at the sample nearest mid-scale. A pair's sample error is
+    its input over the attenuation less the DAC sample less its threshold,
+    counted within 16 LSB of that threshold, where its sign is decided.
+    """
+    dac, taps, pairs = (np.asarray(values, dtype=float) for values in (dac, taps, pairs))
+    if dac.ndim != 1 or taps.shape != (dac.size, 6) or pairs.shape != (dac.size, 6) or dac.size == 0:
+        raise RunError("the coarse table must hold six taps and six pairs for each sample")
+    if not (np.all(np.isfinite(dac)) and np.all(np.isfinite(taps)) and np.all(np.isfinite(pairs))):
+        raise RunError("the coarse table holds values that are not finite")
+    lsb = 2 * vref / 256
+    middle = int(np.argmin(np.abs(dac)))
+    step = taps[middle, 3] - taps[middle, 2]
+    if step <= 0:
+        raise RunError("the -16 and +16 LSB thresholds are not in order")
+    attenuation = (pairs[middle, 2] - pairs[middle, 3]) / step
+    if not 0 < attenuation < 1:
+        raise RunError(f"the coarse attenuation {attenuation:.3f} is outside 0..1")
+    trip = np.mean(taps, axis=0) - COARSE_LEVELS_LSB * lsb
+    near = np.abs(dac[:, None] - taps) <= COARSE_NEAR_LSB * lsb
+    if not np.any(near):
+        raise RunError("no sample fell within 16 LSB of a coarse threshold")
+    error = pairs / attenuation - (dac[:, None] - taps)
+    return attenuation, trip, float(np.max(np.abs(error[near])))
+
+
+def strongarm_noise(corner):
+    """Input-referred noise of one StrongARM (V rms), a .noise estimate."""
+    body = inline(ROOT / "tb/blocks/strongarm_noise.sp")
+    figures, cpu = run_timed(deck("* StrongARM noise for the model", corner, body),
+                             corner.folder / "strongarm_noise", "strongarm_noise")
+    noise_mv, failed = need(figures, ["noise_mv_rms", "failed_meas"], "strongarm_noise")
+    if failed != 0:
+        raise RunError("strongarm_noise: a measure of the integration window failed")
+    return noise_mv * 1e-3, cpu
+
+
+def coarse_errors(corner, caps=None):
+    """Coarse-path errors at this corner from a short flash run and the StrongARM noise deck.
+
+    caps is taken for a like call with the other parameter runs; the coarse
+    capacitors act only through the simulated attenuation.
+    """
+    body = inline(ROOT / "tb/blocks/coarse_errors.sp")
+    _, cpu = run_timed(deck("* coarse path for the model", corner, body), corner.folder / "coarse_errors", "coarse_errors")
+    try:
+        waves = read_waves(corner.folder / "coarse_errors" / "coarse_errors.txt")
+    except BenchDataError as error:
+        raise RunError(f"coarse_errors: {error}") from None
+    attenuation, trip, sample = coarse_figures(*coarse_table(waves, corner.vdd), corner.vref)
+    noise, noise_cpu = strongarm_noise(corner)
+    return CoarseErrors(attenuation, trip, sample, noise, cpu + noise_cpu)

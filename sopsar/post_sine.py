@@ -9,6 +9,7 @@ folder (or the folder as the first argument).
 
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -85,16 +86,25 @@ def reference_span(environ=None):
 
 
 def model_codes(folder, params, sampled, aperture_s, vref):
-    """Codes of the nominal model, fed the run's inputs at its fitted aperture."""
+    """Codes of the nominal model, fed the run's inputs at its fitted aperture.
+
+    Each side's top-plate load and the held gain come from a block run at the
+    run's own corner, so the model sees the fine comparator and the sampling
+    switches as well.
+    """
     folder = Path(folder)
     try:
+        corner = blockruns.corner_of_run({**os.environ, "SIGNOFF_DIR": str(folder)})
         caps = blockruns.cap_model(folder / "run.sp")
         side = blockruns.read_array(folder / "cells.spice", caps)
+        load = blockruns.top_plate_load(corner, caps, side)
     except (blockruns.RunError, OSError) as error:
         raise BenchDataError(f"model: {error}") from error
-    converter = model_bench.converter_nominal(side, vref)
+    positive = model_bench.nominal_side(replace(side, parasitic=load.positive))
+    negative = model_bench.nominal_side(replace(side, parasitic=load.negative))
+    converter = model.Converter(positive, negative, vref=vref)
     inputs = codeerror.sine_inputs(sampled, params["amplitude"], params["frequency"], params["phase"], aperture_s)
-    return model.convert(inputs, converter)[0]
+    return model.convert(inputs * load.sampling_gain, converter)[0]
 
 
 def figures(folder):
@@ -122,6 +132,7 @@ def figures(folder):
         "decision_margin_ps": decision_margin(waves, vdd, fired) * 1e12,
         "codes_counted": len(codes),
         "code_diff_lsb": float(np.max(np.abs(predicted - np.asarray(codes)))),
+        "code_diff_count": int(np.count_nonzero(predicted != np.asarray(codes))),
     }
     return values, codes, predicted
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sopsar import post_lp, post_ripple, post_sine, waves
+from sopsar import blockruns, post_lp, post_ripple, post_sine, waves
 
 VDD = 1.2
 PERIOD = 5e-9
@@ -51,6 +51,15 @@ def write_model_files(folder):
 def reference(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VREFP", "1.0")
     monkeypatch.setenv("SIGNOFF_VREFN", "0.0")
+
+
+# The bench folders' kit is no simulator's, so the top-plate run is replaced
+# by an unloaded, unit-gain one.
+@pytest.fixture(autouse=True)
+def unloaded_top_plates(monkeypatch):
+    monkeypatch.setattr(blockruns, "corner_of_run", lambda environ=None: None)
+    monkeypatch.setattr(blockruns, "top_plate_load",
+                        lambda corner, caps, side: blockruns.TopPlateLoad(0.0, 0.0, 0.0, 0.0))
 
 
 def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None, glitches=()):
