@@ -84,22 +84,78 @@ def reference_span(environ=None):
     return float(environ["SIGNOFF_VREFP"]) - float(environ["SIGNOFF_VREFN"])
 
 
-def model_codes(folder, params, sampled, aperture_s, vref):
-    """Codes of the nominal model, fed the run's inputs at its fitted aperture."""
+def model_converter(folder, vref):
+    """Nominal model of the run's own extracted array."""
     folder = Path(folder)
     try:
         caps = blockruns.cap_model(folder / "run.sp")
         side = blockruns.read_array(folder / "cells.spice", caps)
     except (blockruns.RunError, OSError) as error:
         raise BenchDataError(f"model: {error}") from error
-    converter = model_bench.converter_nominal(side, vref)
+    return model_bench.converter_nominal(side, vref)
+
+
+def model_codes(folder, params, sampled, aperture_s, vref):
+    """Codes of the nominal model, fed the run's inputs at its fitted aperture."""
+    converter = model_converter(folder, vref)
     inputs = codeerror.sine_inputs(sampled, params["amplitude"], params["frequency"], params["phase"], aperture_s)
     return model.convert(inputs, converter)[0]
+
+
+# --------------------------------------------------------------------------
+# Residue at the last fine decision
+# --------------------------------------------------------------------------
+FINE_DECISIONS = 6
+EDGE_START     = 0.1             # of vdd, where a fine clock edge is taken to begin
+
+
+def last_decisions(waves, vdd, sampled, span):
+    """Instant at which each conversion's sixth fine clock edge begins to rise.
+
+    The top plate is read where the edge leaves 10 % of vdd, because the
+    comparator's input pair kicks the top plates only after its own clock
+    inverter has switched.
+    """
+    time = column(waves, "time")
+    clock = column(waves, "fine_clk")
+    edges = crossings(time, clock, vdd / 2, +1)
+    starts = crossings(time, clock, EDGE_START * vdd, +1)
+    instants = []
+    for start in sampled:
+        inside = edges[(edges > start) & (edges < start + span)]
+        if inside.size != FINE_DECISIONS:
+            raise BenchDataError(f"{inside.size} fine clock edges after sampling at {start * 1e9:.2f} ns, "
+                                 f"not {FINE_DECISIONS}")
+        begun = starts[(starts > start) & (starts <= inside[-1])]
+        if begun.size == 0:
+            raise BenchDataError(f"the fine clock edge at {inside[-1] * 1e9:.2f} ns has no start")
+        instants.append(begun[-1])
+    return np.array(instants)
+
+
+def residue_errors(waves, params, sampled, codes, result, converter):
+    """Held input less its place on the endpoint line, run and model, LSB per conversion.
+
+    The held input is the code plus the top plate's residue at the last fine
+    decision, in fine steps of the model's array.
+    """
+    span = int(params["cycles"]) * params["period"]
+    instants = last_decisions(waves, params["vdd"], sampled, span)
+    residue = sample(column(waves, "time"), column(waves, "top"), instants)
+    inputs = codeerror.sine_inputs(sampled, params["amplitude"], params["frequency"], params["phase"],
+                                   result.aperture_s)
+    try:
+        held = model.fractional_codes(np.asarray(codes), residue, converter)
+        modelled = model.fractional_codes(*model.convert(inputs, converter, residue=True), converter)[0]
+    except model.ModelInputError as error:
+        raise BenchDataError(f"residue: {error}") from error
+    return held - result.positions, modelled - result.positions
 
 
 def figures(folder):
     params, waves, sampled, codes, result = sine_conversions(folder)
     predicted = model_codes(folder, params, sampled, result.aperture_s, reference_span())
+    errors = residue_errors(waves, params, sampled, codes, result, model_converter(folder, reference_span()))
     vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
     count = int(params["count"])
     start = sampled[0]
@@ -122,14 +178,18 @@ def figures(folder):
         "decision_margin_ps": decision_margin(waves, vdd, fired) * 1e12,
         "codes_counted": len(codes),
         "code_diff_lsb": float(np.max(np.abs(predicted - np.asarray(codes)))),
+        "residue_err_lsb": float(np.max(np.abs(errors[0]))),
+        "model_residue_err_lsb": float(np.max(np.abs(errors[1]))),
     }
-    return values, codes, predicted
+    return values, codes, predicted, errors
 
 
 def main(argv=None):
     def listed(folder):
-        values, codes, predicted = figures(folder)
-        return values, {"codes": codes, "model codes": predicted}
+        values, codes, predicted, errors = figures(folder)
+        return values, {"codes": codes, "model codes": predicted,
+                        "residue errors": [f"{error:+.3f}" for error in errors[0]],
+                        "model residue errors": [f"{error:+.3f}" for error in errors[1]]}
 
     return run_post("post_sine", sys.argv[1:] if argv is None else argv, listed)
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sopsar import post_lp, post_ripple, post_sine, waves
+from sopsar import codeerror, post_lp, post_ripple, post_sine, waves
 
 VDD = 1.2
 PERIOD = 5e-9
@@ -53,17 +53,29 @@ def reference(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VREFN", "0.0")
 
 
-def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None, glitches=()):
+KICK = 0.05
+
+
+def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None, glitches=(),
+                residues=None, extra_decision=None):
     """A converter run: smp falls at c1, valid is high in c9, d changes at valid's rise.
 
-    Each time in glitches starts a 200 ps low pulse on smp.
+    fine_clk rises at the falls of c2..c7. top holds residues[i] (V) in the
+    high half of c7 and the first 20 ps of the last fine clock edge, other
+    values before it and a kick after it. Each time in glitches starts a
+    200 ps low pulse on smp; extra_decision adds a seventh fine clock edge
+    to that conversion.
     """
+    residues = np.zeros(len(codes)) if residues is None else residues
     time = np.arange(0, START + (len(codes) + 1) * CYCLES * PERIOD, 10e-12)
     smp = np.ones_like(time)
     for start in glitches:
         smp -= edge(time, start, start + 200e-12)
     valid = np.zeros_like(time)
     bits = np.zeros((8, time.size))
+    fine_clk = np.zeros_like(time)
+    fine_p = np.zeros_like(time)
+    top = np.full_like(time, 0.3)
     for index, code in enumerate(codes):
         begin = START + index * CYCLES * PERIOD
         smp -= edge(time, begin + PERIOD, begin + 8 * PERIOD)
@@ -71,15 +83,22 @@ def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None
         after = time >= begin + 9 * PERIOD
         for bit in range(8):
             bits[bit, after] = (code >> bit) & 1
+        last = 8 if index == extra_decision else 7
+        for cycle in range(2, last + 1):
+            fall = begin + (cycle + 0.5) * PERIOD
+            fine_clk += edge(time, fall, begin + (cycle + 1) * PERIOD)
+            fine_p += edge(time, fall + 0.4e-9, begin + (cycle + 1) * PERIOD)
+            top[(time > fall - PERIOD / 2) & (time < fall + 15e-12)] = 0.1 * cycle
+        last_fall = begin + 7.5 * PERIOD
+        top[(time > last_fall - PERIOD / 2) & (time < last_fall + 15e-12)] = residues[index]
+        top[(time > last_fall + 15e-12) & (time < last_fall + PERIOD / 2)] = residues[index] + KICK
     clk = (np.mod(time, PERIOD) < PERIOD / 2).astype(float)
-    fine_clk = 1 - clk
-    fine_p = np.where(np.mod(time, PERIOD) > PERIOD / 2 + 0.4e-9, 1.0, 0.0) * fine_clk
     columns = {
         "time": time, "smp": VDD * smp, "valid": VDD * valid,
         **{f"d{bit}": VDD * bits[bit] for bit in range(8)},
         "i_vdd": np.full_like(time, currents[0]), "i_vrefp": np.full_like(time, currents[1]),
         "vref": np.ones_like(time), "clk": VDD * clk, "fine_clk": VDD * fine_clk,
-        "fine_p": VDD * fine_p, "fine_n": np.zeros_like(time),
+        "fine_p": VDD * fine_p, "fine_n": np.zeros_like(time), "top": top,
     }
     if drop:
         columns.pop(drop)
@@ -102,7 +121,7 @@ def ideal_codes(count=18):
 def test_sine_figures_of_an_ideal_converter(tmp_path):
     codes = ideal_codes()
     write_bench(tmp_path, codes)
-    values, read, _ = post_sine.figures(tmp_path)
+    values, read, _, _ = post_sine.figures(tmp_path)
     assert list(read) == list(codes[2:])
     assert values["code_err_lsb"] == 0
     assert values["power_mw"] == pytest.approx(1.2 + 0.2, rel=1e-3)
@@ -113,7 +132,7 @@ def test_sine_figures_of_an_ideal_converter(tmp_path):
 
 def test_power_takes_each_supply_at_its_own_voltage(tmp_path):
     write_bench(tmp_path, ideal_codes(), currents=(-0.2e-3, -1e-3))
-    values, _, _ = post_sine.figures(tmp_path)
+    values, _, _, _ = post_sine.figures(tmp_path)
     assert values["power_mw"] == pytest.approx(0.24 + 1.0, rel=1e-3)
     assert values["power_vdd_mw"] == pytest.approx(0.24, rel=1e-3)
     assert values["power_vrefp_mw"] == pytest.approx(1.0, rel=1e-3)
@@ -124,7 +143,7 @@ def test_codes_are_read_after_they_settle(tmp_path):
     codes[5] = 0b10101010
     codes[6] = 0b01010101
     write_bench(tmp_path, codes)
-    _, read, _ = post_sine.figures(tmp_path)
+    _, read, _, _ = post_sine.figures(tmp_path)
     assert read[3] == 0b10101010 and read[4] == 0b01010101
 
 
@@ -133,11 +152,11 @@ def test_a_wrong_code_is_scored(tmp_path):
     middle = 2 + int(np.argmin(np.abs(codes[2:] - 128)))
     codes[middle] += 3
     write_bench(tmp_path, codes)
-    values, _, _ = post_sine.figures(tmp_path)
+    values, _, _, _ = post_sine.figures(tmp_path)
     assert values["code_err_lsb"] == 2
 
 
-@pytest.mark.parametrize("drop", ["valid", "d3", "i_vdd"])
+@pytest.mark.parametrize("drop", ["valid", "d3", "i_vdd", "top"])
 def test_missing_vector_fails(tmp_path, drop):
     write_bench(tmp_path, ideal_codes(), drop=drop)
     with pytest.raises(waves.BenchDataError):
@@ -147,7 +166,7 @@ def test_missing_vector_fails(tmp_path, drop):
 def test_smp_edges_before_the_first_conversion_are_passed_over(tmp_path):
     codes = ideal_codes()
     write_bench(tmp_path, codes, glitches=[20e-9, 40e-9])
-    values, read, _ = post_sine.figures(tmp_path)
+    values, read, _, _ = post_sine.figures(tmp_path)
     assert list(read) == list(codes[2:])
     assert values["code_err_lsb"] == 0
 
@@ -194,7 +213,7 @@ def test_ideal_array_model_gives_the_ideal_codes(tmp_path):
 def test_agreement_reports_the_largest_code_difference(tmp_path):
     codes = ideal_codes()
     write_bench(tmp_path, codes)
-    values, _, predicted = post_sine.figures(tmp_path)
+    values, _, predicted, _ = post_sine.figures(tmp_path)
     # the fitted aperture may move a code next to a transition by one
     assert values["code_diff_lsb"] <= 1
     assert len(predicted) == 16
@@ -205,7 +224,7 @@ def test_agreement_reports_the_largest_code_difference(tmp_path):
         changed = codes.copy()
         changed[crest] += step
         write_bench(tmp_path, changed)
-        values, _, _ = post_sine.figures(tmp_path)
+        values, _, _, _ = post_sine.figures(tmp_path)
         assert values["code_diff_lsb"] == abs(step)
 
 
@@ -222,6 +241,76 @@ def test_agreement_without_a_reference_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREFN")
     with pytest.raises(waves.BenchDataError, match="SIGNOFF_VREFN"):
         post_sine.figures(tmp_path)
+
+
+# --------------------------------------------------------------------------
+# Residue at the last fine decision
+# --------------------------------------------------------------------------
+# The ideal array's model has a fine step of exactly one LSB at the top plate.
+def residues_for(folder, codes, errors):
+    """Residues (V) that put each counted conversion errors[i] LSB off the endpoint line."""
+    write_bench(folder, codes)
+    _, _, _, counted, result = post_sine.sine_conversions(folder)
+    below = counted - (counted & 1) + 1
+    return np.concatenate([np.zeros(2), (result.positions + errors - below) * (2 / 256)])
+
+
+@pytest.mark.parametrize("error", [0.3, -0.45])
+def test_residue_error_of_one_conversion(tmp_path, error):
+    codes = ideal_codes()
+    errors = np.zeros(16)
+    errors[7] = error
+    write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, errors))
+    values, _, _, (measured, _) = post_sine.figures(tmp_path)
+    assert values["residue_err_lsb"] == pytest.approx(abs(error), abs=1e-6)
+    assert measured[7] == pytest.approx(error, abs=1e-6)
+    assert np.max(np.abs(np.delete(measured, 7))) < 1e-6
+
+
+def test_residue_is_taken_whatever_the_last_bit(tmp_path):
+    codes = ideal_codes()
+    errors = np.linspace(-0.2, 0.2, 16)
+    write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, errors))
+    values, read, _, (measured, _) = post_sine.figures(tmp_path)
+    assert {code & 1 for code in read} == {0, 1}
+    assert measured == pytest.approx(errors, abs=1e-6)
+    assert values["residue_err_lsb"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_model_residue_error_is_the_ideal_quantiser_off_the_line(tmp_path):
+    codes = ideal_codes()
+    write_bench(tmp_path, codes)
+    params, _, sampled, _, result = post_sine.sine_conversions(tmp_path)
+    held = 128 + codeerror.sine_inputs(sampled, AMPLITUDE / (2 / 256), FREQUENCY, PHASE, result.aperture_s)
+    values, _, _, (_, modelled) = post_sine.figures(tmp_path)
+    assert modelled == pytest.approx(held - result.positions, abs=1e-9)
+    assert values["model_residue_err_lsb"] == pytest.approx(np.max(np.abs(held - result.positions)), abs=1e-9)
+
+
+def test_residue_needs_six_fine_decisions(tmp_path):
+    write_bench(tmp_path, ideal_codes(), extra_decision=5)
+    with pytest.raises(waves.BenchDataError, match="fine clock edges"):
+        post_sine.figures(tmp_path)
+
+
+def test_garbled_top_column_fails(tmp_path):
+    write_bench(tmp_path, ideal_codes())
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    for number in (30, 31):
+        words = lines[number].split()
+        words[-1] = "0.1.2"
+        lines[number] = " ".join(words)
+    (tmp_path / "waves.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.BenchDataError):
+        post_sine.figures(tmp_path)
+
+
+def test_main_prints_the_residue_errors(tmp_path, capsys):
+    write_bench(tmp_path, ideal_codes())
+    assert post_sine.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "residue errors: " in printed and "residue_err_lsb = " in printed
+    assert "model_residue_err_lsb = " in printed
 
 
 def test_main_exits_non_zero_without_data(tmp_path, capsys):
