@@ -61,7 +61,7 @@ def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None
     """A converter run: smp falls at c1, valid is high in c9, d changes at valid's rise.
 
     fine_clk rises at the falls of c2..c7. top holds residues[i] (V) in the
-    high half of c7 and the first 20 ps of the last fine clock edge, other
+    high half of c7 and the first 15 ps of the last fine clock edge, other
     values before it and a kick after it. Each time in glitches starts a
     200 ps low pulse on smp; extra_decision adds a seventh fine clock edge
     to that conversion.
