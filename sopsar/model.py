@@ -94,6 +94,8 @@ class Converter:
     negative: Side
     vref: float = 1.0
     input_cm: float = INPUT_CM
+    held_gain: float = 1.0               # held differential over the input, the sampling switches' gain
+    thermometer_load: np.ndarray = None  # (2, 7) F, P and N top-plate load of the thermometer step at k = -3..3
     coarse_trip: np.ndarray = None       # (6,) or (draws, 6), V at the converter input
     coarse_noise: float = 0.0            # V rms a coarse decision, at the converter input
     fine_cm: np.ndarray = None           # (points,), V, ascending top-plate common modes
@@ -193,8 +195,18 @@ def convert(inputs, converter, rng=None, residue=False):
     positive, negative = converter.positive, converter.negative
     total_p = positive.total[:, None]
     total_n = negative.total[:, None]
-    top_p = converter.input_cm + held / 2 - converter.vref * _switched(positive.thermometer, groups_p) / total_p
-    top_n = converter.input_cm - held / 2 - converter.vref * _switched(negative.thermometer, groups_n) / total_n
+    # The top-plate load is not linear, so the thermometer step, which moves
+    # a top plate by up to 0.74 V, may take its own load for each k.
+    step_total_p, step_total_n = total_p, total_n
+    if converter.thermometer_load is not None:
+        load = np.asarray(converter.thermometer_load, dtype=float)
+        if load.shape != (2, 7) or not np.all(np.isfinite(load)) or np.any(load < 0):
+            raise ModelInputError("the thermometer load must be 2 x 7 finite, non-negative capacitances")
+        step_total_p = (positive.total - positive.parasitic)[:, None] + load[0][k + 3]
+        step_total_n = (negative.total - negative.parasitic)[:, None] + load[1][k + 3]
+    held = held * converter.held_gain
+    top_p = converter.input_cm + held / 2 - converter.vref * _switched(positive.thermometer, groups_p) / step_total_p
+    top_n = converter.input_cm - held / 2 - converter.vref * _switched(negative.thermometer, groups_n) / step_total_n
 
     # fine comparator trip points over the common mode, and per decision
     if converter.fine_cm is None:

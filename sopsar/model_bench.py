@@ -102,6 +102,14 @@ def converter_nominal(side, vref):
     return model.Converter(nominal_side(side), nominal_side(side), vref=vref)
 
 
+def loaded_converter(side, load, vref):
+    """The nominal converter with the top-plate load and held gain of a top-plate run."""
+    positive = nominal_side(replace(side, parasitic=load.positive))
+    negative = nominal_side(replace(side, parasitic=load.negative))
+    return model.Converter(positive, negative, vref=vref, held_gain=load.sampling_gain,
+                           thermometer_load=getattr(load, "thermometer", None))
+
+
 def with_errors(params, positive, negative, coarse_trip, fine_trip):
     """A converter with the corner's comparator trips and every noise."""
     nominal = nominal_side(params.side)
