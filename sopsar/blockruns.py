@@ -11,6 +11,7 @@ project's block decks.
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -309,42 +310,125 @@ def fine_noise(corner):
 
 
 @dataclass
-class Offsets:
-    coarse_raw: np.ndarray       # StrongARM offsets at their own inputs (V)
-    coarse: np.ndarray           # referred to the converter input (V)
-    fine: np.ndarray             # fine comparator offsets (V)
-    attenuation: float
-    strongarm_input: float       # StrongARM input capacitance in reset (F)
+class Trips:
+    """Comparator trip points from the search decks, one mismatch draw an instance.
+
+    A comparator says "higher" when its differential input (inp - inn) lies
+    above its trip point.
+    """
+    coarse_raw: np.ndarray       # (n,) StrongARM trip points at their own inputs (V)
+    fine_cm: np.ndarray          # (3,) top-plate common modes, ascending (V)
+    fine: np.ndarray             # (n, 3) fine comparator trip points, columns as fine_cm (V)
+    cpu_s: float                 # ngspice CPU of both runs
 
 
-OFFSET_RAMP_V   = 0.03           # each ramp spans -15..15 mV
-OFFSET_RAMP_S   = 150e-9
-OFFSET_START_S  = 10e-9
-OFFSET_CLOCK_S  = 2e-9           # first rising clock edge
-OFFSET_PERIOD_S = 5e-9
+TRIP_COUNT_MIN = 20
+FINE_POINTS    = 3
+# Both searches start at 12.8 mV and halve over ten decisions, so they end
+# on odd multiples of 25 uV up to 25.575 mV. A search that ends there may
+# have run into its end.
+SEARCH_EDGE_V  = 25.55e-3
+
+TRIP_NAME = re.compile(r"(?i)^\s*(coarse\d+|fine\d+_\d+|cm\d+)\b")
+TRIP_LINE = re.compile(r"^\s*([a-z]+\d+(?:_\d+)?)\s*=\s*(\S+)\s*$")
+FAILED_MEASURE = re.compile(r"(?im)^.*\bmeas\w*\b.*\bfailed\b.*$")
 
 
-def comparator_offsets(corner, caps, seed):
-    """Offsets of six StrongARMs and four fine comparators, one mismatch draw each."""
-    body = inline(ROOT / "tb/blocks/model_offsets.sp")
-    text = deck("* comparator offsets for the model", corner, body, mismatch=True)
-    text = re.sub(r"(?m)^(\.option\s+seed=)\d+", rf"\g<1>{seed}", text)
-    figures = run_ngspice(text, corner.folder / "offsets", "model_offsets")
+def trip_figures(log, run):
+    """Every trip-point figure that a search run printed, by name.
 
-    def referred(times):
-        # The offset lies between the ramp values at the clock edge that fired
-        # the flip and at the edge before it (1 mV apart); take the middle.
-        cycles = np.floor((np.array(times) - OFFSET_CLOCK_S) / OFFSET_PERIOD_S)
-        edges = OFFSET_CLOCK_S + cycles * OFFSET_PERIOD_S - OFFSET_PERIOD_S / 2
-        return -OFFSET_RAMP_V / 2 + OFFSET_RAMP_V * (edges - OFFSET_START_S) / OFFSET_RAMP_S
+    A failed measure, an ngspice error, a repeated name or a trip-point line
+    that cannot be read raises RunError.
+    """
+    failure = FAILURE.search(log) or FAILED_MEASURE.search(log)
+    if failure:
+        line = log[failure.start():].split("\n", 1)[0]
+        raise RunError(f"{run}: {line.strip()[:160]}")
+    figures = {}
+    for line in log.split("\n"):
+        if not TRIP_NAME.match(line):
+            continue
+        match = TRIP_LINE.match(line.lower())
+        try:
+            value = float(match[2]) if match else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            raise RunError(f"{run}: unreadable line {line.strip()[:80]!r}")
+        if match[1] in figures:
+            raise RunError(f"{run}: {match[1]} printed twice")
+        figures[match[1]] = value
+    return figures
 
-    coarse_times = need(figures, [f"coarse_flip{index}" for index in range(6)], "model_offsets")
-    fine_times = need(figures, [f"fine_flip{index}" for index in range(4)], "model_offsets")
-    (input_cap,) = need(figures, ["strongarm_cin"], "model_offsets")
-    sampling, fixed = coarse_capacitors(corner.netlist, caps)
-    attenuation = sampling / (sampling + fixed + input_cap)
-    raw = referred(coarse_times)
-    return Offsets(raw, raw / attenuation, referred(fine_times), attenuation, input_cap)
+
+def _inside_search(trips, run):
+    outside = np.abs(trips) > SEARCH_EDGE_V
+    if np.any(outside):
+        worst = trips.flat[np.argmax(np.abs(trips))]
+        raise RunError(f"{run}: a trip point at {worst * 1e3:.2f} mV ran into the end of the search")
+    return trips
+
+
+def coarse_trips(figures, run="trips_strongarm"):
+    """StrongARM trip points (n,) from coarse0, coarse1, ..."""
+    count = sum(1 for name in figures if re.fullmatch(r"coarse\d+", name))
+    if count < TRIP_COUNT_MIN:
+        raise RunError(f"{run}: {count} StrongARM trip points, {TRIP_COUNT_MIN} needed")
+    trips = np.array(need(figures, [f"coarse{index}" for index in range(count)], run))
+    return _inside_search(trips, run)
+
+
+def fine_trips(figures, run="trips_finecmp"):
+    """Common modes (3,) ascending and fine trip points (n, 3) in their order."""
+    count = sum(1 for name in figures if re.fullmatch(r"fine\d+_0", name))
+    if count < TRIP_COUNT_MIN:
+        raise RunError(f"{run}: {count} fine comparator trip points, {TRIP_COUNT_MIN} needed")
+    extra = [name for name in figures if re.fullmatch(r"fine\d+_\d+", name)
+             and int(name.split("_")[1]) >= FINE_POINTS]
+    if extra:
+        raise RunError(f"{run}: {extra[0]} has no common mode")
+    common = np.array(need(figures, [f"cm{point}" for point in range(FINE_POINTS)], run))
+    names = [[f"fine{index}_{point}" for point in range(FINE_POINTS)] for index in range(count)]
+    trips = np.array(need(figures, sum(names, []), run)).reshape(count, FINE_POINTS)
+    order = np.argsort(common)
+    if np.any(np.diff(common[order]) <= 0):
+        raise RunError(f"{run}: the common modes {common} are not distinct")
+    return common[order], _inside_search(trips[:, order], run)
+
+
+def _search_run(corner, bench, seed, mismatch):
+    """Log and ngspice CPU (s) of one search deck at this corner."""
+    body = inline(ROOT / "tb" / "blocks" / f"{bench}.sp")
+    text = deck(f"* {bench} for the model", corner, body, mismatch=mismatch)
+    text, count = re.subn(r"(?m)^(\.option\s+seed=)\d+", rf"\g<1>{seed}", text)
+    if count != 1:
+        raise RunError(f"{corner.header} sets no seed")
+    folder = corner.folder / "trips"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{bench}.sp"
+    path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{bench}.log").write_text(log)
+    if done.returncode != 0:
+        raise RunError(f"ngspice run {bench} failed: exit status {done.returncode} (see {folder / bench}.log)")
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return log, cpu
+
+
+def comparator_trips(corner, seed, mismatch=True):
+    """Trip points of 24 StrongARMs at vcmc and of 20 fine comparators at three common modes.
+
+    The two decks take seed and seed + 1, so that their draws are not
+    repeated from one deck to the other.
+    """
+    coarse_log, coarse_cpu = _search_run(corner, "trips_strongarm", seed, mismatch)
+    fine_log, fine_cpu = _search_run(corner, "trips_finecmp", seed + 1, mismatch)
+    coarse = coarse_trips(trip_figures(coarse_log, "trips_strongarm"))
+    common, fine = fine_trips(trip_figures(fine_log, "trips_finecmp"))
+    return Trips(coarse, common, fine, coarse_cpu + fine_cpu)
 
 
 # --------------------------------------------------------------------------
