@@ -310,7 +310,7 @@ def deck(title, corner, body, mismatch=False):
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"(?im)^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small|"
-                     r".*unable to open|.*undefined parameter|.*measure.*failed)")
+                     r".*unable to open|.*undefined parameter|.*measure.*failed|.*\bmeas\w*\s.*failed)")
 
 
 def run_ngspice(text, folder, name):
@@ -526,6 +526,9 @@ def dac_residue(corner):
 # group one side a cycle, P before N. Each step is read between two fine
 # clock edges, one cycle apart.
 TOP_STEPS = [("both", "b_t1")] + [(place, node) for node in ("b16", "b8", "b4", "b2", "b1") for place in ("p", "n")]
+# the thermometer paths after them, with the sides that switch (0 for P, 1 for N)
+TOP_PATHS = [(0, (0, 1)), (1, (0, 1)), (2, (0,)), (3, (0,))]
+TOP_PATH_EDGES = 12
 TOP_COLUMNS = {"b_t1": "bt1", "b_t2": "bt2", "b_t3": "bt3", "b16": "b16", "b8": "b8", "b4": "b4", "b2": "b2", "b1": "b1"}
 FINE_CLOCK_LINES = re.compile(r"(?im)^X(fine|fine_set|fine_rst|bias)\s.*$")
 
@@ -541,6 +544,7 @@ class TopPlateLoad:
     bootstrap: float = None      # added by the sampling switches, with parts only
     comparator: float = None     # added by the fine comparator, with parts only
     cpu_s: float = 0.0
+    thermometer: np.ndarray = None   # (2, 7) P and N load of the thermometer step at k = -3..3
 
     @property
     def parasitic(self):
@@ -564,9 +568,77 @@ def fine_clock_edges(time, clock, vdd, count):
 
 
 def step_instants(time, clock, vdd):
-    """Fine clock edges of the bench, with the instant one cycle ahead of the first."""
-    edges = fine_clock_edges(time, clock, vdd, len(TOP_STEPS))
+    """Fine clock edges of the first steps, with the instant one cycle ahead of the first.
+
+    The thermometer paths that follow add TOP_PATH_EDGES edges.
+    """
+    edges = fine_clock_edges(time, clock, vdd, len(TOP_STEPS) + TOP_PATH_EDGES)[:len(TOP_STEPS)]
     return np.concatenate([[edges[0] - (edges[1] - edges[0])], edges])
+
+
+def thermometer_paths(waves, vdd, groups, dummy):
+    """Top-plate steps of the thermometer paths k = 0..3, each read at the fine clock edges around it.
+
+    Returns (input, held, dVp, dVn, Qp, Qn) for each path, in the order in
+    which bt1_p falls (k = 0, 1, 2, 3).
+    """
+    def get(name):
+        if name not in waves:
+            raise RunError(f"the top-plate run wrote no {name}")
+        return np.asarray(waves[name], dtype=float)
+
+    time = get("time")
+    edges = fine_clock_edges(time, get("fine_clk"), vdd, len(TOP_STEPS) + TOP_PATH_EDGES)
+    bottom = get("bt1_p")
+    middle = (np.max(bottom) + np.min(bottom)) / 2
+    falls = np.nonzero((bottom[:-1] > middle) & (bottom[1:] <= middle))[0]
+    if falls.size != len(TOP_PATHS):
+        raise RunError(f"bt1_p fell {falls.size} times, {len(TOP_PATHS)} expected")
+    paths = []
+    for fall in time[falls]:
+        earlier, later = edges[edges < fall], edges[edges > fall]
+        before = earlier[-1] if earlier.size else fall - (edges[1] - edges[0]) / 2
+        if later.size == 0:
+            raise RunError(f"no fine clock edge after the thermometer step at {fall * 1e9:.1f} ns")
+        after = later[0]
+
+        def at(name, instant):
+            return float(np.interp(instant, time, get(name)))
+
+        applied = at("vinp", before) - at("vinn", before)
+        held = at("topp", before) - at("topn", before)
+        row = [applied, held]
+        steps, charges = [], []
+        for place in ("p", "n"):
+            steps.append(at(f"top{place}", after) - at(f"top{place}", before))
+            charge = dummy * (at("vrefp", after) - at("vrefp", before))
+            for node in DAC_NODES:
+                column = f"{TOP_COLUMNS[node]}_{place}"
+                charge += groups[node] * (at(column, after) - at(column, before))
+            charges.append(charge)
+        paths.append(row + steps + charges)
+    return np.array(paths)
+
+
+def thermometer_loads(paths, array, binary):
+    """Top-plate load (2, 7) of each side's thermometer step at k = -3..3 (F).
+
+    A side that switches at k takes Q / dV less the array; a side that does
+    not switch takes the binary load, which its later steps see. Negative k
+    mirrors positive k between the sides.
+    """
+    paths = np.asarray(paths, dtype=float)
+    if paths.shape != (len(TOP_PATHS), 6) or not np.all(np.isfinite(paths)):
+        raise RunError(f"the thermometer paths must be {len(TOP_PATHS)} rows of six finite values")
+    loads = np.full((2, 7), float(binary))
+    for (k, switched), (_, _, step_p, step_n, charge_p, charge_n) in zip(TOP_PATHS, paths):
+        for side, step, charge in ((0, step_p, charge_p), (1, step_n, charge_n)):
+            if side in switched:
+                if charge * step <= 0:
+                    raise RunError(f"the top plate of path k = {k} did not follow its switched groups")
+                loads[side, 3 + k] = charge / step - array
+                loads[1 - side, 3 - k] = loads[side, 3 + k]
+    return loads
 
 
 def held_gain(waves, vdd):
@@ -644,7 +716,9 @@ def _top_load_run(corner, side, name, text):
     groups = group_capacitances(side)
     array = sum(groups.values()) + side.dummy
     totals = effective_totals(*step_table(waves, corner.vdd, groups, side.dummy))
-    return [total - array for total in totals], held_gain(waves, corner.vdd), cpu
+    loads = [total - array for total in totals]
+    paths = thermometer_paths(waves, corner.vdd, groups, side.dummy)
+    return loads, held_gain(waves, corner.vdd), thermometer_loads(paths, array, np.mean(loads[:2])), cpu
 
 
 def top_plate_load(corner, caps, side=None, parts=False):
@@ -656,14 +730,14 @@ def top_plate_load(corner, caps, side=None, parts=False):
     if side is None:
         side = read_array(corner.netlist, caps)
     body = inline(ROOT / "tb/blocks/top_load.sp")
-    (positive, negative, common), gain, cpu = _top_load_run(
+    (positive, negative, common), gain, thermometer, cpu = _top_load_run(
         corner, side, "top_load", deck("* top-plate load for the model", corner, body))
-    load = TopPlateLoad(positive, negative, common, side.parasitic, gain, cpu_s=cpu)
+    load = TopPlateLoad(positive, negative, common, side.parasitic, gain, cpu_s=cpu, thermometer=thermometer)
     if parts:
         bare, count = FINE_CLOCK_LINES.subn("", body)
         if count != 4:
             raise RunError("top_load.sp no longer holds the fine comparator, its latch and its bias as expected")
-        (alone_p, alone_n, _), _, cpu = _top_load_run(
+        (alone_p, alone_n, _), _, _, cpu = _top_load_run(
             corner, side, "top_load_bare", deck("* top-plate load without the fine comparator", corner, bare))
         alone = (alone_p + alone_n) / 2
         load.bootstrap = alone - side.parasitic

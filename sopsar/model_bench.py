@@ -115,6 +115,7 @@ def with_errors(params, positive, negative, coarse_trip, fine_trip):
     nominal = nominal_side(params.side)
     return model.Converter(
         positive, negative, vref=params.vref,
+        held_gain=params.top_load.sampling_gain, thermometer_load=params.top_load.thermometer,
         coarse_trip=params.coarse.tap_trip + coarse_trip, coarse_noise=params.coarse_noise,
         fine_cm=params.trips.fine_cm, fine_trip=fine_trip, fine_noise=params.fine_noise,
         sampling_noise=model.sampling_noise(params.corner.temp, nominal.total, nominal.total),
@@ -220,7 +221,8 @@ def offset_ramp(params, sigmas=4.0):
     for coarse, level, slope in offset_patterns(float(np.std(params.coarse_trip_draws, ddof=1)),
                                                 float(np.std(upper, ddof=1)), float(np.std(change, ddof=1)), sigmas):
         fine_trip = np.mean(upper) + level + (np.mean(change) + slope) * share
-        converter = model.Converter(nominal, nominal, vref=params.vref,
+        converter = model.Converter(nominal, nominal, vref=params.vref, held_gain=params.top_load.sampling_gain,
+                                    thermometer_load=params.top_load.thermometer,
                                     coarse_trip=params.coarse.tap_trip + mean_coarse + coarse,
                                     fine_cm=points, fine_trip=fine_trip)
         dnl = model.ramp_dnl(model.convert(inputs, converter))
@@ -315,6 +317,9 @@ def main():
         ("array_cap_ff",           (nominal.total - nominal.parasitic)[0] * 1e15, "extracted array, one side"),
         ("top_parasitic_ff",       nominal.parasitic[0] * 1e15,           "top-plate load run, extracted array with bootstrap and fine comparator"),
         ("top_gain",               nominal.gain[0],                       "extracted array and top-plate load run"),
+        ("top_thermometer_min_ff", np.min(params.top_load.thermometer) * 1e15, "top-plate load run, thermometer paths k = 0..3"),
+        ("top_thermometer_max_ff", np.max(params.top_load.thermometer) * 1e15, "top-plate load run, thermometer paths k = 0..3"),
+        ("held_gain",              params.top_load.sampling_gain,         "top-plate load run, held over applied differential input"),
         ("ktc_noise_uv",           model.sampling_noise(corner.temp, nominal.total, nominal.total) * 1e6, "kT/C of the whole top plate"),
         ("fine_noise_mv",          params.fine_noise * 1e3,               "fine comparator .noise estimate, schematic"),
         ("track_error_lsb",        params.track_error / model.LSB_V,      "bootstrap track error, peak, schematic"),

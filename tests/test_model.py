@@ -363,3 +363,12 @@ def test_coarse_trips_are_referred_to_the_input_through_the_attenuation(sign):
                                     SimpleNamespace(coarse_raw=np.array([sign * 2e-3])), 0, 0, 0)
     assert params.coarse_trip_draws[0] == pytest.approx(sign * 8e-3)
     assert params.coarse_noise == pytest.approx(4e-3)
+
+
+@pytest.mark.parametrize("line, failed", [
+    ("meas tran flip when v(q)=0.6 cross=1 failed!", True),
+    ("Error: measure  flip  :  failed", True),
+    ("flip = 1.2e-08", False),
+])
+def test_failed_measures_in_a_log_are_seen(line, failed):
+    assert bool(blockruns.FAILURE.search(line)) == failed

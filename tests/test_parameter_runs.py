@@ -78,14 +78,39 @@ ARRAY = sum(GROUPS.values()) + DUMMY
 VDD = 1.2
 
 
-def bench_waves(parasitic_p, parasitic_n, coupling=0.0, gain=1.0, drop=None):
+PATHS_START = 70e-9
+PATH_SWITCH = {1: 80e-9, 2: 100e-9, 3: 120e-9}     # half a cycle ahead of a fine clock edge
+PATH_INPUT = {1: 0.25, 2: 0.5, 3: 0.75}
+PATH_GROUPS = {1: (("b_t1", "b_t2"), ("b_t1",)), 2: (("b_t1", "b_t2"), ()), 3: (("b_t1", "b_t2", "b_t3"), ())}
+
+
+def add_paths(columns, top, time, paths):
+    """Thermometer paths k = 1..3 after PATHS_START, with the given load of each side (F)."""
+    for k, switch in PATH_SWITCH.items():
+        start = switch - 15e-9 if k > 1 else PATHS_START
+        inside = (time >= start) & (time < switch + 5e-9 if k < 3 else time >= start)
+        after = inside & (time >= switch)
+        x = PATH_INPUT[k]
+        for place, sign, switched, load in (("p", 1, PATH_GROUPS[k][0], paths.get(k, (0, 0))[0]),
+                                            ("n", -1, PATH_GROUPS[k][1], paths.get(k, (0, 0))[1])):
+            top[place][inside] = 0.5 + sign * x / 2
+            for node in blockruns.DAC_NODES:
+                columns[f"{blockruns.TOP_COLUMNS[node]}_{place}"][inside] = 1.0
+            for node in switched:
+                columns[f"{blockruns.TOP_COLUMNS[node]}_{place}"][after] = 0.0
+                top[place][after] -= GROUPS[node] / (ARRAY + load)
+        columns["vinp"][inside] = 0.5 + x / 2
+        columns["vinn"][inside] = 0.5 - x / 2
+
+
+def bench_waves(parasitic_p, parasitic_n, coupling=0.0, gain=1.0, drop=None, paths=None):
     """Top-plate run of known totals: every step lands half a cycle ahead of a fine clock edge.
 
     coupling moves the other top plate by that share of a side's own step.
     """
     total = {"p": ARRAY + parasitic_p, "n": ARRAY + parasitic_n}
-    time = np.arange(0, 70e-9, 10e-12)
-    edges = 12.5e-9 + 5e-9 * np.arange(len(blockruns.TOP_STEPS))
+    time = np.arange(0, 130e-9, 10e-12)
+    edges = 12.5e-9 + 5e-9 * np.arange(len(blockruns.TOP_STEPS) + blockruns.TOP_PATH_EDGES)
     clock = np.zeros_like(time)
     for edge in edges:
         clock += VDD * ((time >= edge) & (time < edge + 2.5e-9))
@@ -96,7 +121,7 @@ def bench_waves(parasitic_p, parasitic_n, coupling=0.0, gain=1.0, drop=None):
         for node in blockruns.DAC_NODES:
             columns[f"{blockruns.TOP_COLUMNS[node]}_{place}"] = np.ones_like(time)
     for edge, (where, node) in zip(edges, blockruns.TOP_STEPS):
-        after = time >= edge - 2.5e-9
+        after = (time >= edge - 2.5e-9) & (time < PATHS_START)
         sides = "pn" if where == "both" else where
         for place in sides:
             columns[f"{blockruns.TOP_COLUMNS[node]}_{place}"][after] = 0.0
@@ -105,6 +130,7 @@ def bench_waves(parasitic_p, parasitic_n, coupling=0.0, gain=1.0, drop=None):
             if where != "both":
                 other = "n" if place == "p" else "p"
                 top[other][after] += coupling * step
+    add_paths(columns, top, time, paths or {})
     columns["topp"], columns["topn"] = top["p"], top["n"]
     if drop:
         columns.pop(drop)
@@ -149,6 +175,33 @@ def test_top_plate_run_with_a_missing_clock_edge_fails():
         blockruns.step_table(waves, VDD, GROUPS, DUMMY)
 
 
+@pytest.mark.parametrize("load", [30e-15, -4e-15])
+def test_thermometer_loads_of_known_paths(load):
+    known = {1: (load, load + 2e-15), 2: (load + 4e-15, 0.0), 3: (load + 6e-15, 0.0)}
+    waves = bench_waves(20e-15, 20e-15, paths=known)
+    paths = blockruns.thermometer_paths(waves, VDD, GROUPS, DUMMY)
+    np.testing.assert_allclose(paths[1:, 0], [0.25, 0.5, 0.75])
+    loads = blockruns.thermometer_loads(paths, ARRAY, 20e-15)
+    # k = 0 switches T1 on both sides of the first steps, whose load is 20 fF
+    np.testing.assert_allclose(loads[:, 3], [20e-15, 20e-15], atol=1e-19)
+    np.testing.assert_allclose(loads[0, 4:], [load, load + 4e-15, load + 6e-15], atol=1e-19)
+    np.testing.assert_allclose(loads[1, 4], load + 2e-15, atol=1e-19)
+    # negative k mirrors the sides, and an unswitched side keeps the binary load
+    np.testing.assert_allclose(loads[1, 2::-1], loads[0, 4:], atol=1e-19)
+    np.testing.assert_allclose(loads[0, 2], loads[1, 4], atol=1e-19)
+    assert loads[1, 5] == loads[0, 1] == 20e-15
+
+
+def test_garbled_thermometer_paths_fail():
+    waves = bench_waves(20e-15, 20e-15, paths={1: (0.0, 0.0), 2: (0.0, 0.0), 3: (0.0, 0.0)})
+    paths = blockruns.thermometer_paths(waves, VDD, GROUPS, DUMMY)
+    paths[2, 2] = np.nan
+    with pytest.raises(blockruns.RunError):
+        blockruns.thermometer_loads(paths, ARRAY, 20e-15)
+    with pytest.raises(blockruns.RunError):
+        blockruns.thermometer_loads(paths[:3], ARRAY, 20e-15)
+
+
 def test_garbled_steps_fail():
     steps = [np.zeros(len(blockruns.TOP_STEPS))] * 4
     with pytest.raises(blockruns.RunError):
@@ -173,7 +226,7 @@ def model_on_ideal_array(tmp_path, monkeypatch, parasitic, gain=1.0):
     codes = ideal_codes()
     sampled = START + PERIOD + np.arange(codes.size) * CYCLES * PERIOD
     params = {"amplitude": AMPLITUDE, "frequency": FREQUENCY, "phase": PHASE}
-    return codes, post_sine.model_codes(tmp_path, params, sampled, LAG, 1.0)
+    return codes, post_sine.model_codes(post_sine.model_converter(tmp_path, 1.0), params, sampled, LAG)
 
 
 def test_model_codes_follow_the_top_plate_load(tmp_path, monkeypatch):

@@ -460,3 +460,13 @@ def test_lp_missing_parameter_fails(tmp_path):
     (tmp_path / "params.txt").write_text(text.replace("latency_min", "latency"))
     with pytest.raises(waves.BenchDataError):
         post_lp.figures(tmp_path)
+
+
+def test_mismatch_sample_leaves_the_model_out(tmp_path, monkeypatch):
+    write_bench(tmp_path, ideal_codes())
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    values, _, predicted, _ = post_sine.figures(tmp_path)
+    assert predicted is None and "code_diff_lsb" not in values and "code_err_lsb" in values
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    values, _, predicted, _ = post_sine.figures(tmp_path)
+    assert "code_diff_count" in values

@@ -27,8 +27,15 @@ Xdecap_vdd vdd   0     decap_vdd
 * --------------------------------------------------------------------------
 * Input, 0.5 V common mode behind 50 ohm
 * --------------------------------------------------------------------------
-Vinp srcp 0 {0.5 + vdiff/2}
-Vinn srcn 0 {0.5 - vdiff/2}
+* Each thermometer path tracks its own input: 4 mV for k = 0, then 0.25,
+* 0.5 and 0.75 V for k = 1, 2 and 3, each from two cycles ahead of its hold.
+.param tk1 = {19*tcyc + tedge}
+.param tk2 = {23*tcyc + tedge}
+.param tk3 = {27*tcyc + tedge}
+Vinp srcp 0 PWL(0 {0.5 + vdiff/2} {tk1} {0.5 + vdiff/2} {tk1 + 50p} 0.625 {tk2} 0.625 {tk2 + 50p} 0.75
++               {tk3} 0.75 {tk3 + 50p} 0.875)
+Vinn srcn 0 PWL(0 {0.5 - vdiff/2} {tk1} {0.5 - vdiff/2} {tk1 + 50p} 0.375 {tk2} 0.375 {tk2 + 50p} 0.25
++               {tk3} 0.25 {tk3 + 50p} 0.125)
 Rinp srcp vinp 50
 Rinn srcn vinn 50
 
@@ -51,27 +58,46 @@ Cw_fine    fine_clk 0 5f
 * A warm-up hold from 5 ns recharges the boost capacitors, which the operating
 * point leaves undefined. The input is then tracked again and held at 35 ns
 * (c1). T1 switches on both sides at 40 ns (c2), then the binary groups one
-* side a cycle, P before N, from 45 ns to 90 ns.
+* side a cycle, P before N, from 45 ns to 90 ns. The DAC is then reset, and
+* the paths k = 1, 2 and 3 each track for two cycles, hold, and switch their
+* thermometer groups at once one cycle later, as the controller does.
+.param ts1 = {tk1 + 3*tcyc}
+.param ts2 = {tk2 + 3*tcyc}
+.param ts3 = {tk3 + 3*tcyc}
 Vsmp_c  smp_src 0 PWL(0 {vdd} {1*tcyc + tedge} {vdd} {1*tcyc + tedge + 50p} 0
 +                     {4*tcyc + tedge} 0 {4*tcyc + tedge + 50p} {vdd}
-+                     {7*tcyc + tedge} {vdd} {7*tcyc + tedge + 50p} 0)
++                     {7*tcyc + tedge} {vdd} {7*tcyc + tedge + 50p} 0
++                     {tk1} 0 {tk1 + 50p} {vdd} {tk1 + 2*tcyc} {vdd} {tk1 + 2*tcyc + 50p} 0
++                     {tk2} 0 {tk2 + 50p} {vdd} {tk2 + 2*tcyc} {vdd} {tk2 + 2*tcyc + 50p} 0
++                     {tk3} 0 {tk3 + 50p} {vdd} {tk3 + 2*tcyc} {vdd} {tk3 + 2*tcyc + 50p} 0)
 Vfine_en en_src 0 PWL(0 0 {8*tcyc + tedge} 0 {8*tcyc + tedge + 50p} {vdd})
-Vt1     t1_src  0 PWL(0 0 {8*tcyc + tedge} 0 {8*tcyc + tedge + 50p} {vdd})
-Vb16p   b16p_src 0 PWL(0 0 {9*tcyc + tedge} 0 {9*tcyc + tedge + 50p} {vdd})
-Vb16n   b16n_src 0 PWL(0 0 {10*tcyc + tedge} 0 {10*tcyc + tedge + 50p} {vdd})
-Vb8p    b8p_src  0 PWL(0 0 {11*tcyc + tedge} 0 {11*tcyc + tedge + 50p} {vdd})
-Vb8n    b8n_src  0 PWL(0 0 {12*tcyc + tedge} 0 {12*tcyc + tedge + 50p} {vdd})
-Vb4p    b4p_src  0 PWL(0 0 {13*tcyc + tedge} 0 {13*tcyc + tedge + 50p} {vdd})
-Vb4n    b4n_src  0 PWL(0 0 {14*tcyc + tedge} 0 {14*tcyc + tedge + 50p} {vdd})
-Vb2p    b2p_src  0 PWL(0 0 {15*tcyc + tedge} 0 {15*tcyc + tedge + 50p} {vdd})
-Vb2n    b2n_src  0 PWL(0 0 {16*tcyc + tedge} 0 {16*tcyc + tedge + 50p} {vdd})
-Vb1p    b1p_src  0 PWL(0 0 {17*tcyc + tedge} 0 {17*tcyc + tedge + 50p} {vdd})
-Vb1n    b1n_src  0 PWL(0 0 {18*tcyc + tedge} 0 {18*tcyc + tedge + 50p} {vdd})
+Vt1p    t1p_src 0 PWL(0 0 {8*tcyc + tedge} 0 {8*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0
++                     {ts1} 0 {ts1 + 50p} {vdd} {tk2} {vdd} {tk2 + 50p} 0
++                     {ts2} 0 {ts2 + 50p} {vdd} {tk3} {vdd} {tk3 + 50p} 0
++                     {ts3} 0 {ts3 + 50p} {vdd})
+Vt2p    t2p_src 0 PWL(0 0 {ts1} 0 {ts1 + 50p} {vdd} {tk2} {vdd} {tk2 + 50p} 0
++                     {ts2} 0 {ts2 + 50p} {vdd} {tk3} {vdd} {tk3 + 50p} 0
++                     {ts3} 0 {ts3 + 50p} {vdd})
+Vt3p    t3p_src 0 PWL(0 0 {ts3} 0 {ts3 + 50p} {vdd})
+Vt1n    t1n_src 0 PWL(0 0 {8*tcyc + tedge} 0 {8*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0
++                     {ts1} 0 {ts1 + 50p} {vdd} {tk2} {vdd} {tk2 + 50p} 0)
+Vb16p   b16p_src 0 PWL(0 0 {9*tcyc + tedge} 0 {9*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb16n   b16n_src 0 PWL(0 0 {10*tcyc + tedge} 0 {10*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb8p    b8p_src  0 PWL(0 0 {11*tcyc + tedge} 0 {11*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb8n    b8n_src  0 PWL(0 0 {12*tcyc + tedge} 0 {12*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb4p    b4p_src  0 PWL(0 0 {13*tcyc + tedge} 0 {13*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb4n    b4n_src  0 PWL(0 0 {14*tcyc + tedge} 0 {14*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb2p    b2p_src  0 PWL(0 0 {15*tcyc + tedge} 0 {15*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb2n    b2n_src  0 PWL(0 0 {16*tcyc + tedge} 0 {16*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb1p    b1p_src  0 PWL(0 0 {17*tcyc + tedge} 0 {17*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
+Vb1n    b1n_src  0 PWL(0 0 {18*tcyc + tedge} 0 {18*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
 
 Rsmp_c  smp_src  smp_c   50
 Rfine_en en_src  fine_en 50
-Rt1     t1_src   tp0     50
-Rt1n    t1_src   tn0     50
+Rt1p    t1p_src  tp0     50
+Rt2p    t2p_src  tp1     50
+Rt3p    t3p_src  tp2     50
+Rt1n    t1n_src  tn0     50
 Rb16p   b16p_src bp4     50
 Rb16n   b16n_src bn4     50
 Rb8p    b8p_src  bp3     50
@@ -107,8 +133,8 @@ Xdrv_n in_t1n in_t2n in_t3n in_16n in_8n in_4n in_2n in_1n
 + bt1_n bt2_n bt3_n b16_n b8_n b4_n b2_n b1_n vrefp vrefn 0 cdac_drv
 
 Xtp0 in_t1p tp0 vdd 0 sg13g2_buf_2
-Xtp1 in_t2p 0   vdd 0 sg13g2_buf_2
-Xtp2 in_t3p 0   vdd 0 sg13g2_buf_2
+Xtp1 in_t2p tp1 vdd 0 sg13g2_buf_2
+Xtp2 in_t3p tp2 vdd 0 sg13g2_buf_2
 Xbp4 in_16p bp4 vdd 0 sg13g2_buf_2
 Xbp3 in_8p  bp3 vdd 0 sg13g2_buf_2
 Xbp2 in_4p  bp2 vdd 0 sg13g2_buf_2
@@ -136,7 +162,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vinp vinn topp topn fine_clk vrefp bt1_p bt2_p bt3_p b16_p b8_p b4_p b2_p b1_p bt1_n bt2_n bt3_n b16_n b8_n b4_n b2_n b1_n
-tran 10p 95n 0 20p
+tran 10p 155n 0 20p
 wrdata top_load.txt vinp vinn topp topn fine_clk vrefp bt1_p bt2_p bt3_p b16_p b8_p b4_p b2_p b1_p bt1_n bt2_n bt3_n b16_n b8_n b4_n b2_n b1_n
 .endc
 .end
