@@ -625,7 +625,7 @@ def thermometer_loads(paths, array, binary):
 
     A side that switches at k takes Q / dV less the array; a side that does
     not switch takes the binary load, which its later steps see. Negative k
-    mirrors positive k between the sides.
+    mirrors positive k between the sides, and k = 0 keeps each side's own.
     """
     paths = np.asarray(paths, dtype=float)
     if paths.shape != (len(TOP_PATHS), 6) or not np.all(np.isfinite(paths)):
@@ -633,10 +633,16 @@ def thermometer_loads(paths, array, binary):
     loads = np.full((2, 7), float(binary))
     for (k, switched), (_, _, step_p, step_n, charge_p, charge_n) in zip(TOP_PATHS, paths):
         for side, step, charge in ((0, step_p, charge_p), (1, step_n, charge_n)):
-            if side in switched:
-                if charge * step <= 0:
-                    raise RunError(f"the top plate of path k = {k} did not follow its switched groups")
-                loads[side, 3 + k] = charge / step - array
+            if side not in switched:
+                continue
+            # A side that switches alone drags the other plate along through
+            # the comparator, so its load is taken from the differential step.
+            if len(switched) == 1:
+                step = step - (step_n if side == 0 else step_p)
+            if charge * step <= 0:
+                raise RunError(f"the top plate of path k = {k} did not follow its switched groups")
+            loads[side, 3 + k] = charge / step - array
+            if k != 0:
                 loads[1 - side, 3 - k] = loads[side, 3 + k]
     return loads
 

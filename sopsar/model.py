@@ -182,7 +182,7 @@ def convert(inputs, converter, rng=None, residue=False):
 
     # coarse flash: trip points at the converter input, one set per draw
     trips = _per_draw(converter.coarse_trip, draws, 6, "coarse_trip")
-    thresholds = COARSE_THRESHOLDS_LSB * LSB_V + trips
+    thresholds = COARSE_THRESHOLDS_LSB * 2 * converter.vref / CODES + trips
     seen = np.broadcast_to(held[..., None], shape + (6,))
     if rng is not None and converter.coarse_noise > 0:
         seen = seen + converter.coarse_noise * rng.standard_normal(shape + (6,))
@@ -228,7 +228,7 @@ def convert(inputs, converter, rng=None, residue=False):
         seen = top - trip
         if rng is not None and converter.fine_noise > 0:
             seen = seen + converter.fine_noise * rng.standard_normal(shape)
-        if rng is not None and converter.settling_error > 0 and decision > 0:
+        if rng is not None and converter.settling_error > 0:
             seen = seen + converter.settling_error * rng.standard_normal(shape)
         higher = seen > 0
         fine += higher.astype(int) << (5 - decision)

@@ -201,8 +201,6 @@ def test_negative_k_mirrors_positive_k():
     np.testing.assert_array_equal(codes[::-1], 255 - codes)
 
 
-@pytest.mark.xfail(strict=True, reason="thermometer_loads writes the k = 0 path of the P side and then overwrites "
-                                       "it with the N side's value through the mirror, so both sides take N's load")
 def test_each_side_keeps_its_own_load_at_k0():
     paths = [(0.004, 0.004, -0.23, -0.24, -160e-15, -160e-15),
              (0.25, 0.25, -0.48, -0.245, -320e-15, -160e-15),
@@ -251,9 +249,6 @@ def coupled_steps(charge_p, charge_n, total, coupling):
     return np.linalg.solve(matrix, np.array([charge_p, charge_n]))
 
 
-@pytest.mark.xfail(strict=True, reason="a one-sided thermometer path's load is taken single-ended (Q / dVp) while the "
-                                       "model moves no N plate, so coupling between the plates, which the binary fit "
-                                       "counts, is lost at |k| = 2 and 3")
 def test_thermometer_step_with_coupled_top_plates():
     parasitic, coupling = 24e-15, 5e-15
     total = ARRAY + parasitic
@@ -302,9 +297,6 @@ def test_coarse_and_fine_trips_share_a_sign(sign):
     assert model.convert(np.array([0.25 * LSB]), fine)[0, 0] == (127 if sign > 0 else 128)
 
 
-@pytest.mark.xfail(strict=True, reason="convert places the coarse thresholds in LSB of a 1 V reference whatever the "
-                                       "converter's vref, while coarse_figures refers the tap trips to the corner's "
-                                       "reference")
 def test_coarse_thresholds_follow_the_reference():
     vref = 0.9
     lsb = 2 * vref / 256
@@ -321,8 +313,6 @@ def test_clamp_is_never_reached_and_fractional_codes_run_past_the_ends():
     np.testing.assert_allclose(model.fractional_codes(codes, top, ideal)[0], inputs / LSB + 128, atol=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="the first fine decision, which follows the thermometer step, never gets the "
-                                       "DAC settling error, although the residue deck's worst case is that step")
 def test_first_fine_decision_sees_the_thermometer_settling():
     rough = converter(settling_error=1.0 * LSB)
     inputs = np.full(2000, 0.2 * LSB)
