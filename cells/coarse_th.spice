@@ -11,13 +11,17 @@
 * The input switches close only after the top plates are clamped to vcmc,
 * because a bottom plate that moves first would lift an unclamped top plate
 * above vdd by up to a times the input step between two samples.
+* The input switches open one delay cell after smp, because their channel
+* charge, which follows the input, would otherwise land on vinp while the
+* bootstrapped DAC switches are still closing.
+XDLYS smpd smp vdd vss sg13g2_dlygate4sd1_1
 XMED1N smped1 smpe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ two stages, 40 ps (typ delay table)
 XMED1P smped1 smpe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ wp = 2 wn
 XMED2N smped smped1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as XMED1N
 XMED2P smped smped1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ wp = 2 wn
-XMNAN1 smpb smp nand1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ series pair, twice the inverter width
+XMNAN1 smpb smpd nand1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ series pair, twice the inverter width
 XMNAN2 nand1 smped vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ as XMNAN1
-XMNAP1 smpb smp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ 12 PMOS gates of 8 um, 35 ps into 100 fF at twice the width (typ delay table)
+XMNAP1 smpb smpd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ 12 PMOS gates of 8 um, 35 ps into 100 fF at twice the width (typ delay table)
 XMNAP2 smpb smped vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ as XMNAP1
 XMISN smpn smpb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  $ 12 NMOS gates of 8 um
 XMISP smpn smpb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u  $ wp = 2 wn

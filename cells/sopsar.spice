@@ -32,8 +32,9 @@ Xsmp_buf   smp        smp_mid  vdd vss sg13g2_buf_8   $ two bootstraps and the c
 Cw_smpe    smpe       vss      10f
 Cw_smp     smp        vss      15f
 
-* hold waits a delay cell so that the input switches are open before the taps close
-Xhold_dly  hold_mid   hold_c   vdd vss sg13g2_dlygate4sd1_1
+* hold waits the long delay cell so that the coarse input switches, which open
+* one short delay cell after smp, are open before the taps close
+Xhold_dly  hold_mid   hold_c   vdd vss sg13g2_dlygate4sd3_1
 Xhold_buf  hold       hold_mid vdd vss sg13g2_buf_4
 Cw_hold    hold       vss      10f
 

@@ -527,8 +527,8 @@ def dac_residue(corner):
 # clock edges, one cycle apart.
 TOP_STEPS = [("both", "b_t1")] + [(place, node) for node in ("b16", "b8", "b4", "b2", "b1") for place in ("p", "n")]
 # the thermometer paths after them, with the sides that switch (0 for P, 1 for N)
-TOP_PATHS = [(0, (0, 1)), (1, (0, 1)), (2, (0,)), (3, (0,))]
-TOP_PATH_EDGES = 12
+TOP_PATHS = [(0, (0, 1)), (1, (0, 1)), (2, (0,)), (3, (0,)), (3, (0,))]
+TOP_PATH_EDGES = 16
 TOP_COLUMNS = {"b_t1": "bt1", "b_t2": "bt2", "b_t3": "bt3", "b16": "b16", "b8": "b8", "b4": "b4", "b2": "b2", "b1": "b1"}
 FINE_CLOCK_LINES = re.compile(r"(?im)^X(fine|fine_set|fine_rst|bias)\s.*$")
 
@@ -545,6 +545,8 @@ class TopPlateLoad:
     comparator: float = None     # added by the fine comparator, with parts only
     cpu_s: float = 0.0
     thermometer: np.ndarray = None   # (2, 7) P and N load of the thermometer step at k = -3..3
+    thermometer_slope: np.ndarray = None   # (2, 7) F per V of |x| about thermometer_input, k = +-3 only
+    thermometer_input: np.ndarray = None   # (7,) V, |x| at which the thermometer load was taken
 
     @property
     def parasitic(self):
@@ -631,7 +633,11 @@ def thermometer_loads(paths, array, binary):
     if paths.shape != (len(TOP_PATHS), 6) or not np.all(np.isfinite(paths)):
         raise RunError(f"the thermometer paths must be {len(TOP_PATHS)} rows of six finite values")
     loads = np.full((2, 7), float(binary))
+    seen = set()
     for (k, switched), (_, _, step_p, step_n, charge_p, charge_n) in zip(TOP_PATHS, paths):
+        if k in seen:
+            continue
+        seen.add(k)
         for side, step, charge in ((0, step_p, charge_p), (1, step_n, charge_n)):
             if side not in switched:
                 continue
@@ -713,6 +719,33 @@ def effective_totals(top_p, top_n, charge_p, charge_n):
     return 1 / inverse_p, 1 / inverse_n, common
 
 
+def thermometer_slopes(paths, array):
+    """Change of the thermometer load with the input within k = +-3 (F per V of |x|), and the inputs it is taken from.
+
+    k = 3 spans a quarter of the input range, over which the top plate that
+    switches starts from 0.81 to 1.0 V, so its load is taken at two inputs
+    and interpolated. Returns slopes (2, 7) and reference inputs (7,), both
+    zero except at k = +-3.
+    """
+    paths = np.asarray(paths, dtype=float)
+    rows = [index for index, (k, _) in enumerate(TOP_PATHS) if k == 3]
+    slopes, inputs = np.zeros((2, 7)), np.zeros(7)
+    (first, second) = rows
+    loads = []
+    for index in rows:
+        _, _, step_p, step_n, charge_p, _ = paths[index]
+        step = step_p - step_n
+        if charge_p * step <= 0:
+            raise RunError("the top plate of path k = 3 did not follow its switched groups")
+        loads.append(charge_p / step - array)
+    span = abs(paths[second, 0]) - abs(paths[first, 0])
+    if not span > 0:
+        raise RunError("the two k = 3 paths must take rising inputs")
+    slopes[0, 6] = slopes[1, 0] = (loads[1] - loads[0]) / span
+    inputs[6] = inputs[0] = abs(paths[first, 0])
+    return slopes, inputs
+
+
 def _top_load_run(corner, side, name, text):
     figures, cpu = run_timed(text, corner.folder / name, name)
     try:
@@ -724,7 +757,8 @@ def _top_load_run(corner, side, name, text):
     totals = effective_totals(*step_table(waves, corner.vdd, groups, side.dummy))
     loads = [total - array for total in totals]
     paths = thermometer_paths(waves, corner.vdd, groups, side.dummy)
-    return loads, held_gain(waves, corner.vdd), thermometer_loads(paths, array, np.mean(loads[:2])), cpu
+    thermometer = (thermometer_loads(paths, array, np.mean(loads[:2])),) + thermometer_slopes(paths, array)
+    return loads, held_gain(waves, corner.vdd), thermometer, cpu
 
 
 def top_plate_load(corner, caps, side=None, parts=False):
@@ -738,7 +772,8 @@ def top_plate_load(corner, caps, side=None, parts=False):
     body = inline(ROOT / "tb/blocks/top_load.sp")
     (positive, negative, common), gain, thermometer, cpu = _top_load_run(
         corner, side, "top_load", deck("* top-plate load for the model", corner, body))
-    load = TopPlateLoad(positive, negative, common, side.parasitic, gain, cpu_s=cpu, thermometer=thermometer)
+    load = TopPlateLoad(positive, negative, common, side.parasitic, gain, cpu_s=cpu, thermometer=thermometer[0],
+                        thermometer_slope=thermometer[1], thermometer_input=thermometer[2])
     if parts:
         bare, count = FINE_CLOCK_LINES.subn("", body)
         if count != 4:

@@ -96,6 +96,8 @@ class Converter:
     input_cm: float = INPUT_CM
     held_gain: float = 1.0               # held differential over the input, the sampling switches' gain
     thermometer_load: np.ndarray = None  # (2, 7) F, P and N top-plate load of the thermometer step at k = -3..3
+    thermometer_slope: np.ndarray = None # (2, 7) F per V of |x| about thermometer_input
+    thermometer_input: np.ndarray = None # (7,) V, the |x| at which thermometer_load holds
     coarse_trip: np.ndarray = None       # (6,) or (draws, 6), V at the converter input
     coarse_noise: float = 0.0            # V rms a coarse decision, at the converter input
     fine_cm: np.ndarray = None           # (points,), V, ascending top-plate common modes
@@ -202,8 +204,17 @@ def convert(inputs, converter, rng=None, residue=False):
         load = np.asarray(converter.thermometer_load, dtype=float)
         if load.shape != (2, 7) or not np.all(np.isfinite(load)) or np.any(load < 0):
             raise ModelInputError("the thermometer load must be 2 x 7 finite, non-negative capacitances")
-        step_total_p = (positive.total - positive.parasitic)[:, None] + load[0][k + 3]
-        step_total_n = (negative.total - negative.parasitic)[:, None] + load[1][k + 3]
+        load_p, load_n = load[0][k + 3], load[1][k + 3]
+        if converter.thermometer_slope is not None:
+            slope = np.asarray(converter.thermometer_slope, dtype=float)
+            reference = np.asarray(converter.thermometer_input, dtype=float)
+            if slope.shape != (2, 7) or reference.shape != (7,) or not np.all(np.isfinite(slope)):
+                raise ModelInputError("the thermometer slope must be 2 x 7 and its inputs 7 finite values")
+            away = np.abs(held) - reference[k + 3]
+            load_p = load_p + slope[0][k + 3] * away
+            load_n = load_n + slope[1][k + 3] * away
+        step_total_p = (positive.total - positive.parasitic)[:, None] + load_p
+        step_total_n = (negative.total - negative.parasitic)[:, None] + load_n
     held = held * converter.held_gain
     top_p = converter.input_cm + held / 2 - converter.vref * _switched(positive.thermometer, groups_p) / step_total_p
     top_n = converter.input_cm - held / 2 - converter.vref * _switched(negative.thermometer, groups_n) / step_total_n

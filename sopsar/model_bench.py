@@ -107,7 +107,8 @@ def loaded_converter(side, load, vref):
     positive = nominal_side(replace(side, parasitic=load.positive))
     negative = nominal_side(replace(side, parasitic=load.negative))
     return model.Converter(positive, negative, vref=vref, held_gain=load.sampling_gain,
-                           thermometer_load=getattr(load, "thermometer", None))
+                           thermometer_load=load.thermometer, thermometer_slope=load.thermometer_slope,
+                           thermometer_input=load.thermometer_input)
 
 
 def with_errors(params, positive, negative, coarse_trip, fine_trip):
@@ -116,6 +117,7 @@ def with_errors(params, positive, negative, coarse_trip, fine_trip):
     return model.Converter(
         positive, negative, vref=params.vref,
         held_gain=params.top_load.sampling_gain, thermometer_load=params.top_load.thermometer,
+        thermometer_slope=params.top_load.thermometer_slope, thermometer_input=params.top_load.thermometer_input,
         coarse_trip=params.coarse.tap_trip + coarse_trip, coarse_noise=params.coarse_noise,
         fine_cm=params.trips.fine_cm, fine_trip=fine_trip, fine_noise=params.fine_noise,
         sampling_noise=model.sampling_noise(params.corner.temp, nominal.total, nominal.total),
@@ -223,6 +225,8 @@ def offset_ramp(params, sigmas=4.0):
         fine_trip = np.mean(upper) + level + (np.mean(change) + slope) * share
         converter = model.Converter(nominal, nominal, vref=params.vref, held_gain=params.top_load.sampling_gain,
                                     thermometer_load=params.top_load.thermometer,
+                                    thermometer_slope=params.top_load.thermometer_slope,
+                                    thermometer_input=params.top_load.thermometer_input,
                                     coarse_trip=params.coarse.tap_trip + mean_coarse + coarse,
                                     fine_cm=points, fine_trip=fine_trip)
         dnl = model.ramp_dnl(model.convert(inputs, converter))

@@ -372,3 +372,23 @@ def test_coarse_trips_are_referred_to_the_input_through_the_attenuation(sign):
 ])
 def test_failed_measures_in_a_log_are_seen(line, failed):
     assert bool(blockruns.FAILURE.search(line)) == failed
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_thermometer_load_follows_the_input_within_k3(sign):
+    # a slope of 10 fF/V about 0.75 V gives at 0.90 V the load of a flat 1.5 fF more
+    base = np.zeros((2, 7))
+    slope = np.zeros((2, 7))
+    slope[0, 6] = slope[1, 0] = 10e-15
+    reference = np.full(7, 0.75)
+    sloped = converter()
+    sloped.thermometer_load, sloped.thermometer_slope, sloped.thermometer_input = base, slope, reference
+    flat = converter()
+    flat.thermometer_load = base.copy()
+    flat.thermometer_load[0, 6] = flat.thermometer_load[1, 0] = 1.5e-15
+    inputs = np.array([sign * 0.9])
+    _, top_sloped = model.convert(inputs, sloped, residue=True)
+    _, top_flat = model.convert(inputs, flat, residue=True)
+    assert top_sloped[0, 0] == pytest.approx(top_flat[0, 0], abs=1e-12)
+    _, top_plain = model.convert(inputs, converter(), residue=True)
+    assert sign * (top_sloped[0, 0] - top_plain[0, 0]) > 0

@@ -192,7 +192,8 @@ def test_negative_k_mirrors_positive_k():
     paths = [(0.004, 0.004, -0.25, -0.25, -160e-15, -160e-15),
              (0.25, 0.25, -0.48, -0.245, -320e-15, -160e-15),
              (0.5, 0.5, -0.47, 0.0, -320e-15, 0.0),
-             (0.75, 0.75, -0.70, 0.0, -480e-15, 0.0)]
+             (0.75, 0.75, -0.70, 0.0, -480e-15, 0.0),
+             (0.9, 0.9, -0.70, 0.0, -480e-15, 0.0)]
     loads = blockruns.thermometer_loads(paths, ARRAY, TYP_BINARY)
     loaded = converter(TYP_BINARY, thermometer_load=loads)
     positive = np.arange(0.37, 127, 0.5)
@@ -205,7 +206,8 @@ def test_each_side_keeps_its_own_load_at_k0():
     paths = [(0.004, 0.004, -0.23, -0.24, -160e-15, -160e-15),
              (0.25, 0.25, -0.48, -0.245, -320e-15, -160e-15),
              (0.5, 0.5, -0.47, 0.0, -320e-15, 0.0),
-             (0.75, 0.75, -0.70, 0.0, -480e-15, 0.0)]
+             (0.75, 0.75, -0.70, 0.0, -480e-15, 0.0),
+             (0.9, 0.9, -0.70, 0.0, -480e-15, 0.0)]
     loads = blockruns.thermometer_loads(paths, ARRAY, TYP_BINARY)
     assert loads[0, 3] * 1e15 == pytest.approx((160e-15 / 0.23 - ARRAY) * 1e15)
     assert loads[1, 3] * 1e15 == pytest.approx((160e-15 / 0.24 - ARRAY) * 1e15)
@@ -258,6 +260,7 @@ def test_thermometer_step_with_coupled_top_plates():
     for k, (charge_p, charge_n) in charges.items():
         step_p, step_n = coupled_steps(charge_p, charge_n, total, coupling)
         paths.append((0.25 * k, 0.25 * k, step_p, step_n, charge_p, charge_n))
+    paths.append((0.9,) + paths[-1][1:])
     # the binary fit sees the differential load, Cp + 2 Cx
     binary = parasitic + 2 * coupling
     loads = blockruns.thermometer_loads(paths, ARRAY, binary)
@@ -343,7 +346,7 @@ def d1_parameters(change_sigma_mv):
     return SimpleNamespace(
         side=side, vref=1.0,
         trips=SimpleNamespace(fine=fine, fine_cm=np.array([-0.02, 0.14, 0.30])),
-        top_load=SimpleNamespace(sampling_gain=1.0, thermometer=None),
+        top_load=SimpleNamespace(sampling_gain=1.0, thermometer=None, thermometer_slope=None, thermometer_input=None),
         coarse=SimpleNamespace(tap_trip=np.zeros(6)),
         coarse_trip_draws=9.1e-3 * np.random.default_rng(3).standard_normal(24))
 

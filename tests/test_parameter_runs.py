@@ -79,20 +79,21 @@ VDD = 1.2
 
 
 PATHS_START = 70e-9
-PATH_SWITCH = {1: 80e-9, 2: 100e-9, 3: 120e-9}     # half a cycle ahead of a fine clock edge
-PATH_INPUT = {1: 0.25, 2: 0.5, 3: 0.75}
-PATH_GROUPS = {1: (("b_t1", "b_t2"), ("b_t1",)), 2: (("b_t1", "b_t2"), ()), 3: (("b_t1", "b_t2", "b_t3"), ())}
+# switch instant (half a cycle ahead of a fine clock edge), k, input and the groups of each side
+PATHS = [(80e-9, 1, 0.25, ("b_t1", "b_t2"), ("b_t1",)),
+         (100e-9, 2, 0.5, ("b_t1", "b_t2"), ()),
+         (120e-9, 3, 0.75, ("b_t1", "b_t2", "b_t3"), ()),
+         (140e-9, 3, 0.9, ("b_t1", "b_t2", "b_t3"), ())]
 
 
 def add_paths(columns, top, time, paths):
-    """Thermometer paths k = 1..3 after PATHS_START, with the given load of each side (F)."""
-    for k, switch in PATH_SWITCH.items():
-        start = switch - 15e-9 if k > 1 else PATHS_START
-        inside = (time >= start) & (time < switch + 5e-9 if k < 3 else time >= start)
+    """Thermometer paths after PATHS_START, with the given load of each side (F) by path index."""
+    for index, (switch, k, x, groups_p, groups_n) in enumerate(PATHS):
+        start = switch - 15e-9 if index else PATHS_START
+        inside = (time >= start) & ((time < switch + 5e-9) if index < len(PATHS) - 1 else True)
         after = inside & (time >= switch)
-        x = PATH_INPUT[k]
-        for place, sign, switched, load in (("p", 1, PATH_GROUPS[k][0], paths.get(k, (0, 0))[0]),
-                                            ("n", -1, PATH_GROUPS[k][1], paths.get(k, (0, 0))[1])):
+        load_p, load_n = paths.get(index, (0.0, 0.0))
+        for place, sign, switched, load in (("p", 1, groups_p, load_p), ("n", -1, groups_n, load_n)):
             top[place][inside] = 0.5 + sign * x / 2
             for node in blockruns.DAC_NODES:
                 columns[f"{blockruns.TOP_COLUMNS[node]}_{place}"][inside] = 1.0
@@ -109,7 +110,7 @@ def bench_waves(parasitic_p, parasitic_n, coupling=0.0, gain=1.0, drop=None, pat
     coupling moves the other top plate by that share of a side's own step.
     """
     total = {"p": ARRAY + parasitic_p, "n": ARRAY + parasitic_n}
-    time = np.arange(0, 130e-9, 10e-12)
+    time = np.arange(0, 150e-9, 10e-12)
     edges = 12.5e-9 + 5e-9 * np.arange(len(blockruns.TOP_STEPS) + blockruns.TOP_PATH_EDGES)
     clock = np.zeros_like(time)
     for edge in edges:
@@ -177,10 +178,10 @@ def test_top_plate_run_with_a_missing_clock_edge_fails():
 
 @pytest.mark.parametrize("load", [30e-15, -4e-15])
 def test_thermometer_loads_of_known_paths(load):
-    known = {1: (load, load + 2e-15), 2: (load + 4e-15, 0.0), 3: (load + 6e-15, 0.0)}
+    known = {0: (load, load + 2e-15), 1: (load + 4e-15, 0.0), 2: (load + 6e-15, 0.0), 3: (load + 9e-15, 0.0)}
     waves = bench_waves(20e-15, 20e-15, paths=known)
     paths = blockruns.thermometer_paths(waves, VDD, GROUPS, DUMMY)
-    np.testing.assert_allclose(paths[1:, 0], [0.25, 0.5, 0.75])
+    np.testing.assert_allclose(paths[1:, 0], [0.25, 0.5, 0.75, 0.9])
     loads = blockruns.thermometer_loads(paths, ARRAY, 20e-15)
     # k = 0 switches T1 on both sides of the first steps, whose load is 20 fF
     np.testing.assert_allclose(loads[:, 3], [20e-15, 20e-15], atol=1e-19)
@@ -190,10 +191,15 @@ def test_thermometer_loads_of_known_paths(load):
     np.testing.assert_allclose(loads[1, 2::-1], loads[0, 4:], atol=1e-19)
     np.testing.assert_allclose(loads[0, 2], loads[1, 4], atol=1e-19)
     assert loads[1, 5] == loads[0, 1] == 20e-15
+    # within k = 3 the load moves by 3 fF over 0.15 V of input
+    slopes, inputs = blockruns.thermometer_slopes(paths, ARRAY)
+    assert slopes[0, 6] == pytest.approx(3e-15 / 0.15, rel=1e-6) and slopes[1, 0] == slopes[0, 6]
+    assert inputs[6] == inputs[0] == pytest.approx(0.75)
+    assert np.count_nonzero(slopes) == 2
 
 
 def test_garbled_thermometer_paths_fail():
-    waves = bench_waves(20e-15, 20e-15, paths={1: (0.0, 0.0), 2: (0.0, 0.0), 3: (0.0, 0.0)})
+    waves = bench_waves(20e-15, 20e-15, paths={})
     paths = blockruns.thermometer_paths(waves, VDD, GROUPS, DUMMY)
     paths[2, 2] = np.nan
     with pytest.raises(blockruns.RunError):

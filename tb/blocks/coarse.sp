@@ -167,7 +167,7 @@ RSRCN srcn vinn 50
 * 75 ps ahead of smp, within the 100 ps that the controller may leave
 VCLK  clksrc  0 PULSE(0 {vdd} 0 100p 100p 14.9n {tconv})
 VSMPE smpesrc 0 PULSE(0 {vdd} 0.1n 100p 100p 14.9n {tconv})
-VHOLD holdsrc 0 PULSE(0 {vdd} 15.25n 100p 100p 34.5n {tconv})
+VHOLD holdsrc 0 PULSE(0 {vdd} 15.42n 100p 100p 34.3n {tconv})
 VCMP  cmpsrc  0 PULSE(0 {vdd} 17.45n 100p 100p 2.4n {tconv})
 RSMPE smpesrc smpe 50
 RCLK  clksrc  clk  50

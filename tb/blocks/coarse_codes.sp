@@ -50,11 +50,12 @@ XCDACN vinn 0 cap_cmim w=21u l=21u
 * --------------------------------------------------------------------------
 * Phases
 * --------------------------------------------------------------------------
-* smpe falls at 15 ns, smp 100 ps later, hold rises 150 ps after smp,
+* smpe falls at 15 ns, smp 100 ps later, hold rises 320 ps after smp as in
+* the converter,
 * comparators evaluate from 17.5 ns to 20 ns
 VSMPE smpesrc 0 PULSE(0 {vdd} 0 100p 100p 14.9n {tconv})
 VSMP  smpsrc  0 PULSE(0 {vdd} 0.1n 100p 100p 14.9n {tconv})
-VHOLD holdsrc 0 PULSE(0 {vdd} 15.25n 100p 100p 34.5n {tconv})
+VHOLD holdsrc 0 PULSE(0 {vdd} 15.42n 100p 100p 34.3n {tconv})
 VCMP  cmpsrc  0 PULSE(0 {vdd} 17.45n 100p 100p 2.4n {tconv})
 RSMPE smpesrc smpe 50
 RSMP  smpsrc  smp  50

@@ -77,7 +77,7 @@ Xsmp_pre  smp_mid  smp_c    vdd 0 sg13g2_buf_4
 Xsmp_buf  smp      smp_mid  vdd 0 sg13g2_buf_8
 Cw_smpe   smpe     0 10f
 Cw_smp    smp      0 15f
-Xhold_dly hold_mid hold_c   vdd 0 sg13g2_dlygate4sd1_1
+Xhold_dly hold_mid hold_c   vdd 0 sg13g2_dlygate4sd3_1
 Xhold_buf hold     hold_mid vdd 0 sg13g2_buf_4
 Cw_hold   hold     0 10f
 

@@ -28,14 +28,16 @@ Xdecap_vdd vdd   0     decap_vdd
 * Input, 0.5 V common mode behind 50 ohm
 * --------------------------------------------------------------------------
 * Each thermometer path tracks its own input: 4 mV for k = 0, then 0.25,
-* 0.5 and 0.75 V for k = 1, 2 and 3, each from two cycles ahead of its hold.
+* 0.5 and 0.75 V for k = 1, 2 and 3, and 0.9 V for k = 3 again, each from two
+* cycles ahead of its hold.
 .param tk1 = {19*tcyc + tedge}
 .param tk2 = {23*tcyc + tedge}
 .param tk3 = {27*tcyc + tedge}
+.param tk4 = {31*tcyc + tedge}
 Vinp srcp 0 PWL(0 {0.5 + vdiff/2} {tk1} {0.5 + vdiff/2} {tk1 + 50p} 0.625 {tk2} 0.625 {tk2 + 50p} 0.75
-+               {tk3} 0.75 {tk3 + 50p} 0.875)
++               {tk3} 0.75 {tk3 + 50p} 0.875 {tk4} 0.875 {tk4 + 50p} 0.95)
 Vinn srcn 0 PWL(0 {0.5 - vdiff/2} {tk1} {0.5 - vdiff/2} {tk1 + 50p} 0.375 {tk2} 0.375 {tk2 + 50p} 0.25
-+               {tk3} 0.25 {tk3 + 50p} 0.125)
++               {tk3} 0.25 {tk3 + 50p} 0.125 {tk4} 0.125 {tk4 + 50p} 0.05)
 Rinp srcp vinp 50
 Rinn srcn vinn 50
 
@@ -59,26 +61,31 @@ Cw_fine    fine_clk 0 5f
 * point leaves undefined. The input is then tracked again and held at 35 ns
 * (c1). T1 switches on both sides at 40 ns (c2), then the binary groups one
 * side a cycle, P before N, from 45 ns to 90 ns. The DAC is then reset, and
-* the paths k = 1, 2 and 3 each track for two cycles, hold, and switch their
+* the paths k = 1, 2, 3 and 3 again each track for two cycles, hold, and switch their
 * thermometer groups at once one cycle later, as the controller does.
 .param ts1 = {tk1 + 3*tcyc}
 .param ts2 = {tk2 + 3*tcyc}
 .param ts3 = {tk3 + 3*tcyc}
+.param ts4 = {tk4 + 3*tcyc}
 Vsmp_c  smp_src 0 PWL(0 {vdd} {1*tcyc + tedge} {vdd} {1*tcyc + tedge + 50p} 0
 +                     {4*tcyc + tedge} 0 {4*tcyc + tedge + 50p} {vdd}
 +                     {7*tcyc + tedge} {vdd} {7*tcyc + tedge + 50p} 0
 +                     {tk1} 0 {tk1 + 50p} {vdd} {tk1 + 2*tcyc} {vdd} {tk1 + 2*tcyc + 50p} 0
 +                     {tk2} 0 {tk2 + 50p} {vdd} {tk2 + 2*tcyc} {vdd} {tk2 + 2*tcyc + 50p} 0
-+                     {tk3} 0 {tk3 + 50p} {vdd} {tk3 + 2*tcyc} {vdd} {tk3 + 2*tcyc + 50p} 0)
++                     {tk3} 0 {tk3 + 50p} {vdd} {tk3 + 2*tcyc} {vdd} {tk3 + 2*tcyc + 50p} 0
++                     {tk4} 0 {tk4 + 50p} {vdd} {tk4 + 2*tcyc} {vdd} {tk4 + 2*tcyc + 50p} 0)
 Vfine_en en_src 0 PWL(0 0 {8*tcyc + tedge} 0 {8*tcyc + tedge + 50p} {vdd})
 Vt1p    t1p_src 0 PWL(0 0 {8*tcyc + tedge} 0 {8*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0
 +                     {ts1} 0 {ts1 + 50p} {vdd} {tk2} {vdd} {tk2 + 50p} 0
 +                     {ts2} 0 {ts2 + 50p} {vdd} {tk3} {vdd} {tk3 + 50p} 0
-+                     {ts3} 0 {ts3 + 50p} {vdd})
++                     {ts3} 0 {ts3 + 50p} {vdd} {tk4} {vdd} {tk4 + 50p} 0
++                     {ts4} 0 {ts4 + 50p} {vdd})
 Vt2p    t2p_src 0 PWL(0 0 {ts1} 0 {ts1 + 50p} {vdd} {tk2} {vdd} {tk2 + 50p} 0
 +                     {ts2} 0 {ts2 + 50p} {vdd} {tk3} {vdd} {tk3 + 50p} 0
-+                     {ts3} 0 {ts3 + 50p} {vdd})
-Vt3p    t3p_src 0 PWL(0 0 {ts3} 0 {ts3 + 50p} {vdd})
++                     {ts3} 0 {ts3 + 50p} {vdd} {tk4} {vdd} {tk4 + 50p} 0
++                     {ts4} 0 {ts4 + 50p} {vdd})
+Vt3p    t3p_src 0 PWL(0 0 {ts3} 0 {ts3 + 50p} {vdd} {tk4} {vdd} {tk4 + 50p} 0
++                     {ts4} 0 {ts4 + 50p} {vdd})
 Vt1n    t1n_src 0 PWL(0 0 {8*tcyc + tedge} 0 {8*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0
 +                     {ts1} 0 {ts1 + 50p} {vdd} {tk2} {vdd} {tk2 + 50p} 0)
 Vb16p   b16p_src 0 PWL(0 0 {9*tcyc + tedge} 0 {9*tcyc + tedge + 50p} {vdd} {tk1} {vdd} {tk1 + 50p} 0)
@@ -162,7 +169,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vinp vinn topp topn fine_clk vrefp bt1_p bt2_p bt3_p b16_p b8_p b4_p b2_p b1_p bt1_n bt2_n bt3_n b16_n b8_n b4_n b2_n b1_n
-tran 10p 155n 0 20p
+tran 10p 175n 0 20p
 wrdata top_load.txt vinp vinn topp topn fine_clk vrefp bt1_p bt2_p bt3_p b16_p b8_p b4_p b2_p b1_p bt1_n bt2_n bt3_n b16_n b8_n b4_n b2_n b1_n
 .endc
 .end
