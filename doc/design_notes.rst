@@ -711,6 +711,32 @@ of the redundancy is spare. The estimate leaves out the latch devices and
 takes the pair at one bias point. The ±16 and ±48 LSB thresholds have more
 room, because the gain term there is about 12 and 24 mV.
 
+4.9 Coarse input switches in the DAC sample
+-------------------------------------------
+
+The model's agreement with the transistors pointed at the sampling. In the
+typical sine the DAC's held value, read from the saved top plates, followed
+0.979 x + 0.0102 x^3 (0.18 LSB rms off a straight line), while the bootstrap
+and top-plate block runs, which leave the coarse flash out, gave 0.989 x.
+The coarse input switches are CMOS gates on vinp and vinn, and they opened on
+the same smp edge as the bootstrapped switches. Their channel charge follows
+the input, and it reached vinp while the slower bootstrapped switches were
+still closing, so the DAC sampled part of it. A copy of
+``tb/blocks/coarse_errors.sp`` that also saves smp, the sources and the top
+plates gave held/x of 0.977, 0.979 and 0.983 at 0.056, 0.369 and -0.621 V
+(typ).
+
+The input switches now open one delay cell after smp (sg13g2_dlygate4sd1_1
+inside coarse_th), and hold waits the long delay cell (sg13g2_dlygate4sd3_1)
+so that the taps still close after the inputs open, 326 ps after smp at typ
+against 80 ps before. The coarse sample is still set by smpe. In the same
+copy held/x became 0.990 and 0.990 at 0.369 and -0.621 V, and in the typical
+sine (``signoff sim signoff/sopsar.toml sine --corner typ``, 8bbac1b) the
+held values follow 0.9887 x within 0.017 LSB rms. The sixteen codes did not
+change. tb/blocks/coarse.sp and tb/blocks/coarse_codes.sp drive hold 320 ps
+after smp to match; coarse_decisions stayed at 0 wrong decisions at every
+corner.
+
 5. Converter benches
 ====================
 
@@ -1294,25 +1320,36 @@ locked slow corner.
 -------------
 
 The model (``sopsar/model.py``) converts a differential input x exactly as
-the controller does. A unit switched on one side moves the differential
-top-plate voltage by Vref C / (Ctot + Cp), so every step carries the top-plate
-gain g = Ctot / (Ctot + Cp). The six coarse decisions are x > T_i + o_i, with
-T_i at -80, -48, -16, 16, 48 and 80 LSB and o_i the comparator's offset
-referred to the input. k = popcount(th) - 3, the P side switches max(k, 0) + e
-thermometer groups and the N side max(-k, 0) + e, with e = 1 for -1 <= k <= 1.
-Six fine decisions follow on the residue plus the fine offset and a fresh
-noise draw, and each one switches the next binary group (16 to 1 units) down
-on the higher side. The code is 96 + 32k + F, clamped to 0..255.
+the controller does, and every comparator error in it is a trip point: a
+comparator says "higher" when its input lies above its threshold plus its
+trip point. The six coarse decisions are x > T_i + t_i, with T_i at -80, -48,
+-16, 16, 48 and 80 LSB of the reference and t_i the trip point at the
+converter input (StrongARM trip over the attenuation, plus the tap error).
+k = popcount(th) - 3, the P side switches max(k, 0) + e thermometer groups
+and the N side max(-k, 0) + e, with e = 1 for -1 <= k <= 1.
+
+Each top plate is followed on its own. Both hold 0.5 V + g_h x / 2 and
+0.5 V - g_h x / 2 after sampling, with g_h the held gain of the sampling
+switches, and a group C switched down on a side moves that side by
+Vref C / (Ctot + Cp). The top-plate load Cp is not linear, so the
+thermometer step, which moves a plate by up to 0.74 V, takes its own load
+for each k (and, within k = +-3, a load that follows the size of x), while the binary
+steps take the load fitted to them. Six fine decisions follow, each on
+V_p - V_n against the fine comparator's trip point at that decision's common
+mode (V_p + V_n) / 2, interpolated between the trip points measured at
+-0.02, 0.14 and 0.30 V, plus a fresh noise draw. Each switches the next
+binary group (16 to 1 units) down on the higher side. The code is
+96 + 32k + F. The differential top-plate voltage at the sixth decision is
+the residue r, and code - b1 + 1 + r / step is where the held input lies in
+code space, whatever the last bit said.
 
 kT/C noise is drawn once a conversion with a differential sigma of
-sqrt(2 kT / Cs), where Cs is one side's array and top-plate parasitic. The
+sqrt(2 kT / Cs), where Cs is one side's array and top-plate load. The
 bootstrap's peak track error is drawn with the sample as if it were an rms
 error, and the DAC's worst residue 1.2 ns after a switch edge likewise at
-every fine decision after the first, which overstates both. A
-mismatch draw gives every unit its own Gaussian error. StrongARM noise is not
-modelled. Its estimate of section 4.8 (0.18 to 0.29 mV rms at the comparator
-input) is a small part of the coarse budget, and the redundancy takes coarse
-errors up to 125 mV.
+every fine decision, which overstates both. StrongARM noise and the coarse
+sample error are drawn at every coarse decision, the latter also as an rms
+error. A mismatch draw gives every unit its own Gaussian error.
 
 DNL is taken from the hits of a ramp of 1/64 LSB steps over codes 1 to 254,
 and INL is its running sum, which is the endpoint fit. ENOB comes from a
@@ -1326,7 +1363,8 @@ dummy, built from the same units.
 ---------------------
 
 The model bench (``python3 -m sopsar.model_bench``) takes every parameter at
-its own corner, from the sources in the following table.
+its own corner, from the sources in the following table. Every deck is run by
+the bench itself, on the corner's header and netlist.
 
 =======================  ==========================================================
 parameter                source
@@ -1335,91 +1373,113 @@ unit capacitance         cap_cmim area and perimeter terms of the kit's capacito
                          corner, on the unit size of the extracted array
 unit mismatch            the kit's ngspice cap_cmim mismatch model, 1 % um, which
                          is 0.556 % for 1.8 x 1.8 um
-groups and Cp            cdac as extracted, wiring from top to a bottom net counted
-                         in that group, wiring to vrefp and substrate as Cp
-fine comparator noise    ``tb/blocks/finecmp_noise.sp`` run by the bench, a .noise
-                         estimate weighted by the integration window
-comparator offsets       ``tb/blocks/model_offsets.sp`` run by the bench with MOS
-                         mismatch, six StrongARMs and four fine comparators on
-                         -15..15 mV ramps
-coarse attenuation       coarse_th capacitors from the netlist and the StrongARM's
-                         input capacitance in reset from the same run
-track error              ``tb/blocks/bootstrap.sp`` run by the bench
-DAC residue              ``tb/blocks/cdac_drv.sp`` run by the bench on the
-                         extracted array and drivers
+groups                   cdac as extracted, wiring from top to a bottom net counted
+                         in that group
+top-plate load, held     ``tb/blocks/top_load.sp``: both extracted sides with
+gain                     their drivers, both bootstraps and the fine comparator,
+                         clocked as in the converter. T1 on both sides and then
+                         every binary group one side a cycle give the binary load
+                         (a least-squares fit of the differential steps); the
+                         thermometer paths k = 0, 1, 2 and 3 (and k = 3 again at
+                         0.9 V) give one load each, from the differential step
+                         where one side switches alone
+coarse attenuation,      ``tb/blocks/coarse_errors.sp``: ladder, coarse_th, six
+tap and sample errors    StrongARMs, bootstraps and the DAC at the controller's
+                         timing, three ramps at the sine's slopes
+StrongARM noise          ``tb/blocks/strongarm_noise.sp``, a .noise estimate
+comparator trip points   ``tb/blocks/trips_strongarm.sp`` (24 StrongARMs) and
+                         ``tb/blocks/trips_finecmp.sp`` (20 fine comparators at
+                         0.30, 0.14 and -0.02 V on the same instances), with MOS
+                         mismatch. A bench-side search halves its step at every
+                         decision, ten decisions over +-25.5 mV to 25 uV
+fine comparator noise    ``tb/blocks/finecmp_noise.sp``, a .noise estimate
+                         weighted by the integration window
+track error              ``tb/blocks/bootstrap.sp``
+DAC residue              ``tb/blocks/cdac_drv.sp`` on the extracted array and
+                         drivers
 =======================  ==========================================================
 
-Note that the extraction is made once, so the wiring and Cp (14.7 fF a side)
-do not follow the capacitor corner while the units do.
+On all 24 StrongARM and 60 fine trip points at typ, the search agreed with a
+staircase of 0.1 mV a clock within 0.05 mV (a one-off check, not in CI). The twenty fine
+comparators draw their offsets from the kit's mismatch model once per corner
+and seed; their mean and covariance over the three common modes give the
+yield's draws (section 8.6).
 
 8.3 Results
 -----------
 
 The following table gives the model's figures at each corner from the
-sign-off run recorded in the README (``.ci/run`` in a clean clone of commit
-28da3e1), with the extracted array. Every run took 127 to 140 s on one
-core.
+sign-off run recorded in the README, with the extracted array.
 
-===========================  ========  ========  ========  ============
-figure                       typ       slow      fast      limit
-===========================  ========  ========  ========  ============
-enob_bits                    7.69      7.75      7.67      7.3
-dnl_p95_lsb, 500 draws       0.219     0.204     0.233     0.5
-inl_p95_lsb                  0.196     0.189     0.207
-binary_dnl_p95_lsb           0.174     0.174     0.174
-unit_cap_ff                  5.148     5.634     4.662
-top_gain                     0.979     0.981     0.977
-ktc_noise_uv                 108       91        123
-fine_noise_mv (.noise)       0.91      0.63      1.12
-track_error_lsb              0.0056    0.0059    0.0120
-dac_residue_lsb              0.024     0.038     0.019
-coarse_attenuation           0.313     0.325     0.299
-coarse_offset_sigma_mv       9.1       9.3       9.1
-fine_offset_sigma_mv         6.0       4.6       9.0
-===========================  ========  ========  ========  ============
+RESULTS_TABLE
 
-The offset sigmas rest on six and four draws. The fine comparator's are above
-its 3.5 mV budget at every corner, but four draws are too few to settle it, so
-it is on the pending list.
+The fine comparator's trip-point sigma over twenty draws is close to its
+3.5 mV budget at typ and slow and above it at fast, where the change over the
+common-mode walk also grows (sigma 1.0 mV, at most 2.2 mV), and one draw bends
+by 0.62 mV between the ends and the middle against the 0.5 mV of the
+``fine_trip_bend`` row. The model interpolates through all three points, so
+the bend is in its yield figures; the row is on the pending list.
 
 The segmented array's DNL is above that of the binary DAC because of the
 drawn wiring. Every group carries about 6 % of extra top-plate wiring
 capacitance, which the thermometer groups and the binary groups do not share
 in exact proportion, so the nominal extracted array already has -0.139 LSB
 of DNL at codes 111 and 144 (the +-16 LSB thresholds) and -0.123 LSB at 46
-and 209. The units alone, without the wiring, give 0.118 LSB at the 95th
-percentile against the binary DAC's 0.174 LSB (``units_dnl_p95_lsb`` at typ).
-
-With every coarse offset at 4 sigma of the corner's draws (all one way, the
-other way and alternating) and the fine offset at 4 sigma, the model's ramp
-showed no missing code and a peak INL of 0.114 LSB at typ.
+and 209.
 
 8.4 Agreement with the transistors
 ----------------------------------
 
-The sine post (``sopsar/post_sine.py``) prints the agreement from its own
-run. It reads the kit's capacitor corner from the run's deck and the extracted
-array from the run's netlist, builds the nominal model of that array, feeds it
-the run's sixteen inputs at the aperture fitted to the run's own codes, and
-prints the largest code difference as ``code_diff_lsb``. No other bench's
-folder is read, and the figure comes from the same transient as the code
-error. The mismatch samples print it too, but the row judges only the nominal
-run of each corner. ``tests/test_post.py`` gives its known answers: an ideal
-array reproduces the ideal codes, a code moved by 3 or -2 at the sine's crest
-gives 3 or 2, and a run without its deck, its netlist or the reference span
-fails.
+The sine post (``sopsar/post_sine.py``) builds the nominal model of its own
+run: the kit's capacitor corner from the run's deck, the extracted array from
+the run's netlist, and the top-plate load and held gain from a run of
+``tb/blocks/top_load.sp`` that it makes at the run's corner (its header is the
+run deck's model lines). It reads the differential top plate at the sixth fine decision of every
+conversion, which places each held input in code space (section 8.7), fits
+the aperture to these held inputs, and feeds the model the run's sixteen
+inputs at that aperture. It prints the largest code difference
+(``code_diff_lsb``), the number of codes that differ (``code_diff_count``)
+and the largest distance between the model's held inputs and the run's
+(``held_diff_lsb``). Mismatch samples leave the model out, because no row
+judges it there. The following table gives the attempts at the count, on the
+typical, slow and fast sines.
 
-An earlier agreement bench ran ``tb/sine.sp`` a second time, or took the sine
-bench's codes from signoff's run folder when it judged that run identical. It
-was removed, because benches share no results and the second run cost a
-whole sine transient.
+==========================================================  =====  =====  =====
+model                                                       typ    slow   fast
+==========================================================  =====  =====  =====
+extracted array only                                        8      3      16
+one load from the binary steps, held gain                   10     13     6
+load for each thermometer path                              4      5      0
+one-sided paths from the differential step                  4      7      0
+the same, coarse input switches opened later (section 4.9)  4      0      2
+the same, model fed at the aperture of the held inputs      3      0      0
+==========================================================  =====  =====  =====
 
-In the sign-off run of c7c2313, on the fine comparator of section 3.9.2 and
-the extracted array, the difference was 1 LSB at every corner, with 8 (typ),
-3 (slow) and all 16 (fast) of the codes one apart. The shortened PMOS pair of
-section 3.9.3 moved two fast codes and the difference to 2 LSB. The transistor codes still lie further from mid-scale than the
-model's, which leaves out the top-plate load of the fine comparator and the
-bootstrap switches. The row therefore holds with no margin.
+The first three rows were taken on the sign-off sine runs of c7c2313, the
+fourth on runs of this change before the fix of section 4.9, and the last two
+on runs of 8bbac1b (``signoff sim signoff/sopsar.toml sine --corner C
+--samples 0``), whose posts were rerun on the final post.
+
+The runs show where the model stood. The transistor's held value, read 1 ns
+after sampling from the saved top plates, followed 0.979 x + 0.0102 x^3 at
+typ (0.18 LSB rms away from a straight line), while the top-plate and
+bootstrap block runs gave 0.989 x. That difference came from the coarse input
+switches (section 4.9). With them opened later, the held values follow
+0.9887 x within 0.017 LSB rms, and given the transistor's own held value the
+model's thermometer step lies within 0.04 LSB of the run's for k within +-2
+and within 0.12 LSB at k = +-3. The code fit's aperture was still 30 to
+50 ps off the held inputs', which moved the model's inputs by up to 0.2 LSB
+on the steep samples, so the model now takes the aperture of the held inputs.
+Its held inputs then lie within 0.071, 0.046 and 0.084 LSB of the run's
+(``held_diff_lsb``, rms 0.05, 0.03 and 0.05 LSB). The three typical codes
+that still differ belong to inputs held within 0.09 LSB of a transition, and
+two of them lie on the other side of it than their own code, so there the
+comparator's last decision and the residue disagree by less than 0.1 LSB.
+The count stays on the pending list, and ``model_held_agreement`` (at most
+0.25 LSB) holds the held-input figure.
+
+An earlier agreement bench took the sine bench's codes from signoff's run
+folder. It was removed, because benches share no results.
 
 8.5 Planted fault
 -----------------
@@ -1430,3 +1490,51 @@ generator and the layout script. On a patched copy at typ the model bench read
 missed) and enob_bits = 7.12. In the sign-off run of commit 28da3e1 the
 fault gave 0.775 to 0.823 LSB over the three corners and was caught. LVS of
 a patched copy against its patched netlist was not run.
+
+8.6 Yield
+---------
+
+The model bench converts the specification's 16-point sine (8.75 MHz,
+-1 dBFS, 20 MS/s, the sine bench's phase) and a ramp of 1/64 LSB steps for
+each of 500 draws. Every draw takes its own units, six StrongARM trip points
+from the mean and sigma of the measured draws, a fine trip point at each
+common mode from the measured draws' mean and covariance, and fresh noise on
+every conversion and decision. A draw counts as good when its peak code error
+after the endpoint fit (at the known aperture of zero) is at most 1.5 LSB and
+its ramp hits every code. ``model_dnl`` stays the DNL of the extracted
+capacitors alone; ``dnl_all_p95_lsb`` is the whole converter's. The figures
+are in the table of section 8.3, and the rows ``model_yield`` (at least 0.99)
+and ``model_dnl_whole`` (at most 0.5 LSB) hold them at every corner.
+
+What the coarse-fine redundancy absorbs, and what it does not, follows from
+the equations. A coarse trip point within the redundancy changes no code,
+because the fine SAR resolves +-32 g LSB around a residue of +-16 LSB; the
+top-plate and held gains make a code about 1.04 input LSB wide, so at the
+outer thresholds the margin is 12.9 LSB rather than 16 (design review,
+section 5). A constant fine trip point moves every code alike, which is an
+offset of the whole converter. A fine trip point that changes with the common
+mode of the decision is not absorbed: the six binary decisions have no
+redundancy, so a change between the first and the last decision sets its own
+DNL, about 0.38 LSB at codes 127 and 128 for 1 LSB of change over the walk
+(``tests/test_model_review.py``).
+
+8.7 Residue error
+-----------------
+
+The sine posts read the differential top plate at the start of the sixth fine
+clock edge of every conversion, take code - b1 + 1 + r / step as the held
+input in code space, and fit a straight line over the sine to these sixteen
+values, with the aperture that fits them best. ``residue_err_lsb`` is the
+largest distance from that line, and ``model_residue_err_lsb`` the same for
+the nominal model at the run's inputs. Unlike the code error it shows how far
+each held input lies from where it should be, so it shows the margin that the
+integer code error cannot. The endpoint line of the integer codes can move by
+tenths of an LSB, which is why the line is fitted to the fractional codes.
+
+8.8 Run time
+------------
+
+The model bench's runs took the CPU times of the following table in the
+sign-off run recorded in the README.
+
+CPU_TABLE

@@ -287,14 +287,28 @@ and where each stands.
        fine decisions, so it cannot show a threshold that moves with the
        common mode.
      - High
-     - Offsets at the common mode of each fine step.
-     - Pending: ``model_fine_offset_walk``.
+     - Trip points of the same twenty instances at 0.30, 0.14 and -0.02 V;
+       each decision takes the trip point at the common mode that the
+       switched groups leave, and the 4-sigma ramps take the change at
+       4 sigma in both signs (design notes, 8.1 and 8.6).
+     - ``tests/test_model.py`` (the last decision's trip point at +-1 and
+       +-0.5 LSB gives its DNL pattern); ``fine_trip_bend``,
+       ``offset_missing_codes``, ``offset_inl``, ``model_yield`` and
+       ``model_dnl_whole``. Pending: ``fine_trip_bend`` at fast.
    * - D3
      - The model's top-plate load, coarse attenuation and coarse thresholds
        are computed or typed instead of simulated.
      - High
-     - Parameters from block runs at the corner.
-     - Pending: ``model_parameters``.
+     - Top-plate load and held gain from a run of both sides with the
+       bootstraps and the fine comparator, one load per thermometer path;
+       attenuation, tap and sample errors from a coarse run at the
+       controller's timing; StrongARM noise from its estimate; twenty or
+       more draws of each comparator (design notes, 8.2). The agreement runs
+       found the coarse input switches in the DAC sample (design notes,
+       4.9).
+     - ``model_agreement_count`` and ``model_agreement`` on the sine bench;
+       ``tests/test_parameter_runs.py`` and ``tests/test_trips.py``.
+       Pending: ``model_agreement_count`` (4 of 16 at typ).
    * - D4
      - The agreement bench read the sine bench's run folder.
      - High
@@ -329,5 +343,94 @@ and where each stands.
    * - D9
      - Datasheet tables do not render, and some statements do not hold.
      - Medium
-     - A parse test of every document and statements restated from runs.
-     - Pending: ``doc_tables``.
+     - A parse test of every document, and the statements on the
+       redundancy, the first sample and the 28 MS/s figure restated from
+       runs.
+     - ``tests/test_docs.py``. Pending: ``ctrl_delay_row``.
+
+5. Review of the model at yield
+===============================
+
+The changed model, its parameter functions and the sine post were read
+against the specification, the plan's arithmetic and timing and findings D1
+to D4 and D9, and broken with hand-built cases in
+``tests/test_model_review.py``. The conversion held up: the common mode of
+each decision, a walking fine trip point of each sign, coarse trip points
+just inside and just outside the redundancy at every threshold, the mirror of
+negative k and the sign conventions give the hand-calculated codes. The
+following table gives what the cases found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - Where one side switches alone (k = +-2, +-3) the load was taken from
+       that side's step, while the comparator drags the other plate along
+       (0.8 mV at typ). With 5 fF between the plates a linear 24 fF load
+       read as 29 fF, and the step came out 0.48 LSB off at k = 2.
+     - High
+     - The load of a one-sided path is taken from the differential step.
+     - ``test_thermometer_step_with_coupled_top_plates``.
+   * - M2
+     - The top-plate and held gains make a code 1.04 input LSB wide, so an
+       outer threshold that moves outward clips the fine code after 12.9 LSB
+       (13.9 and 14.9 at +-48 and +-16) rather than 16.
+     - Medium
+     - None in the circuit. The model's yield and 4-sigma ramps include it,
+       and the plan's coarse budget does not.
+     - ``test_top_plate_gain_takes_redundancy_at_the_outer_thresholds``.
+       Pending: ``redundancy_gain``.
+   * - M3
+     - The coarse thresholds were placed on a 1 V reference whatever the
+       reference, so at 0.9 V 8.9 LSB of the 16 would be lost.
+     - Low
+     - Thresholds in LSB of the converter's reference.
+     - ``test_coarse_thresholds_follow_the_reference``.
+   * - M4
+     - At k = 0 the P side's load was overwritten by its mirror, so sides
+       of 0.23 and 0.24 V steps both read the N side's load.
+     - Low
+     - k = 0 keeps each side's own load.
+     - ``test_each_side_keeps_its_own_load_at_k0``.
+   * - M5
+     - The first fine decision, which follows the thermometer step, never
+       drew the settling error.
+     - Low
+     - Every fine decision draws it.
+     - ``test_first_fine_decision_sees_the_thermometer_settling``.
+   * - M6
+     - ``tb/blocks/cdac_drv.sp`` gives the residue in half-LSB units, so the
+       model's settling error is twice the residue. It errs on the safe side.
+     - Low
+     - Not changed, because the residue row of ``signoff/cdac.toml`` holds
+       its limit in the same unit.
+     - ``test_residue_deck_lsb_matches_the_model`` (listed miss). Pending:
+       ``residue_deck_lsb``.
+   * - M7
+     - The yield draws fine trip points from the covariance of twenty
+       instances as if it were exact; a sigma from twenty draws lies below
+       0.8 of the true one in about 10 % of seeds.
+     - Low
+     - Not changed.
+     - ``test_sigma_from_twenty_samples_spreads_widely``. Pending:
+       ``yield_draw_count``.
+   * - M8
+     - The model held the input at 0.989 x while the typical sine held
+       0.979 x + 0.0102 x^3, so the model could not agree with the codes.
+     - High
+     - The coarse input switches open a delay cell after smp, and hold
+       waits the long delay cell (design notes, 4.9).
+     - ``sine`` at every corner (``residue_err_lsb`` and the held values
+       read from its top plates); ``coarse_decisions``.
+
+The review read ``sopsar/model.py`` and ``sopsar/model_bench.py`` in full,
+the parameter functions of ``sopsar/blockruns.py`` and ``sopsar/post_sine.py``
+that the table names, and the decks they run for units and signs. It did not
+read the controller, and it ran no simulation; M8 came from the agreement
+runs of design notes section 8.4.

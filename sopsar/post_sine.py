@@ -140,43 +140,41 @@ def last_decisions(waves, vdd, sampled, span):
     return np.array(instants)
 
 
-def line_errors(times, fractional, params):
-    """Fractional codes less a straight line through them, over the sine at its best aperture (LSB).
+def line_fit(times, fractional, params):
+    """Aperture and the fractional codes less a straight line through them (s, LSB).
 
     The line and the aperture are fitted to the fractional codes in least
     squares, because the endpoint line of the integer codes can move by
-    tenths of an LSB and would hide the margin that this figure shows.
+    tenths of an LSB and its aperture by tens of ps.
     """
     amplitude = params["amplitude"] / LSB_V
-    best = None
+    best, best_aperture = None, None
     for aperture in np.arange(0.0, codeerror.APERTURE_MAX_S + codeerror.APERTURE_STEP_S / 2, codeerror.APERTURE_STEP_S):
         inputs = codeerror.sine_inputs(times, amplitude, params["frequency"], params["phase"], aperture)
         design = np.stack([np.ones_like(inputs), inputs], axis=1)
         solution, *_ = np.linalg.lstsq(design, fractional, rcond=None)
         errors = fractional - design @ solution
         if best is None or np.sum(errors ** 2) < np.sum(best ** 2):
-            best = errors
-    return best
+            best, best_aperture = errors, aperture
+    return best_aperture, best
 
 
-def residue_errors(waves, params, sampled, codes, result, converter):
-    """Held input less a line fitted through it, run and model, LSB per conversion.
-
-    The held input is the code plus the top plate's residue at the last fine
-    decision, in fine steps of the model's array. The model is fed the run's
-    inputs at the aperture of the code fit.
-    """
+def held_inputs(waves, params, sampled, codes, converter):
+    """Where each conversion's held input lies in code space, from the last decision's residue."""
     span = int(params["cycles"]) * params["period"]
     instants = last_decisions(waves, params["vdd"], sampled, span)
     residue = sample(column(waves, "time"), column(waves, "top"), instants)
-    inputs = codeerror.sine_inputs(sampled, params["amplitude"], params["frequency"], params["phase"],
-                                   result.aperture_s)
     try:
-        held = model.fractional_codes(np.asarray(codes), residue, converter)
-        modelled = model.fractional_codes(*model.convert(inputs, converter, residue=True), converter)[0]
+        return model.fractional_codes(np.asarray(codes), residue, converter)
     except model.ModelInputError as error:
         raise BenchDataError(f"residue: {error}") from error
-    return line_errors(sampled, held, params), line_errors(sampled, modelled, params)
+
+
+def model_held_inputs(converter, params, sampled, aperture_s):
+    """The nominal model's codes and held inputs in code space, at the run's inputs."""
+    inputs = codeerror.sine_inputs(sampled, params["amplitude"], params["frequency"], params["phase"], aperture_s)
+    codes, residue = model.convert(inputs, converter, residue=True)
+    return codes[0], model.fractional_codes(codes, residue, converter)[0]
 
 
 def mismatch_sample(environ=None):
@@ -192,9 +190,14 @@ def figures(folder):
         # out of mismatch samples, because no row judges them there.
         predicted, errors = None, None
     else:
+        # The model is fed the run's inputs at the aperture of the held
+        # inputs, which sets it within a few ps where the code fit leaves tens.
         converter = model_converter(folder, reference_span())
-        predicted = model_codes(converter, params, sampled, result.aperture_s)
-        errors = residue_errors(waves, params, sampled, codes, result, converter)
+        held = held_inputs(waves, params, sampled, codes, converter)
+        aperture, held_errors = line_fit(sampled, held, params)
+        predicted, modelled = model_held_inputs(converter, params, sampled, aperture)
+        _, model_errors = line_fit(sampled, modelled, params)
+        errors = (held_errors, model_errors, modelled - held, aperture)
     vdd, period, cycles = params["vdd"], params["period"], int(params["cycles"])
     count = int(params["count"])
     start = sampled[0]
@@ -223,6 +226,8 @@ def figures(folder):
             "code_diff_count": int(np.count_nonzero(predicted != np.asarray(codes))),
             "residue_err_lsb": float(np.max(np.abs(errors[0]))),
             "model_residue_err_lsb": float(np.max(np.abs(errors[1]))),
+            "held_diff_lsb": float(np.max(np.abs(errors[2]))),
+            "held_aperture_ps": errors[3] * 1e12,
         })
     return values, codes, predicted, errors
 
@@ -234,7 +239,8 @@ def main(argv=None):
             return values, {"codes": codes}
         return values, {"codes": codes, "model codes": predicted,
                         "residue errors": [f"{error:+.3f}" for error in errors[0]],
-                        "model residue errors": [f"{error:+.3f}" for error in errors[1]]}
+                        "model residue errors": [f"{error:+.3f}" for error in errors[1]],
+                        "model less held inputs": [f"{error:+.3f}" for error in errors[2]]}
 
     return run_post("post_sine", sys.argv[1:] if argv is None else argv, listed)
 

@@ -275,11 +275,28 @@ def test_held_inputs_on_a_line_have_no_residue_error(tmp_path):
     write_bench(tmp_path, codes)
     _, positions = held_line(tmp_path, 40e-12)
     write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, positions))
-    values, _, _, (measured, modelled) = post_sine.figures(tmp_path)
+    values, _, _, (measured, modelled, _, _) = post_sine.figures(tmp_path)
     assert np.max(np.abs(measured)) < 1e-6
     assert values["residue_err_lsb"] < 1e-6
-    # an ideal model's held inputs lie on their own line as well
+    # an ideal model's held inputs lie on their own line as well, and at the
+    # aperture of the run's held inputs they are the run's
     assert values["model_residue_err_lsb"] < 1e-6
+    assert values["held_aperture_ps"] == pytest.approx(40, abs=0.5)
+    assert values["held_diff_lsb"] < 1e-3
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.2])
+def test_held_difference_of_a_shifted_run(tmp_path, shift):
+    # held inputs a constant shift away from the ideal ones leave the aperture
+    # alone and differ from the ideal model by that shift
+    codes = ideal_codes()
+    write_bench(tmp_path, codes)
+    _, positions = held_line(tmp_path, 40e-12)
+    write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, positions + shift))
+    values, _, _, (_, _, difference, aperture) = post_sine.figures(tmp_path)
+    assert aperture == pytest.approx(40e-12, abs=0.5e-12)
+    np.testing.assert_allclose(difference, -shift, atol=1e-3)
+    assert values["held_diff_lsb"] == pytest.approx(abs(shift), abs=1e-3)
 
 
 @pytest.mark.parametrize("error", [0.3, -0.45])
@@ -292,7 +309,7 @@ def test_residue_error_of_one_conversion(tmp_path, error):
     _, positions = held_line(tmp_path, 40e-12)
     positions[7] += error
     write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, positions))
-    values, _, _, (measured, _) = post_sine.figures(tmp_path)
+    values, _, _, (measured, _, _, _) = post_sine.figures(tmp_path)
     assert np.sign(measured[7]) == np.sign(error)
     assert 0.5 * abs(error) < abs(measured[7]) <= abs(error)
     assert np.argmax(np.abs(measured)) == 7
@@ -304,7 +321,7 @@ def test_residue_is_taken_whatever_the_last_bit(tmp_path):
     write_bench(tmp_path, codes)
     _, positions = held_line(tmp_path, 40e-12)
     write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, positions))
-    _, read, _, (measured, _) = post_sine.figures(tmp_path)
+    _, read, _, (measured, _, _, _) = post_sine.figures(tmp_path)
     assert {code & 1 for code in read} == {0, 1}
     assert np.max(np.abs(measured)) < 1e-6
 
