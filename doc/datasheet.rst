@@ -131,8 +131,9 @@ rising edge of the same conversion, eight clock periods later (40 ns at
 20 MS/s), and stays until the next valid pulse. The benches read d at the
 falling edge of valid.
 
-After rst_n rises the first conversion samples at the second rising clock
-edge. The bias filter is bypassed through the first two conversions, and the
+In the benches rst_n rises at 50 ns, together with a clock edge, and the
+first conversion samples at the clock edge of 60 ns (``tb/sine.sp`` at typ).
+The bias filter is bypassed through the first two conversions, and the
 benches count codes from the third conversion on.
 
 lp is taken at the c8 rising edge. The two conversions that follow a change
@@ -178,14 +179,22 @@ a run whose codes fit equally well over a range of delays (slow) reports the
 lower end.
 
 The model takes its parameters from block simulations that its bench runs at
-the same corner (Sopsar design notes, section 8). The fine comparator's offset
-sigma is above its 3.5 mV budget, at 4.20 to 4.32 mV in the model bench's
-four draws and 4.6 to 4.7 mV on the fine-loop bench (section 10). The
-coarse-fine redundancy absorbs the constant part of the fine offset, as the
-ramp with every offset at 4 sigma shows. A part that changes from one fine
-decision to the next is not absorbed. On the fine-loop bench that change is
-at most 0.33 mV over the common-mode range of the fine decisions, and the
-model does not yet include it.
+the same corner (Sopsar design notes, section 8): the top-plate load of both
+DAC sides with the bootstraps and the fine comparator, the coarse path at the
+controller's timing, and 24 StrongARM and 20 fine comparator trip points with
+mismatch, the latter at three common modes of the fine decisions. The yield
+converts the 16-point sine and a ramp for 500 draws of units, comparator trip
+points with their common-mode change, and noise.
+
+The coarse-fine redundancy absorbs a coarse trip-point error of up to about
+13 LSB at the outer thresholds and 15 LSB at the inner ones, and a constant
+fine trip point, which moves every code alike. It does not absorb a fine trip
+point that changes over the common-mode walk of the six fine decisions, which
+have no redundancy of their own; 1 LSB of such a change gives about 0.38 LSB
+of DNL at mid-scale. The whole-converter figures above include the change as
+measured.
+
+MODEL_NOTE
 
 7. Power
 ========

@@ -270,12 +270,19 @@ def held_line(folder, aperture):
     return sampled, 128 + codeerror.sine_inputs(sampled, AMPLITUDE / (2 / 256), FREQUENCY, PHASE, aperture)
 
 
-def test_held_inputs_on_a_line_have_no_residue_error(tmp_path):
+def held_run(folder, change=None):
+    """Figures of an ideal run whose held inputs lie on the line of a 40 ps aperture, changed as asked."""
     codes = ideal_codes()
-    write_bench(tmp_path, codes)
-    _, positions = held_line(tmp_path, 40e-12)
-    write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, positions))
-    values, _, _, (measured, modelled, _, _) = post_sine.figures(tmp_path)
+    write_bench(folder, codes)
+    _, positions = held_line(folder, 40e-12)
+    if change:
+        positions = change(positions)
+    write_bench(folder, codes, residues=residues_for(folder, codes, positions))
+    return post_sine.figures(folder)
+
+
+def test_held_inputs_on_a_line_have_no_residue_error(tmp_path):
+    values, _, _, (measured, modelled, _, _) = held_run(tmp_path)
     assert np.max(np.abs(measured)) < 1e-6
     assert values["residue_err_lsb"] < 1e-6
     # an ideal model's held inputs lie on their own line as well, and at the
@@ -289,11 +296,7 @@ def test_held_inputs_on_a_line_have_no_residue_error(tmp_path):
 def test_held_difference_of_a_shifted_run(tmp_path, shift):
     # held inputs a constant shift away from the ideal ones leave the aperture
     # alone and differ from the ideal model by that shift
-    codes = ideal_codes()
-    write_bench(tmp_path, codes)
-    _, positions = held_line(tmp_path, 40e-12)
-    write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, positions + shift))
-    values, _, _, (_, _, difference, aperture) = post_sine.figures(tmp_path)
+    values, _, _, (_, _, difference, aperture) = held_run(tmp_path, lambda positions: positions + shift)
     assert aperture == pytest.approx(40e-12, abs=0.5e-12)
     np.testing.assert_allclose(difference, -shift, atol=1e-3)
     assert values["held_diff_lsb"] == pytest.approx(abs(shift), abs=1e-3)
@@ -304,12 +307,7 @@ def test_residue_error_of_one_conversion(tmp_path, error):
     # The line and the aperture take up part of one held input's error, never
     # more than it, and at a fixed aperture they would leave e (1 - h), h being
     # its leverage.
-    codes = ideal_codes()
-    write_bench(tmp_path, codes)
-    _, positions = held_line(tmp_path, 40e-12)
-    positions[7] += error
-    write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, positions))
-    values, _, _, (measured, _, _, _) = post_sine.figures(tmp_path)
+    values, _, _, (measured, _, _, _) = held_run(tmp_path, lambda positions: positions + error * (np.arange(16) == 7))
     assert np.sign(measured[7]) == np.sign(error)
     assert 0.5 * abs(error) < abs(measured[7]) <= abs(error)
     assert np.argmax(np.abs(measured)) == 7
@@ -317,11 +315,7 @@ def test_residue_error_of_one_conversion(tmp_path, error):
 
 
 def test_residue_is_taken_whatever_the_last_bit(tmp_path):
-    codes = ideal_codes()
-    write_bench(tmp_path, codes)
-    _, positions = held_line(tmp_path, 40e-12)
-    write_bench(tmp_path, codes, residues=residues_for(tmp_path, codes, positions))
-    _, read, _, (measured, _, _, _) = post_sine.figures(tmp_path)
+    _, read, _, (measured, _, _, _) = held_run(tmp_path)
     assert {code & 1 for code in read} == {0, 1}
     assert np.max(np.abs(measured)) < 1e-6
 
