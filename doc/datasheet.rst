@@ -147,7 +147,7 @@ settle. The clock should be changed together with lp.
 The following table gives the characteristics at the three corners: typ (tt,
 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff,
 1.32 V, 85 C, best-case passives). Every figure comes from one sign-off run,
-``.ci/run`` in a clean clone of commit c7c2313 with an empty HOME. Transistor
+``.ci/run`` in a clean clone of commit e1be1c5 with an empty HOME. Transistor
 figures simulate every block as its transistor schematic, except the DAC
 array and its drivers, which are extracted from their layout. The sine is
 16 points at 7/16 of the sample rate and -1 dBFS, and the code error is taken
@@ -158,25 +158,37 @@ characteristic                              source      typ              slow   
 ==========================================  ==========  ===============  ========  ========  ===========
 resolution (bits)                                       8
 peak code error, 20 MS/s (LSB)              extr. DAC   0                0         0         1.5 (1 typ)
-peak code error, five samples at typ (LSB)  extr. DAC   1, 0, 1, 1, 1                        1.5
-peak code error, 5 MS/s (LSB)               extr. DAC   1                1         1         1.5
+peak code error, five samples at typ (LSB)  extr. DAC   0, 0, 0, 0, 0                        1.5
+peak code error, 5 MS/s (LSB)               extr. DAC   0                0         1         1.5
 peak code error, 28 MS/s (LSB)              extr. DAC   0                                    1 (stretch)
+residue error, 20 MS/s (LSB)                extr. DAC   0.20             0.08      0.25
 code deviation, 30 mV at 7 MHz (LSB)        extr. DAC   0                0         0         1
-the same, five samples at typ (LSB)         extr. DAC   1, 0, 0, 0, 0                        1
-aperture delay (ps)                         extr. DAC   89               0         25
-ENOB near Nyquist, -1 dBFS (bits)           model       7.73             7.77      7.68      7.3
-DNL, 95th percentile of 500 draws (LSB)     model       0.219            0.204     0.233     0.5
-INL, 95th percentile of 500 draws (LSB)     model       0.196            0.189     0.207
-model against transistor codes (LSB)        model       1                1         1         1
-missing codes, offsets at 4 sigma           model       0                0         0         0
+the same, five samples at typ (LSB)         extr. DAC   0, 0, 0, 0, 0                        1
+aperture delay, held inputs (ps)            extr. DAC   51               50        44
+ENOB near Nyquist, -1 dBFS (bits)           model       7.75             7.75      7.69      7.3
+DNL, capacitors, 95th percentile (LSB)      model       0.230            0.218     0.227     0.5
+DNL, whole converter, 95th pct. (LSB)       model       0.208            0.189     0.325     0.5
+INL, whole converter, 95th pct. (LSB)       model       0.330            0.280     0.422
+yield (share of 500 draws)                  model       1.000            1.000     1.000     0.99
+held inputs, model to transistors (LSB)     model       0.071            0.046     0.084     0.25
+model codes against transistors (LSB)       model       1 (3 codes)      0         0         1 (2 codes)
+missing codes, trip points at 4 sigma       model       0                0         0         0
 bias current after a 1 us ramp (ratio)      schematic   0.9997           0.9994    0.9999    0.9 to 1.1
 ==========================================  ==========  ===============  ========  ========  ===========
 
 The code deviation is taken at mid-scale with 30 mV of ripple at 7 MHz on
 vdd through the package, and the bias current after the supply ramp is given
-over its operating point. The aperture delay is fitted within 0 to 0.5 ns, and
-a run whose codes fit equally well over a range of delays (slow) reports the
-lower end.
+over its operating point. The model's percentiles and yield are taken over
+500 draws of units, comparator trip points and noise, and a draw counts
+towards the yield when its peak code error is at most 1.5 LSB and its ramp
+hits every code. The residue error is the largest distance of a held
+input, placed in code space from the top plates at the last fine decision,
+from a straight line fitted to the sixteen held inputs, and the aperture delay
+is that of the same fit. The 28 MS/s figure uses the controller's
+clock-to-output of the 20 MS/s route. The route was not timed at 3.57 ns in
+the sign-off run, and the review of the converter as built reports
+-0.535 ns of setup slack there, so the stretch figure is not backed by
+timing.
 
 The model takes its parameters from block simulations that its bench runs at
 the same corner (Sopsar design notes, section 8): the top-plate load of both
@@ -194,13 +206,19 @@ have no redundancy of their own; 1 LSB of such a change gives about 0.38 LSB
 of DNL at mid-scale. The whole-converter figures above include the change as
 measured.
 
-MODEL_NOTE
+The fine comparator's trip-point sigma over twenty draws is 3.41 to 3.56 mV at
+typ, 2.92 to 2.99 mV at slow and 4.14 to 4.95 mV at fast, against a 3.5 mV
+budget, and at fast its change over the common-mode walk reaches 2.2 mV. The
+nominal model places the held inputs within 0.08 LSB of the transistors'; the
+three typical codes that differ belong to inputs held within 0.09 LSB of a
+transition (Sopsar design notes, section 8.4).
 
 7. Power
 ========
 
 The following table gives the power at the typical corner. The supply and
-reference figures come from the sine runs of the sign-off, the ladder, tail
+reference figures come from the sine runs of the sign-off of e1be1c5 (vdd
+0.189 mW, vrefp 0.158 mW at 20 MS/s), the ladder, tail
 and bias currents from ``signoff sim tb/frontend.toml ladder --corner typ``
 and ``signoff sim tb/comparators.toml bias --corner typ`` (schematic), and the
 controller from the routed flow. The flow's figure is OpenSTA's vectorless
@@ -213,11 +231,11 @@ block                                           20 MS/s (mW)  5 MS/s (mW)
 ladder, from vrefp (143 uA at 20 MS/s)          0.143
 DAC switching, rest of vrefp                    0.015
 fine comparator tail and bias (64 uA)           0.077
-comparators, switches, drivers, buffers         0.110
+comparators, switches, drivers, buffers         0.112
   (rest of vdd)
-vdd and vrefp together                          0.345         0.092
+vdd and vrefp together                          0.347         0.092
 controller, routed                              0.291         0.073
-total                                           0.636         0.164
+total                                           0.638         0.165
 limit                                           1.5           0.5
 ==============================================  ============  ============
 
@@ -235,10 +253,12 @@ sine at each corner is shown below (extracted DAC).
 .. image:: code_error.png
 
 The model's DNL and INL of one mismatch draw of the extracted capacitors, at
-the slow corner and without noise, are shown below. The largest steps sit at
-the coarse thresholds (codes 46, 111, 144 and 209) and every 32 codes, where
-the conversion moves between thermometer and binary groups, whose drawn
-wiring differs by about 0.14 LSB.
+the slow corner and without noise or comparator errors, are shown below. The
+top-plate load of the thermometer step (25 to 30 fF) is smaller than that of
+the binary steps (33 fF), so each thermometer group is worth a little more
+than 32 fine steps, and the DNL rises by about 0.13 LSB every 32 codes, where
+the conversion moves to the next thermometer group, with the INL falling back
+in between.
 
 .. image:: dnl_inl.png
 
@@ -250,10 +270,9 @@ shown below.
 
 The peak DNL of the 500 mismatch draws at the slow corner is compared below
 with that of the same units without the extracted wiring and with that of a
-plain binary 8-bit DAC of the same units. The units alone give 0.107 LSB at
+plain binary 8-bit DAC of the same units. The units alone give 0.117 LSB at
 the 95th percentile against the binary DAC's 0.174 LSB. The wiring of the
-drawn array adds a systematic step at the coarse thresholds and brings the
-segmented array to 0.204 LSB.
+drawn array and the thermometer load bring the segmented array to 0.218 LSB.
 
 .. image:: dnl_segmented_binary.png
 

@@ -1409,9 +1409,49 @@ yield's draws (section 8.6).
 -----------
 
 The following table gives the model's figures at each corner from the
-sign-off run recorded in the README, with the extracted array.
+sign-off run recorded in the README (``.ci/run`` in a clean clone of commit
+e1be1c5), with the extracted array. The thermometer loads are those of the
+side that switches more groups, from the deck of the same run.
 
-RESULTS_TABLE
+===============================  ========  ========  ========  ============
+figure                           typ       slow      fast      limit
+===============================  ========  ========  ========  ============
+enob_bits                        7.75      7.75      7.69      7.3
+dnl_p95_lsb (capacitors)         0.230     0.218     0.227     0.5
+inl_p95_lsb (capacitors)         0.200     0.186     0.204
+binary_dnl_p95_lsb               0.174     0.174     0.174
+code_error_yield                 1.000     1.000     1.000     0.99
+code_error_p99_lsb               1         1         1
+dnl_all_p95_lsb                  0.208     0.189     0.325     0.5
+dnl_all_p99_lsb                  0.225     0.205     0.373
+inl_all_p95_lsb                  0.330     0.280     0.422
+inl_all_p99_lsb                  0.354     0.297     0.481
+offset4_missing                  0         0         0         0
+offset4_inl_lsb                  0.222     0.171     0.540     1
+unit_cap_ff                      5.148     5.634     4.662
+top_parasitic_ff (binary)        33.7      33.3      34.2
+thermometer load, k = 0 (fF)     26.7      27.3      26.4
+thermometer load, k = 1 (fF)     28.3      28.1      28.4
+  (the side with one group)      24.3      25.3      23.7
+thermometer load, k = 2 (fF)     30.8      30.1      31.9
+thermometer load, k = 3 (fF)     30.1      29.6      30.9
+  change to 0.9 V (fF/V)         -6.7      -5.9      -7.3
+held_gain                        0.9894    0.9902    0.9870
+top_gain                         0.954     0.958     0.949
+ktc_noise_uv                     106       90        121
+fine_noise_mv (.noise)           0.65      0.50      0.78
+track_error_lsb                  0.0056    0.0059    0.0120
+dac_residue_lsb (half LSB)       0.024     0.038     0.019
+coarse_attenuation               0.281     0.209     0.267
+coarse_tap_trip_max_mv           4.4       4.7       4.7
+coarse_sample_mv                 11.0      15.1      11.2
+strongarm_noise_mv               0.24      0.18      0.29
+coarse_trip_sigma_mv (input)     9.3       11.0      10.6
+fine_trip_sigma_mv, 0.30 V       3.41      2.92      4.14
+fine_trip_sigma_mv, -0.02 V      3.56      2.99      4.95
+fine_change_sigma_mv             0.22      0.13      1.01
+fine_bend_max_mv                 0.08      0.07      0.62      0.5
+===============================  ========  ========  ========  ============
 
 The fine comparator's trip-point sigma over twenty draws is close to its
 3.5 mV budget at typ and slow and above it at fast, where the change over the
@@ -1423,9 +1463,10 @@ the bend is in its yield figures; the row is on the pending list.
 The segmented array's DNL is above that of the binary DAC because of the
 drawn wiring. Every group carries about 6 % of extra top-plate wiring
 capacitance, which the thermometer groups and the binary groups do not share
-in exact proportion, so the nominal extracted array already has -0.139 LSB
-of DNL at codes 111 and 144 (the +-16 LSB thresholds) and -0.123 LSB at 46
-and 209.
+in exact proportion, so the nominal extracted array alone already has DNL
+steps at codes 111 and 144 (the +-16 LSB thresholds) and at 46 and 209. The
+thermometer load of section 8.2 adds a step of about 0.13 LSB every 32 codes
+in the whole converter (datasheet, section 8).
 
 8.4 Agreement with the transistors
 ----------------------------------
@@ -1537,4 +1578,19 @@ tenths of an LSB, which is why the line is fitted to the fractional codes.
 The model bench's runs took the CPU times of the following table in the
 sign-off run recorded in the README.
 
-CPU_TABLE
+=================================  ========  ========  ========
+run                                typ (s)   slow (s)  fast (s)
+=================================  ========  ========  ========
+ngspice block runs of the bench    136       156       147
+whole bench, span of its folder    231       233       223
+=================================  ========  ========  ========
+
+The block runs are the top-plate, coarse and trip-point decks that this
+change added (``spice_cpu_s``); the noise, bootstrap and residue decks and
+the 500-draw yield take the rest. In the same run the planted fault
+``cdac_31_units`` ran the bench again at every corner (224 to 275 s), and
+the sine posts each ran the top-plate deck once more. The machine ran slower
+in this run than in the sign-off run of c7c2313: one Newton iteration of the
+typical sine took 3.48 ms against 2.89 ms, and the model offset deck of that
+run took 52.2 s on an idle machine after this run against 38.2 s earlier the
+same day. The README gives the whole CI's time.

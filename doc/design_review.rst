@@ -408,8 +408,8 @@ following table gives what the cases found.
      - ``tb/blocks/cdac_drv.sp`` gives the residue in half-LSB units, so the
        model's settling error is twice the residue. It errs on the safe side.
      - Low
-     - Not changed, because the residue row of ``signoff/cdac.toml`` holds
-       its limit in the same unit.
+     - Not changed. The plan's 0.1 LSB residue budget was read in the same
+       unit, and the drivers meet it in either.
      - ``test_residue_deck_lsb_matches_the_model`` (listed miss). Pending:
        ``residue_deck_lsb``.
    * - M7

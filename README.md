@@ -25,7 +25,7 @@ converter run simulates them from their extraction.
 The following table gives every locked row and every row of the project's
 own with its result. Every figure was made by `.ci/run` (pytest, then
 `signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
-clone of commit c7c2313 on this machine with an empty HOME. The
+clone of commit e1be1c5 on this machine with an empty HOME. The
 whole-converter rows simulate the drawn `cdac` and `cdac_drv` from their
 extraction and every other block as its transistor schematic (marked
 "extracted DAC"). The coarse flash and start-up rows simulate schematics, the
@@ -38,22 +38,22 @@ figures.
 |---|---|---|---|---|
 | code_error_typ | sine.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
 | code_error | sine.code_err_lsb | at most 1.5 LSB | extracted DAC | 0 / 0 / 0 LSB |
-| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 1, 0, 1, 1, 1 LSB |
-| code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | extracted DAC | 1 / 1 / 1 LSB |
+| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 0, 0, 0, 0, 0 LSB |
+| code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | extracted DAC | 0 / 0 / 1 LSB |
 | supply_ripple | ripple.code_dev_lsb | at most 1 LSB | extracted DAC | 0 / 0 / 0 LSB |
-| supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 1, 0, 0, 0, 0 LSB |
+| supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 0, 0, 0, 0, 0 LSB |
 | bias_startup | startup.ibias_ratio | 0.9 to 1.1 | schematic | 0.9997 / 0.9994 / 0.9999 |
 | fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
-| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.345 mW |
+| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.347 mW |
 | power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.092 mW |
 | ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller | 0.291 mW |
 | ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller | 0.0727 mW |
-| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.636 mW |
-| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.164 mW |
-| model_enob | model.enob_bits | at least 7.3 bit | model | 7.73 / 7.77 / 7.68 bit |
-| model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.73 / 7.77 / 7.68 bit |
-| model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model | 0.219 / 0.204 / 0.233 LSB |
-| model_agreement | sine.code_diff_lsb | at most 1 LSB | model against extracted DAC, same run | 1 / 1 / 1 LSB |
+| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.638 mW |
+| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.165 mW |
+| model_enob | model.enob_bits | at least 7.3 bit | model | 7.75 / 7.75 / 7.69 bit |
+| model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.75 / 7.75 / 7.69 bit |
+| model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model | 0.230 / 0.218 / 0.227 LSB |
+| model_agreement | sine.code_diff_lsb | at most 1 LSB | model against extracted DAC, same run | 1 / 0 / 0 LSB |
 | logic_mismatches | logic.mismatches | 0 | Icarus | 0 |
 | logic_codes | logic.codes_checked | at least 256 | Icarus | 998 |
 | logic_reset | logic.reset_unknowns | 0 | Icarus | 0 |
@@ -62,34 +62,46 @@ figures.
 | flow_violations | flow.violations | 0 | routed controller | 0 |
 | flow_period | flow.period_ns | at most 5 ns | routed controller | 5.0 ns |
 | lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow |
-| smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 56.9 / 89.0 / 39.4 ps |
+| smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 49.5 / 78.7 / 33.4 ps |
 | coarse_decisions (own) | coarse_codes.wrong_decisions | 0 | schematic | 0 / 0 / 0 |
 | coarse_input_high (own) | coarse_codes.inputs_max_v | at most 1.08 V | schematic | 1.066 / 1.069 / 1.061 V |
 | coarse_input_low (own) | coarse_codes.inputs_min_v | at least 0 V | schematic | 0.275 / 0.327 / 0.220 V |
 | offset_missing_codes (own) | model.offset4_missing | 0 | model | 0 / 0 / 0 |
-| offset_inl (own) | model.offset4_inl_lsb | at most 1 LSB | model | 0.114 / 0.101 / 0.123 LSB |
+| offset_inl (own) | model.offset4_inl_lsb | at most 1 LSB | model | 0.222 / 0.171 / 0.540 LSB |
+| fine_trip_bend (own) | model.fine_bend_max_mv | at most 0.5 mV | model | 0.08 / 0.07 / 0.62 mV, pending at fast |
+| model_yield (own) | model.code_error_yield | at least 0.99 | model | 1.000 / 1.000 / 1.000 |
+| model_dnl_whole (own) | model.dnl_all_p95_lsb | at most 0.5 LSB | model | 0.208 / 0.189 / 0.325 LSB |
+| model_held_agreement (own) | sine.held_diff_lsb | at most 0.25 LSB | model against extracted DAC, same run | 0.071 / 0.046 / 0.084 LSB |
+| model_agreement_count (own) | sine.code_diff_count | at most 2 | model against extracted DAC, same run | 3 / 0 / 0, pending at typ |
 | group_error (own, cdac) | ratio.group_error_lsb | at most 0.1 LSB | extracted array | at most 0.052 LSB |
 | top_parasitic (own, cdac) | ratio.cp_pct | at most 5 % | extracted array | at most 2.25 % |
 
 The five mismatch samples list their figures in sample order. The model
-agreement is taken by the sine bench's post from its own run: the nominal
-model of the run's extracted array converts the run's sixteen inputs at the
-aperture fitted to its codes. The flow's 15 whole-chip density findings are
-printed apart and not counted as violations, because only the chip's fill can
-meet them. All four planted faults were caught: the +48 LSB pair on the -48
-LSB taps (failing `coarse_decisions` with 5 to 6 wrong bits), the correction
-constant 97 (failing `logic_mismatches`), the 31-unit b_t2 group in both the
-netlist generator and the layout script (failing `model_dnl` with 0.775 to
-0.823 LSB) and a b_t3 unit on the b_t2 wire (failing LVS in
-`signoff/cdac.toml`).
+agreement rows are taken by the sine bench's post from its own run: it reads
+the top plates at the last fine decision, which places each held input in
+code space, runs the top-plate block deck at the run's corner, and feeds the
+nominal model of the run's extracted array the run's sixteen inputs at the
+aperture of the held inputs. The typical sine's code error of 0 LSB comes
+with a residue error of 0.20 LSB (`sine.residue_err_lsb`, 0.08 and 0.25 LSB at
+slow and fast; the model gives 0.18, 0.10 and 0.23 LSB at the same inputs),
+the largest distance of a held input from a straight line through them, which
+shows the margin that the integer code error cannot. The flow's 15 whole-chip
+density findings are printed apart and not counted as violations, because
+only the chip's fill can meet them. All four planted faults were caught: the
++48 LSB pair on the -48 LSB taps (failing `coarse_decisions` with 5 to 6 wrong
+bits), the correction constant 97 (failing `logic_mismatches`), the 31-unit
+b_t2 group in both the netlist generator and the layout script (failing
+`model_dnl` with 0.852 to 1 LSB) and a b_t3 unit on the b_t2 wire (failing
+LVS in `signoff/cdac.toml`).
 
-The typical sine also printed an aperture delay of 89 ps
-(`sine.aperture_ps`) and a peak vrefp-vrefn deviation of 0.70 mV at the fine
-decisions (`sine.ref_dev_mv`). The routed controller's clock-to-output is
-1.125 ns (slow), 0.713 ns (typical) and 0.461 ns (fast), which the
-co-simulated controller uses at each supply. Its slack at 3.57 ns, the 28
-MS/s period, is -0.536 ns and has no row, and sine28 printed a margin of
-0.98 ns from the fine decision to the register edge.
+The typical sine also printed a peak vrefp-vrefn deviation of 0.70 mV at the
+fine decisions (`sine.ref_dev_mv`); its code fit's aperture is 81 ps and that
+of its held inputs 51 ps. The routed controller's clock-to-output is 1.125 ns
+(slow), 0.713 ns (typical) and 0.461 ns (fast), which the co-simulated
+controller uses at each supply. The route was not timed at 3.57 ns, the
+28 MS/s period, in the sign-off run; the review of the converter as built
+reports -0.535 ns of setup slack there, and no row holds it. sine28 printed a
+margin of 0.96 ns from the fine decision to the register edge.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints, together with the block budgets that are still missed, the
@@ -127,47 +139,48 @@ with `valid` high around both changes at the slow corner.
 
 ### 1.3 Run time
 
-`.ci/run` took 1604 s (27 minutes) in the CI run named above, with nothing
-else running on the machine: 63 s of pytest, under a minute for
-`signoff/cdac.toml`, 1316 s for the rows of `signoff/sopsar.toml` and 190 s
+`.ci/run` took 2537 s (42 minutes) in the CI run named above, with nothing
+else running on the machine: 120 s of pytest, under a minute for
+`signoff/cdac.toml`, 1882 s for the rows of `signoff/sopsar.toml` and 503 s
 for its three faults (the 31-unit fault reruns the model bench at every
-corner). The whole `.ci/run` used 9640 s of CPU (user and system time of all
+corner). The whole `.ci/run` used 13886 s of CPU (user and system time of all
 its processes, from `/usr/bin/time`). The benches ran eight at a time. The
-following table gives the time of each run, which for the decks is
-ngspice's own elapsed time of a single-threaded run with a core to itself,
-and for the command benches the span of their run folder.
+following table gives the time of each run, which for the decks is the span
+of the run folder (ngspice and the post, single-threaded, a core each), and
+for the command benches the span of their run folder.
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| sine | 8 | 405 to 460 | 3458 |
-| sine5 | 3 | 695 to 771 | 2199 |
-| ripple | 8 | 268 to 296 | 2191 |
-| sine28 | 1 | 332 | 332 |
-| lp_change | 1 | 338 | 338 |
-| model | 3 | 93 to 106 | 298 |
-| coarse_codes | 3 | 56 to 60 | 175 |
-| flow | 1 | 70 | 70 |
-| startup | 3 | 4 to 5 | 13 |
+| sine | 8 | 448 to 561 | 3862 |
+| sine5 | 3 | 1130 to 1225 | 3512 |
+| ripple | 8 | 374 to 442 | 3222 |
+| sine28 | 1 | 566 | 566 |
+| lp_change | 1 | 584 | 584 |
+| model | 3 | 223 to 233 | 687 |
+| model, planted fault | 3 | 224 to 275 | 731 |
+| coarse_codes | 3 | 74 to 90 | 245 |
+| flow | 1 | 84 | 84 |
+| startup | 3 | 5 to 9 | 19 |
 | logic | 1 | 1 | 1 |
-| total | | | 9075 |
+| total | | | 13513 |
+
+This is above the 10000 s of CPU and the 30 minutes that the project aims
+at, and it stands on the pending list as `ci_time`. Two things added to it.
+The model bench and the sine posts now simulate the top-plate load, the
+coarse path and 44 comparator trip points at every corner, which took the
+model bench from 93 to 106 s a run in the sign-off run of c7c2313 to 223 to
+233 s, and every nominal sine post runs the top-plate deck once (about 40 s).
+The machine also ran slower than on that run: the transient iterations of
+every deck are within 1 % of that run's, but an iteration took 20 to 70 %
+longer (3.48 against 2.89 ms for the typical sine, 4.26 against 2.83 ms for
+sine5), and the comparator offset deck of that run took 52.2 s on the idle
+machine after this run against 38.2 s earlier the same day. At that earlier
+speed the run would have used about 10100 s of CPU. A machine with 2 cores
+would need about 116 minutes of CI's two hours for the 13886 s of CPU.
 
 Every simulation with XSPICE devices runs at `xtrtol=2` except sine5, which
 keeps trtol 1, because at xtrtol 2 two of its codes moved from those of a
-converged reference. The sine, ripple, sine28 and lp_change benches gave the
-codes of a reltol 1e-4 reference at every corner of their rows at xtrtol 2
-(design notes, section 5.7). The typical sine took 133564 Newton
-iterations, against 186292 for the same bench of commit 16f0a4b at the
-previous setting.
-
-The aim is 60 % of the CI time of commit 9e5b6a0 on the same machine. A
-clean clone of 9e5b6a0 took 4245 s on this machine on an earlier day, so
-the aim is 2547 s, and 1604 s is 38 % of it. 9e5b6a0 was not run again on
-the same day, and the machine's speed drifts: one Newton iteration of the
-typical sine took about 3.2 ms in this run, and about 4 ms in the sign-off
-of 28da3e1 (713 to 784 s for a sine of about 186000 iterations). At that
-slower speed this run would have taken about 2000 s, still within the aim.
-A machine with 2 cores would need about 80 minutes of CI's two hours for the
-9640 s of CPU.
+converged reference (design notes, section 5.7).
 
 ## 2. Getting started
 
