@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sopsar.waves import BenchDataError, read_waves
+from sopsar.waves import BenchDataError, crossings, read_waves
 
 ROOT = Path(__file__).resolve().parent.parent
 DAC_NODES = ("b_t1", "b_t2", "b_t3", "b16", "b8", "b4", "b2", "b1")
@@ -558,12 +558,16 @@ def group_capacitances(side):
     return {node: sum(side.units[node]) + side.wiring[node] for node in DAC_NODES}
 
 
+def top_column(waves, name):
+    """One vector of the top-plate run, refused when the run did not write it."""
+    if name not in waves:
+        raise RunError(f"the top-plate run wrote no {name}")
+    return np.asarray(waves[name], dtype=float)
+
+
 def fine_clock_edges(time, clock, vdd, count):
     """Rising fine clock edges; the bench must give exactly count of them."""
-    above = clock > vdd / 2
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = clock[index], clock[index + 1]
-    edges = time[index] + (vdd / 2 - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+    edges = crossings(time, clock, vdd / 2, +1)
     if edges.size != count:
         raise RunError(f"the fine clock rose {edges.size} times, {count} expected")
     return edges
@@ -585,19 +589,16 @@ def thermometer_paths(waves, vdd, groups, dummy):
     which bt1_p falls (k = 0, 1, 2, 3).
     """
     def get(name):
-        if name not in waves:
-            raise RunError(f"the top-plate run wrote no {name}")
-        return np.asarray(waves[name], dtype=float)
+        return top_column(waves, name)
 
     time = get("time")
     edges = fine_clock_edges(time, get("fine_clk"), vdd, len(TOP_STEPS) + TOP_PATH_EDGES)
     bottom = get("bt1_p")
-    middle = (np.max(bottom) + np.min(bottom)) / 2
-    falls = np.nonzero((bottom[:-1] > middle) & (bottom[1:] <= middle))[0]
+    falls = crossings(time, bottom, (np.max(bottom) + np.min(bottom)) / 2, -1)
     if falls.size != len(TOP_PATHS):
         raise RunError(f"bt1_p fell {falls.size} times, {len(TOP_PATHS)} expected")
     paths = []
-    for fall in time[falls]:
+    for fall in falls:
         earlier, later = edges[edges < fall], edges[edges > fall]
         before = earlier[-1] if earlier.size else fall - (edges[1] - edges[0]) / 2
         if later.size == 0:
@@ -677,9 +678,7 @@ def step_table(waves, vdd, groups, dummy):
     the voltages before T1 are taken one cycle ahead of it.
     """
     def get(name):
-        if name not in waves:
-            raise RunError(f"the top-plate run wrote no {name}")
-        return np.asarray(waves[name], dtype=float)
+        return top_column(waves, name)
 
     time = get("time")
     instants = step_instants(time, get("fine_clk"), vdd)
