@@ -735,7 +735,9 @@ sine (``signoff sim signoff/sopsar.toml sine --corner typ``, 8bbac1b) the
 held values follow 0.9887 x within 0.017 LSB rms. The sixteen codes did not
 change. tb/blocks/coarse.sp and tb/blocks/coarse_codes.sp drive hold 320 ps
 after smp to match; coarse_decisions stayed at 0 wrong decisions at every
-corner.
+corner, and at the three crossings of section 7.4 (``signoff sim
+tb/crossings.toml coarse_codes``) as well, with the StrongARM inputs between
+0.226 and 1.076 V.
 
 5. Converter benches
 ====================
