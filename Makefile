@@ -1,7 +1,16 @@
 # ==========================================================================
 # Makefile: Sopsar build, benches and tests
 # ==========================================================================
-PYTHON ?= python3
+# The Python packages go into a virtual environment under build/, because a
+# system Python may be marked externally managed and refuse pip. Its bin
+# folder leads the PATH of every recipe, so the benches' posts, which signoff
+# starts as python3, run on it too.
+HOST_PYTHON ?= python3
+VENV         = build/venv
+PYTHON       = $(CURDIR)/$(VENV)/bin/python3
+DEPS         = $(VENV)/requirements.stamp
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .DEFAULT_GOAL := sine
 
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,21 +24,23 @@ all: deps tables netlists ctrl layout
 # --------------------------------------------------------------------------
 # The simulators and signoff come with the machine, the Python packages from
 # requirements.txt.
-deps: build/deps.stamp
+deps: $(DEPS)
 
-build/deps.stamp: requirements.txt
+$(DEPS): requirements.txt
 	@for tool in ngspice verilator signoff; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
-	mkdir -p build && touch $@
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # --------------------------------------------------------------------------
 # Generated netlists
 # --------------------------------------------------------------------------
 netlists: cells/cdac.spice
 
-cells/cdac.spice: tools/cdac_netlist.py
+cells/cdac.spice: tools/cdac_netlist.py | $(DEPS)
 	$(PYTHON) tools/cdac_netlist.py --out $@
 
 # --------------------------------------------------------------------------
@@ -41,7 +52,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # The array script takes a second, so it always runs; a planted layout fault
 # then never meets a GDS that looks newer than the patched script.
-layout: build/gds/pcells.gds
+layout: build/gds/pcells.gds | $(DEPS)
 	$(PYTHON) layout/cdac.py --pcells $< --out build/gds
 
 build/gds/pcells.gds: layout/pcells.py
@@ -53,7 +64,7 @@ build/gds/pcells.gds: layout/pcells.py
 # --------------------------------------------------------------------------
 tables: build/tables/typ/gmid_nmos.csv
 
-build/tables/typ/gmid_nmos.csv: tools/gmid.py
+build/tables/typ/gmid_nmos.csv: tools/gmid.py | $(DEPS)
 	$(PYTHON) tools/gmid.py --out build/tables
 
 # --------------------------------------------------------------------------
