@@ -36,6 +36,11 @@ Rinn src_n vinn 50
 Vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 100p} {vdd})
 Rrst rst_s rst_n 50
 
+* the stimulus as the posts read it
+.csparam amplitude_v = {amp}
+.csparam frequency_hz = {fin}
+.csparam phase_deg = {phase}
+
 * --------------------------------------------------------------------------
 * Converter and output loads
 * --------------------------------------------------------------------------

@@ -7,6 +7,7 @@ Sopsar supply ripple bench
 * rippled conversions step the 7 MHz phase by 0.35 of a period each, which
 * leaves no gap in phase wider than a quarter of a period.
 .param fclk    = 200e6
+.param duty    = 0.5
 .param fin     = 1e6
 .param amp     = 0
 .param offset  = {0.5 * 2 / 256}
@@ -17,6 +18,7 @@ Sopsar supply ripple bench
 .param lpin    = 0
 .include $ROOT/tb/harness.spice
 .include $ROOT/tb/clock.spice
+.csparam ripple_start_s = {tripple}
 
 .control
 set wr_singlescale
@@ -27,12 +29,12 @@ rusage all
 
 let vdd_mean = mean(v(vdd_b))
 echo "vdd = $&vdd_mean" > params.txt
-echo "period = 5e-9" >> params.txt
+echo "period = $&period_s" >> params.txt
 echo "cycles = 10" >> params.txt
 echo "warmup = 2" >> params.txt
 echo "clean = 3" >> params.txt
 echo "rippled = 8" >> params.txt
-echo "ripple_start = 305e-9" >> params.txt
+echo "ripple_start = $&ripple_start_s" >> params.txt
 
 let smp = v(xadc.smp)
 wrdata waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7

@@ -3,6 +3,7 @@ Sopsar sine bench, 28 MS/s
 * sine28.sp: whole converter at 28 MS/s, -1 dBFS at 7/16 fs
 * ==========================================================================
 .param fclk    = 280e6
+.param duty    = 0.5
 .param fin     = 12.25e6
 .param amp     = 0.8913
 .param offset  = 0
@@ -27,10 +28,11 @@ let vdd_mean   = mean(v(vdd_b))
 let vrefp_mean = mean(v(vrefp_b))
 echo "vdd = $&vdd_mean" > params.txt
 echo "vrefp = $&vrefp_mean" >> params.txt
-echo "amplitude = 0.8913" >> params.txt
-echo "frequency = 12.25e6" >> params.txt
-echo "phase = 0.34906585" >> params.txt
-echo "period = 3.5714286e-9" >> params.txt
+let phase_rad  = phase_deg * pi / 180
+echo "amplitude = $&amplitude_v" >> params.txt
+echo "frequency = $&frequency_hz" >> params.txt
+echo "phase = $&phase_rad" >> params.txt
+echo "period = $&period_s" >> params.txt
 echo "cycles = 10" >> params.txt
 echo "warmup = 2" >> params.txt
 echo "count = 16" >> params.txt
