@@ -1596,3 +1596,15 @@ in this run than in the sign-off run of c7c2313: one Newton iteration of the
 typical sine took 3.48 ms against 2.89 ms, and the model offset deck of that
 run took 52.2 s on an idle machine after this run against 38.2 s earlier the
 same day. The README gives the whole CI's time.
+
+9. Macro model
+==============
+
+9.1 Section names of the expected codes
+---------------------------------------
+
+The macro bench first sorted the lines of its expected-code file with a
+``case`` on the section name, a ``string``. Icarus compiled it, but at run
+time every comparison stopped with ``%cmp/u operand width mismatch`` and
+all 342 inputs were counted as sine inputs, so the bench refused its own
+file. The names are now compared in an ``if`` chain.
