@@ -29,13 +29,14 @@ module sopsar_ctrl (
   // see the same insertion delay and the clock tree ends at the gates. A
   // group is clocked only on the edges where one of its registers can
   // change. Except for d, every register keeps its own hold logic, so its
-  // enable may be wider than its writes but never narrower. count_gate is
-  // always open and is there only for its delay.
+  // enable may be wider than its writes but never narrower. count_gate and
+  // sync_gate are always open and are there only for their delay.
   logic [3:0] cycle;
   logic [3:0] cycle_next;
   logic       stale;
   logic       loaded;
 
+  logic       sync_clk;
   logic       count_clk;
   logic       strobe_clk;
   logic       coarse_clk;
@@ -59,8 +60,9 @@ module sopsar_ctrl (
   assign middle_enable = cycle_next == 4'd5 || cycle_next == 4'd6 || cycle_next == 4'd8;
   assign lower_enable  = cycle_next == 4'd7 || cycle_next == 4'd8;
   assign code_enable   = cycle_next == 4'd9 && !stale;
-  assign mode_enable   = !loaded || cycle_next == 4'd1 || cycle_next == 4'd8;
+  assign mode_enable   = !loaded || cycle_next == 4'd1 || cycle_next == 4'd3 || cycle_next == 4'd8;
 
+  sg13g2_lgcp_1 sync_gate   (.CLK(clk), .GATE(1'b1),          .GCLK(sync_clk));
   sg13g2_lgcp_1 count_gate  (.CLK(clk), .GATE(1'b1),          .GCLK(count_clk));
   sg13g2_lgcp_1 strobe_gate (.CLK(clk), .GATE(strobe_enable), .GCLK(strobe_clk));
   sg13g2_lgcp_1 coarse_gate (.CLK(clk), .GATE(coarse_enable), .GCLK(coarse_clk));
@@ -71,13 +73,40 @@ module sopsar_ctrl (
   sg13g2_lgcp_1 mode_gate   (.CLK(clk), .GATE(mode_enable),   .GCLK(mode_clk));
 
   // ------------------------------------------------------------------------
+  // Synchronisers
+  // ------------------------------------------------------------------------
+  // rst_n clears reset_chain at once and is released through it, so every
+  // other register leaves reset two edges after the pin rises, on the clock.
+  // lp_chain has no reset, because it must follow the pin while rst_n is low.
+  // Whether or not the clock ran during reset, it holds the pin of the first
+  // edge after the release when lp_reg is loaded at the third.
+  logic [1:0] reset_chain;
+  logic       reset_n;
+  logic [1:0] lp_chain;
+  logic       lp_synced;
+
+  always_ff @(posedge sync_clk or negedge rst_n)
+    if (!rst_n)
+      reset_chain <= 2'b00;
+    else
+      reset_chain <= {reset_chain[0], 1'b1};
+
+  always_ff @(posedge sync_clk)
+    lp_chain <= {lp_chain[0], lp};
+
+  assign reset_n   = reset_chain[1];
+  assign lp_synced = lp_chain[1];
+
+  // ------------------------------------------------------------------------
   // Cycle counter
   // ------------------------------------------------------------------------
   assign cycle_next = (cycle == 4'd9) ? 4'd0 : cycle + 4'd1;
 
-  always_ff @(posedge count_clk or negedge rst_n)
-    if (!rst_n) begin
-      cycle <= 4'd8;
+  // The reset state is c0, a track cycle like the reset state of the strobes,
+  // so the first sample is taken at the third rising edge after rst_n rises.
+  always_ff @(posedge count_clk or negedge reset_n)
+    if (!reset_n) begin
+      cycle <= 4'd0;
       valid <= 1'b0;
     end else begin
       cycle <= cycle_next;
@@ -116,8 +145,8 @@ module sopsar_ctrl (
   // Sequence
   // ------------------------------------------------------------------------
   // strobes
-  always_ff @(posedge strobe_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge strobe_clk or negedge reset_n)
+    if (!reset_n) begin
       smp       <= 1'b1;
       smpe      <= 1'b1;
       hold      <= 1'b0;
@@ -146,8 +175,8 @@ module sopsar_ctrl (
     end
 
   // coarse switches
-  always_ff @(posedge coarse_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge coarse_clk or negedge reset_n)
+    if (!reset_n) begin
       tp <= 3'd0;
       tn <= 3'd0;
     end else if (cycle_next == 4'd2) begin
@@ -178,8 +207,8 @@ module sopsar_ctrl (
   assign bn        = {bn_upper, bn_middle, bn_lower};
   assign fine_bits = {bits_upper, bits_middle, bits_lower};
 
-  always_ff @(posedge upper_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge upper_clk or negedge reset_n)
+    if (!reset_n) begin
       bp_upper   <= 2'd0;
       bn_upper   <= 2'd0;
       bits_upper <= 2'd0;
@@ -203,8 +232,8 @@ module sopsar_ctrl (
       endcase
     end
 
-  always_ff @(posedge middle_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge middle_clk or negedge reset_n)
+    if (!reset_n) begin
       bp_middle   <= 2'd0;
       bn_middle   <= 2'd0;
       bits_middle <= 2'd0;
@@ -230,8 +259,8 @@ module sopsar_ctrl (
 
   // The coarse count is taken from tp and tn at the edge that clears them,
   // which needs three registers where th needed six.
-  always_ff @(posedge lower_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge lower_clk or negedge reset_n)
+    if (!reset_n) begin
       bp_lower   <= 1'b0;
       bn_lower   <= 1'b0;
       bits_lower <= 2'd0;
@@ -258,8 +287,8 @@ module sopsar_ctrl (
   assign sum = 10'sd96 + 10'(k) * 10'sd32 + $signed({4'd0, fine_bits});
 
   // d has no hold logic, because code_clk runs only where a code is due.
-  always_ff @(posedge code_clk or negedge rst_n)
-    if (!rst_n)
+  always_ff @(posedge code_clk or negedge reset_n)
+    if (!reset_n)
       d <= 8'd0;
     else
       d <= (sum < 0) ? 8'd0 : (sum > 255) ? 8'd255 : 8'(sum);
@@ -267,13 +296,17 @@ module sopsar_ctrl (
   // ------------------------------------------------------------------------
   // Low-power select
   // ------------------------------------------------------------------------
-  // lp_q follows the pin until the first clock edge after reset, so the
-  // reset value needs no flop with an asynchronous load. A change of lp_q
-  // marks the two conversions sampled after it as stale while the bias and
-  // ladder settle. A conversion sampled while the pin differs from lp_q is
-  // stale too, because the user may already have changed the clock. A stale
-  // conversion keeps valid low and leaves d as it was, and so does the first
-  // c9 after reset.
+  // lp_q follows the pin while reset is held and up to the first edge after
+  // reset_n rises, which loads lp_reg, so the bias and ladder start in the
+  // selected mode with no clock and no flop with an asynchronous load. From
+  // then on every mode decision reads lp_synced.
+  //
+  // A change of lp_q marks the two conversions sampled after it as stale
+  // while the bias and ladder settle, and the two wake-up conversions after
+  // reset are stale as well. A conversion sampled while the pin differs from
+  // lp_q is stale too, because the user may already have changed the clock.
+  // That is checked at c3, where lp_synced shows the pin of the sampling
+  // edge. A stale conversion keeps valid low and leaves d as it was.
   //
   // settle bypasses the bias filter, because the filter alone takes about
   // 150 ns to follow. It is high from reset through the two wake-up
@@ -285,10 +318,10 @@ module sopsar_ctrl (
   logic       lp_change;
 
   assign lp_q      = loaded ? lp_reg : lp;
-  assign lp_change = loaded && cycle_next == 4'd8 && lp != lp_reg;
+  assign lp_change = loaded && cycle_next == 4'd8 && lp_synced != lp_reg;
 
-  always_ff @(posedge mode_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge mode_clk or negedge reset_n)
+    if (!reset_n) begin
       lp_reg <= 1'b0;
       loaded <= 1'b0;
       guard  <= 2'd0;
@@ -298,7 +331,7 @@ module sopsar_ctrl (
     end else begin
       loaded <= 1'b1;
       if (!loaded || cycle_next == 4'd8)
-        lp_reg <= lp;
+        lp_reg <= lp_synced;
       if (lp_change)
         guard <= 2'd2;
       else if (cycle_next == 4'd1 && guard != 2'd0)
@@ -306,7 +339,9 @@ module sopsar_ctrl (
       if (cycle_next == 4'd1 && wake != 2'd0)
         wake <= wake - 2'd1;
       if (cycle_next == 4'd1)
-        stale <= (guard != 2'd0) || (lp != lp_reg);
+        stale <= (guard != 2'd0) || (wake != 2'd0);
+      else if (cycle_next == 4'd3 && lp_synced != lp_reg)
+        stale <= 1'b1;
       if (lp_change)
         settle <= 1'b1;
       else if (cycle_next == 4'd1)

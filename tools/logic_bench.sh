@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==========================================================================
-# logic_bench.sh: controller logic bench and reset test in Icarus
+# logic_bench.sh: controller logic benches in Icarus
 # ==========================================================================
 # Run from the project root. A bench that cannot build, stops early or
 # leaves out a figure makes the exit status non-zero.
@@ -54,9 +54,14 @@ figure() {
 
 run_bench ctrl_tb
 run_bench ctrl_reset_tb
+run_bench ctrl_lp_sweep_tb
 
-figure mismatches     ctrl_tb
-figure codes_checked  ctrl_tb
-figure reset_unknowns ctrl_reset_tb
+figure mismatches        ctrl_tb
+figure codes_checked     ctrl_tb
+figure reset_unknowns    ctrl_reset_tb
+figure first_sample_edge ctrl_reset_tb
+figure first_valid_edge  ctrl_reset_tb
+figure lp_guard_valid    ctrl_lp_sweep_tb
+figure lp_sweep_codes    ctrl_lp_sweep_tb
 
 exit $status

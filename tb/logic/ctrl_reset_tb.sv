@@ -5,7 +5,8 @@
 
 module ctrl_reset_tb;
 
-  localparam real PERIOD = 5.0;
+  localparam real PERIOD    = 5.0;
+  localparam int  LAST_EDGE = 35;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b1;
@@ -24,7 +25,7 @@ module ctrl_reset_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   initial begin
-    #(PERIOD * 40);
+    #(PERIOD * (LAST_EDGE + 10));
     $fatal(1, "watchdog: reset test did not reach its end");
   end
 
@@ -34,6 +35,9 @@ module ctrl_reset_tb;
   wire  [31:0] outputs = {smp, smpe, hold, coarse_en, fine_en, tp, tn, bp, bn, d, valid, lp_q, settle};
   logic [31:0] unknown = 32'd0;
   integer      seed    = 32'd4093;
+
+  int first_sample_edge = 0;
+  int first_valid_edge  = 0;
 
   task automatic sample;
     for (int i = 0; i < 32; i++)
@@ -59,17 +63,23 @@ module ctrl_reset_tb;
       @(negedge clk) #(PERIOD / 20) sample;
     end
 
-    // Release mid-cycle, then run through the first conversion (sampled at
-    // the third edge, its code at the eleventh) and two edges beyond.
+    // Release mid-cycle, then run through the two wake-up conversions and
+    // past the c9 of the first valid one. Edges are counted from the release.
     rst_n = 1'b1;
     #(PERIOD / 20) sample;
-    repeat (13) begin
+    for (int edge_count = 1; edge_count <= LAST_EDGE; edge_count++) begin
       @(posedge clk) #(PERIOD / 20) sample;
+      if (first_sample_edge == 0 && smp === 1'b0)
+        first_sample_edge = edge_count;
+      if (first_valid_edge == 0 && valid === 1'b1)
+        first_valid_edge = edge_count;
       @(negedge clk) #(PERIOD / 20) sample;
       fine = $random(seed);
     end
 
     $display("reset_unknowns = %0d", $countones(unknown));
+    $display("first_sample_edge = %0d", first_sample_edge);
+    $display("first_valid_edge = %0d", first_valid_edge);
     $finish;
   end
 

@@ -159,10 +159,13 @@ module ctrl_tb;
   // Stimulus
   // ------------------------------------------------------------------------
   int         cycle;
+  int         releasing     = 2;     // edges until the reset chain lets go
   int         conversion    = 0;     // conversions sampled since reset
   int         since_change  = 3;     // conversions sampled since lp_q changed
   bit         conversion_stale;
   bit         lp_loaded     = 0;
+  logic [1:0] lp_chain;
+  logic       lp_synced;
   logic       lp_model;
   logic       settle_model  = 1'b1;
   logic [7:0] d_model       = 8'd0;
@@ -183,25 +186,34 @@ module ctrl_tb;
     // reset held over three edges, released mid-cycle
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    cycle = 8;
+    cycle = 0;
 
     while (conversion < CONVERSIONS || cycle != 0) begin
       // ---------------------------------------------- clock edge
       @(posedge clk);
-      cycle = (cycle == 9) ? 0 : cycle + 1;
-      if (!lp_loaded) begin
-        lp_model  = lp;
-        lp_loaded = 1;
-      end else if (cycle == 8 && lp !== lp_model) begin
-        lp_model     = lp;
-        since_change = 0;
-        settle_model = 1'b1;
-      end
-      if (cycle == 1) begin
-        conversion++;
-        since_change++;
-        settle_model     = since_change <= 2 || conversion <= 2;
-        conversion_stale = since_change <= 2 || lp !== lp_model;
+      lp_synced = lp_chain[1];
+      lp_chain  = {lp_chain[0], lp};
+      if (releasing > 0) begin
+        releasing--;
+        lp_model = lp;
+      end else begin
+        cycle = (cycle == 9) ? 0 : cycle + 1;
+        if (!lp_loaded) begin
+          lp_model  = lp_synced;
+          lp_loaded = 1;
+        end else if (cycle == 8 && lp_synced !== lp_model) begin
+          lp_model     = lp_synced;
+          since_change = 0;
+          settle_model = 1'b1;
+        end
+        if (cycle == 1) begin
+          conversion++;
+          since_change++;
+          settle_model     = since_change <= 2 || conversion <= 2;
+          conversion_stale = settle_model;
+        end
+        if (cycle == 3 && lp_synced !== lp_model)
+          conversion_stale = 1;
       end
       valid_model = (cycle == 9) && conversion > 0 && !conversion_stale;
       if (valid_model)
@@ -241,8 +253,10 @@ module ctrl_tb;
       end
 
       // ---------------------------------------------- lp changes
-      // Some changes return before the c8 edge and must leave no trace.
-      // Changes after c8 leave the next conversion sampled in the old mode.
+      // Some changes return two cycles later, and those that still reach the
+      // synchroniser output at c8 change lp_q twice. A change in c9 comes
+      // before the next sample but after the last c8, so that conversion is
+      // sampled in the old mode.
       if (conversion > SWEEP && cycle == 1 && conversion % 61 == 0) begin
         lp_toggle_cycle = (conversion % 2 == 0) ? 9 : 2 + $unsigned($random(seed)) % 4;
         lp_return_cycle = (conversion % 3 == 0) ? lp_toggle_cycle + 2 : -1;
