@@ -39,7 +39,7 @@ WAKE_POINTS = 2
 RAMP_START  = -131.95            # LSB; a 0.9 LSB step keeps every point 0.05 LSB off a transition
 RAMP_STEP   = 0.9
 RAMP_POINTS = 294
-LP_POINTS   = 30
+LP_POINTS   = 36
 LP_SPAN     = 1.05               # V, a little past full scale
 LP_SEED     = 5
 

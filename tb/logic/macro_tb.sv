@@ -13,21 +13,35 @@ module macro_tb;
   // change that moves any of these is mended here and nowhere else.
   localparam int FIRST_SAMPLE_EDGE = 3;   // smp falls for the first conversion
   localparam int LATENCY_EDGES     = 8;   // from a sampling edge to the edge that raises valid
-  localparam int WAKE_CONVERSIONS  = 0;   // conversions after reset with valid low
+  localparam int WAKE_CONVERSIONS  = 2;   // conversions after reset with valid low
   localparam int GUARD_CONVERSIONS = 2;   // stale conversions after the c8 edge that registers lp
-  localparam int LP_SYNC_EDGES     = 0;   // edges from the lp pin to the mode logic
+  localparam int LP_SYNC_EDGES     = 2;   // edges from the lp pin to the mode logic
   localparam int CYCLES            = 10;  // clock cycles a conversion
 
   localparam real PERIOD      = 5.0;    // 200 MHz, 20 MS/s
   localparam real PERIOD_LP   = 20.0;   // 50 MHz, 5 MS/s
 
-  // lp section: lp rises in cycle 2 of one conversion and falls in cycle 9
-  // of a later one. The clock changes at the sampling edge that follows.
-  localparam int LP_RISE_IN   = 4;
-  localparam int LP_FALL_IN   = 17;
-
   localparam int RAMP_MIN     = 256;
   localparam int REPORT_LIMIT = 10;
+
+  // ------------------------------------------------------------------------
+  // lp changes
+  // ------------------------------------------------------------------------
+  // lp toggles in the given cycle of a conversion of the lp section, and
+  // the clock follows at the next sampling edge. c2 is well ahead of the c8
+  // edge that registers the mode, a change in c5 reaches it through the
+  // synchroniser and one in c6 does not, and c9 comes after it.
+  localparam int LP_LAST_TOGGLE = 28;
+
+  function automatic int lp_toggle_cycle(input int index);
+    case (index)
+      4:       return 2;
+      12:      return 9;
+      20:      return 6;
+      28:      return 5;
+      default: return -1;
+    endcase
+  endfunction
 
   // ------------------------------------------------------------------------
   // Device under test
@@ -102,7 +116,7 @@ module macro_tb;
         $fatal(1, "unknown section %s in %s", section, path);
     end
     $fclose(file);
-    if (sine_count != 16 || ramp_count < RAMP_MIN || lp_count < LP_FALL_IN + GUARD_CONVERSIONS + 4)
+    if (sine_count != 16 || ramp_count < RAMP_MIN || lp_count < LP_LAST_TOGGLE + GUARD_CONVERSIONS + 4)
       $fatal(1, "%s holds %0d sine, %0d ramp and %0d lp inputs", path, sine_count, ramp_count, lp_count);
   endtask
 
@@ -141,9 +155,14 @@ module macro_tb;
     if (cycle == 1) begin
       conversion++;
       since_change++;
-      stale[conversion] = since_change <= GUARD_CONVERSIONS || lp_seen !== lp_mode
-                          || conversion <= WAKE_CONVERSIONS;
+      stale[conversion] = since_change <= GUARD_CONVERSIONS || conversion <= WAKE_CONVERSIONS;
     end
+
+    // A conversion sampled while the pin differs from the registered mode is
+    // stale. The mode logic sees the pin of the sampling edge only after the
+    // synchroniser.
+    if (cycle == 1 + LP_SYNC_EDGES && conversion > 0 && lp_seen !== lp_mode)
+      stale[conversion] = 1;
 
     valid_conversion = 0;
     if (edge_count >= FIRST_SAMPLE_EDGE + LATENCY_EDGES
@@ -192,8 +211,7 @@ module macro_tb;
   // ------------------------------------------------------------------------
   int total;
   int last_edge;
-  int lp_rise;
-  int lp_fall;
+  int lp_index;
   int expected_count;
   int missed;
 
@@ -202,8 +220,6 @@ module macro_tb;
     total          = section_of.size();
     stale          = new[total + 2];
     checked        = new[total + 2];
-    lp_rise        = lp_start + 1 + LP_RISE_IN;
-    lp_fall        = lp_start + 1 + LP_FALL_IN;
     last_edge      = FIRST_SAMPLE_EDGE + (total - 1) * CYCLES + LATENCY_EDGES + 1;
     watchdog_edges = last_edge + 10 * CYCLES;
     since_change   = GUARD_CONVERSIONS + 1;
@@ -229,11 +245,10 @@ module macro_tb;
         vin = input_of[conversion];
 
       // lp, and the clock at the next conversion boundary
-      if (conversion == lp_rise && cycle == 2)
-        lp = 1'b1;
-      if (conversion == lp_fall && cycle == 9)
-        lp = 1'b0;
-      if (cycle == 0 && (conversion == lp_rise || conversion == lp_fall)) begin
+      lp_index = conversion - 1 - lp_start;
+      if (lp_index >= 0 && cycle == lp_toggle_cycle(lp_index))
+        lp = !lp;
+      if (cycle == 0 && lp_index >= 0 && lp_toggle_cycle(lp_index) >= 0) begin
         #(period / 4);
         period = lp ? PERIOD_LP : PERIOD;
       end
