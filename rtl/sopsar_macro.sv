@@ -2,7 +2,7 @@
 // sopsar_macro.sv: behavioural model of the Sopsar macro at its pins
 // ==========================================================================
 // vin is the differential input vinp - vinn in volts. The controller is the
-// macro's own RTL; only the analog blocks are behavioural.
+// macro's own RTL, and only the analog blocks are behavioural.
 module sopsar_macro (
   input  logic       clk,
   input  logic       rst_n,

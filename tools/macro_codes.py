@@ -36,7 +36,7 @@ CAP_SECTION = "cap_typ"
 MARGIN_LSB = 0.01
 
 WAKE_POINTS = 2
-RAMP_START  = -131.95            # LSB; a 0.9 LSB step keeps every point 0.05 LSB off a transition
+RAMP_START  = -131.95            # LSB, and the 0.9 LSB step keeps every point 0.05 LSB off a transition
 RAMP_STEP   = 0.9
 RAMP_POINTS = 294
 LP_POINTS   = 36
