@@ -19,7 +19,7 @@ from sopsar.waves import (BenchDataError, codes_at, edges_and_strobes, paired_sa
                           read_waves, run_post)
 
 
-PARAMS = ["vdd", "warmup", "lp_rise", "lp_fall", "latency_min", "after_change"]
+PARAMS = ["vdd", "lp_rise", "lp_fall", "latency_min", "after_change"]
 
 
 def figures(folder):
@@ -35,7 +35,7 @@ def figures(folder):
     low_power = (edges >= params["lp_rise"]) & (edges < params["lp_fall"])
     after = edges >= params["lp_fall"]
 
-    settled = codes[before][int(params["warmup"]):]
+    settled = codes[before]
     if settled.size == 0:
         raise BenchDataError("no settled conversion before lp rises")
     needed = int(params["after_change"])

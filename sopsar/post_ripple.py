@@ -15,7 +15,7 @@ import numpy as np
 from sopsar.waves import BenchDataError, conversions, read_params, read_waves, run_post
 
 
-PARAMS = ["vdd", "period", "cycles", "warmup", "clean", "rippled", "ripple_start"]
+PARAMS = ["vdd", "period", "cycles", "clean", "rippled", "ripple_start"]
 
 
 def figures(folder):
@@ -23,7 +23,6 @@ def figures(folder):
     params = read_params(folder / "params.txt", PARAMS)
     waves = read_waves(folder / "waves.txt")
     sampled, codes = conversions(waves, params["vdd"], params["period"], int(params["cycles"]))
-    sampled, codes = sampled[int(params["warmup"]):], codes[int(params["warmup"]):]
 
     before = sampled < params["ripple_start"]
     clean, rippled = codes[before], codes[~before]

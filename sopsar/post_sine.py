@@ -21,7 +21,7 @@ from sopsar.waves import (BenchDataError, average_power, column, conversions,
 LSB_V = 2.0 / 256
 
 
-PARAMS = ["vdd", "vrefp", "amplitude", "frequency", "phase", "period", "cycles", "warmup", "count"]
+PARAMS = ["vdd", "vrefp", "amplitude", "frequency", "phase", "period", "cycles", "count"]
 
 
 def reference_deviation(waves, sampled, decisions):
@@ -61,11 +61,11 @@ def sine_conversions(folder):
     folder = Path(folder)
     params = read_params(folder / "params.txt", PARAMS)
     waves = read_waves(folder / "waves.txt")
-    warmup, count = int(params["warmup"]), int(params["count"])
+    count = int(params["count"])
     sampled, codes = conversions(waves, params["vdd"], params["period"], int(params["cycles"]))
-    if len(codes) < warmup + count:
-        raise BenchDataError(f"{len(codes)} conversions, {warmup + count} needed")
-    sampled, codes = sampled[warmup:warmup + count], codes[warmup:warmup + count]
+    if len(codes) < count:
+        raise BenchDataError(f"{len(codes)} conversions, {count} needed")
+    sampled, codes = sampled[:count], codes[:count]
 
     result = codeerror.fit(codes, sampled, params["amplitude"] / LSB_V, params["frequency"], params["phase"])
     return params, waves, sampled, codes, result

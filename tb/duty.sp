@@ -37,7 +37,6 @@ foreach share 40 60
   echo "phase = $&phase_rad" >> duty$share/params.txt
   echo "period = $&period_s" >> duty$share/params.txt
   echo "cycles = 10" >> duty$share/params.txt
-  echo "warmup = 2" >> duty$share/params.txt
   echo "count = 16" >> duty$share/params.txt
   let smp = v(xadc.smp)
   wrdata duty$share/waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7

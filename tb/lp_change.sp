@@ -40,7 +40,6 @@ rusage all
 
 let vdd_mean = mean(v(vdd_b))
 echo "vdd = $&vdd_mean" > params.txt
-echo "warmup = 2" >> params.txt
 echo "lp_rise = 230e-9" >> params.txt
 echo "lp_fall = 1025e-9" >> params.txt
 echo "latency_min = 42.5e-9" >> params.txt

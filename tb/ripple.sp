@@ -3,9 +3,9 @@ Sopsar supply ripple bench
 * ripple.sp: mid-scale codes, clean and with 30 mV at 7 MHz on vdd
 * ==========================================================================
 * The input sits half an LSB above zero, in the middle of code 128, and the
-* ripple starts after five conversions: two warm-up and three clean. Eight
-* rippled conversions step the 7 MHz phase by 0.35 of a period each, which
-* leaves no gap in phase wider than a quarter of a period.
+* ripple starts after five conversions, the two wake-up conversions and three
+* clean ones. Eight rippled conversions step the 7 MHz phase by 0.35 of a
+* period each, which leaves no gap in phase wider than a quarter of a period.
 .param fclk    = 200e6
 .param duty    = 0.5
 .param fin     = 1e6
@@ -31,7 +31,6 @@ let vdd_mean = mean(v(vdd_b))
 echo "vdd = $&vdd_mean" > params.txt
 echo "period = $&period_s" >> params.txt
 echo "cycles = 10" >> params.txt
-echo "warmup = 2" >> params.txt
 echo "clean = 3" >> params.txt
 echo "rippled = 8" >> params.txt
 echo "ripple_start = $&ripple_start_s" >> params.txt

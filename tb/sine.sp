@@ -34,7 +34,6 @@ echo "frequency = $&frequency_hz" >> params.txt
 echo "phase = $&phase_rad" >> params.txt
 echo "period = $&period_s" >> params.txt
 echo "cycles = 10" >> params.txt
-echo "warmup = 2" >> params.txt
 echo "count = 16" >> params.txt
 
 * smpe must fall ahead of smp, within 100 ps

@@ -36,7 +36,6 @@ echo "frequency = $&frequency_hz" >> params.txt
 echo "phase = $&phase_rad" >> params.txt
 echo "period = $&period_s" >> params.txt
 echo "cycles = 10" >> params.txt
-echo "warmup = 2" >> params.txt
 echo "count = 16" >> params.txt
 
 let smp      = v(xadc.smp)

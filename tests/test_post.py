@@ -63,11 +63,15 @@ def unloaded_top_plates(monkeypatch):
 
 
 KICK = 0.05
+WAKE = 2
 
 
 def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None, glitches=(),
                 residues=None, extra_decision=None):
     """A converter run: smp falls at c1, valid is high in c9, d changes at valid's rise.
+
+    The first WAKE conversions are the wake-up conversions after reset, which
+    leave valid low and d unchanged.
 
     fine_clk rises at the falls of c2..c7. top holds residues[i] (V) in the
     high half of c7 and the first 15 ps of the last fine clock edge, other
@@ -88,10 +92,11 @@ def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None
     for index, code in enumerate(codes):
         begin = START + index * CYCLES * PERIOD
         smp -= edge(time, begin + PERIOD, begin + 8 * PERIOD)
-        valid += edge(time, begin + 9 * PERIOD, begin + 10 * PERIOD)
-        after = time >= begin + 9 * PERIOD
-        for bit in range(8):
-            bits[bit, after] = (code >> bit) & 1
+        if index >= WAKE:
+            valid += edge(time, begin + 9 * PERIOD, begin + 10 * PERIOD)
+            after = time >= begin + 9 * PERIOD
+            for bit in range(8):
+                bits[bit, after] = (code >> bit) & 1
         last = 8 if index == extra_decision else 7
         for cycle in range(2, last + 1):
             fall = begin + (cycle + 0.5) * PERIOD
@@ -115,7 +120,7 @@ def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None
     data = np.stack([columns[name] for name in names], axis=1)
     np.savetxt(folder / "waves.txt", data, header=" ".join(names), comments="")
     values = {"vdd": VDD, "vrefp": 1.0, "amplitude": AMPLITUDE, "frequency": FREQUENCY,
-              "phase": PHASE, "period": PERIOD, "cycles": CYCLES, "warmup": 2, "count": 16}
+              "phase": PHASE, "period": PERIOD, "cycles": CYCLES, "count": 16}
     values.update(params or {})
     (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
     write_model_files(folder)
@@ -396,12 +401,13 @@ LP_FALL = 950e-9
 
 
 def lp_bench(folder, settled, low_power, returned, stale_code=10, params=None):
-    """Four conversions at 200 MHz, then four at 50 MHz and four at 200 MHz.
+    """Conversions at 200 MHz, then four at 50 MHz and four at 200 MHz.
 
-    The first two after each change are stale: they carry stale_code with
+    The first WAKE conversions are the wake-up conversions, without valid. The
+    first two after each change are stale: they carry stale_code with
     valid low, so a reader that pairs by order would take them.
     """
-    plan = [(PERIOD, code, True) for code in settled]
+    plan = [(PERIOD, code, index >= WAKE) for index, code in enumerate(settled)]
     plan += [(SLOW_PERIOD, stale_code, False)] * 2 + [(SLOW_PERIOD, code, True) for code in low_power]
     plan += [(PERIOD, stale_code, False)] * 2 + [(PERIOD, code, True) for code in returned]
     begins = START + np.cumsum([0] + [CYCLES * period for period, _, _ in plan[:-1]])
@@ -424,7 +430,7 @@ def lp_bench(folder, settled, low_power, returned, stale_code=10, params=None):
     np.savetxt(folder / "waves.txt", data, header=" ".join(names), comments="")
     rise = begins[len(settled)] - 20e-9
     fall = begins[len(settled) + 2 + len(low_power)] - 20e-9
-    values = {"vdd": VDD, "warmup": 2, "lp_rise": rise, "lp_fall": fall,
+    values = {"vdd": VDD, "lp_rise": rise, "lp_fall": fall,
               "latency_min": 8.5 * PERIOD, "after_change": 2}
     values.update(params or {})
     (folder / "params.txt").write_text("".join(f"{k} = {v}\n" for k, v in values.items()))
@@ -460,7 +466,7 @@ def test_lp_needs_codes_after_each_change(tmp_path):
 
 
 def test_lp_needs_a_settled_code(tmp_path):
-    lp_bench(tmp_path, [173] * 4, [173, 173], [173, 173], params={"warmup": 4})
+    lp_bench(tmp_path, [173] * 2, [173, 173], [173, 173])
     with pytest.raises(waves.BenchDataError):
         post_lp.figures(tmp_path)
 
