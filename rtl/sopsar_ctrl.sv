@@ -29,14 +29,15 @@ module sopsar_ctrl (
   // see the same insertion delay and the clock tree ends at the gates. A
   // group is clocked only on the edges where one of its registers can
   // change. Except for d, every register keeps its own hold logic, so its
-  // enable may be wider than its writes but never narrower. count_gate and
-  // sync_gate are always open and are there only for their delay.
+  // enable may be wider than its writes but never narrower. count_gate is
+  // always open and is there only for its delay. valid is clocked with the
+  // strobes, because count_gate also drives the synchronisers and a gate
+  // may drive eight registers at most.
   logic [3:0] cycle;
   logic [3:0] cycle_next;
   logic       stale;
   logic       loaded;
 
-  logic       sync_clk;
   logic       count_clk;
   logic       strobe_clk;
   logic       coarse_clk;
@@ -54,7 +55,8 @@ module sopsar_ctrl (
   logic       code_enable;
   logic       mode_enable;
 
-  assign strobe_enable = cycle_next == 4'd1 || cycle_next == 4'd2 || cycle_next == 4'd8;
+  assign strobe_enable = cycle_next == 4'd0 || cycle_next == 4'd1 || cycle_next == 4'd2
+                      || cycle_next == 4'd8 || cycle_next == 4'd9;
   assign coarse_enable = cycle_next == 4'd2 || cycle_next == 4'd8;
   assign upper_enable  = cycle_next == 4'd3 || cycle_next == 4'd4 || cycle_next == 4'd8;
   assign middle_enable = cycle_next == 4'd5 || cycle_next == 4'd6 || cycle_next == 4'd8;
@@ -62,7 +64,6 @@ module sopsar_ctrl (
   assign code_enable   = cycle_next == 4'd9 && !stale;
   assign mode_enable   = !loaded || cycle_next == 4'd1 || cycle_next == 4'd3 || cycle_next == 4'd8;
 
-  sg13g2_lgcp_1 sync_gate   (.CLK(clk), .GATE(1'b1),          .GCLK(sync_clk));
   sg13g2_lgcp_1 count_gate  (.CLK(clk), .GATE(1'b1),          .GCLK(count_clk));
   sg13g2_lgcp_1 strobe_gate (.CLK(clk), .GATE(strobe_enable), .GCLK(strobe_clk));
   sg13g2_lgcp_1 coarse_gate (.CLK(clk), .GATE(coarse_enable), .GCLK(coarse_clk));
@@ -85,13 +86,13 @@ module sopsar_ctrl (
   logic [1:0] lp_chain;
   logic       lp_synced;
 
-  always_ff @(posedge sync_clk or negedge rst_n)
+  always_ff @(posedge count_clk or negedge rst_n)
     if (!rst_n)
       reset_chain <= 2'b00;
     else
       reset_chain <= {reset_chain[0], 1'b1};
 
-  always_ff @(posedge sync_clk)
+  always_ff @(posedge count_clk)
     lp_chain <= {lp_chain[0], lp};
 
   assign reset_n   = reset_chain[1];
@@ -105,13 +106,10 @@ module sopsar_ctrl (
   // The reset state is c0, a track cycle like the reset state of the strobes,
   // so the first sample is taken at the third rising edge after rst_n rises.
   always_ff @(posedge count_clk or negedge reset_n)
-    if (!reset_n) begin
+    if (!reset_n)
       cycle <= 4'd0;
-      valid <= 1'b0;
-    end else begin
+    else
       cycle <= cycle_next;
-      valid <= (cycle_next == 4'd9) && !stale;
-    end
 
   // ------------------------------------------------------------------------
   // Coarse decode
@@ -144,7 +142,7 @@ module sopsar_ctrl (
   // ------------------------------------------------------------------------
   // Sequence
   // ------------------------------------------------------------------------
-  // strobes
+  // strobes and valid
   always_ff @(posedge strobe_clk or negedge reset_n)
     if (!reset_n) begin
       smp       <= 1'b1;
@@ -152,7 +150,9 @@ module sopsar_ctrl (
       hold      <= 1'b0;
       coarse_en <= 1'b0;
       fine_en   <= 1'b0;
+      valid     <= 1'b0;
     end else begin
+      valid <= (cycle_next == 4'd9) && !stale;
       case (cycle_next)
         4'd1: begin
           smp       <= 1'b0;
