@@ -15,7 +15,7 @@ Ain [clk rst_n lp th5 th4 th3 th2 th1 th0 fine]
 * dac_bridge has no delay of its own. It follows the supply: the flow's slow
 * figure at 1.08 V, typical at 1.2 V and fast at 1.32 V (tools/flow.sh,
 * clk_to_out_*_ns, 5 % derate included).
-.param ctrl_delay = {vdd < 1.14 ? 1.125n : vdd < 1.26 ? 0.713n : 0.461n}
+.param ctrl_delay = {vdd < 1.14 ? 1.098n : vdd < 1.26 ? 0.697n : 0.449n}
 Actrl [dclk drst_n dlp dth5 dth4 dth3 dth2 dth1 dth0 dfine]
 +     [dsmp dsmpe dhold dcoarse_en dfine_en dtp2 dtp1 dtp0 dtn2 dtn1 dtn0
 +      dbp4 dbp3 dbp2 dbp1 dbp0 dbn4 dbn3 dbn2 dbn1 dbn0

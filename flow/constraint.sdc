@@ -33,9 +33,11 @@ set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y $decisions
 # --------------------------------------------------------------------------
 # Reset and speed select
 # --------------------------------------------------------------------------
-set static_inputs [get_ports {rst_n lp}]
-set_input_delay -clock clk 1.0 $static_inputs
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X $static_inputs
+# Both pins are asynchronous and enter through two-flop synchronisers, so
+# no path from them is timed.
+set async_inputs [get_ports {rst_n lp}]
+set_false_path -from $async_inputs
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X $async_inputs
 
 # --------------------------------------------------------------------------
 # Outputs

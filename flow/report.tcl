@@ -2,7 +2,7 @@
 # report.tcl: routed timing, rule checks and power of sopsar_ctrl
 # ==========================================================================
 # Run by tools/flow.sh, which sets REPORT_STEP (timing or power),
-# RESULTS_DIR, REPORT_DIR and LAYOUT_FAULTS.
+# RESULTS_DIR, REPORT_DIR, LAYOUT_FAULTS, DUMP_20 and DUMP_5.
 
 set lib_dir   $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 set rcx_rules $::env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
@@ -114,26 +114,62 @@ proc report_timing_step {} {
 
   apply_constraints 3.57
   report_checks -path_delay max -fields {fanout cap slew} > $::reports/setup_357.rpt
-  figure slack_357_ns [format %.3f [sta::worst_slack -max]]
+  foreach corner {slow fast} {
+    figure slack_357_${corner}_ns [format %.3f [sta::worst_slack -max -corner $corner]]
+  }
 }
 
 # --------------------------------------------------------------------------
 # Power, typical
 # --------------------------------------------------------------------------
-# Inputs make 0.2 transitions a cycle, and the activity is propagated
-# through the logic, the registers and the clock gates. The clock makes two
-# a cycle up to the gates, and a gated clock follows its enable. A global
-# activity is not set, because it stops the propagation and charges every
-# gated clock pin at the full clock rate.
+# Activity comes from the logic bench on the routed netlist, one dump at each
+# speed. Every pin must take its activity from the dump, because a pin left
+# out would fall back to the tool's own propagation. The pins are cleared
+# before each dump, so the second cannot lean on the first, and a dump made
+# at the other clock period is refused. The charge per clock cycle is the
+# power over 1.2 V and the clock frequency.
+proc read_activity {dump} {
+  if {![file exists $dump] || [file size $dump] == 0} {
+    error "no activity dump $dump"
+  }
+  unset_power_activity -pins [get_pins *]
+  unset_power_activity -input_ports [all_inputs -no_clocks]
+  sta::redirect_string_begin
+  read_vcd -scope ctrl_tb/dut $dump
+  set messages [sta::redirect_string_end]
+  puts -nonewline $messages
+  if {[string match "*differs from SDC clock period*" $messages]} {
+    error "$dump was not simulated at the clock period of its speed"
+  }
+  set report $::reports/[file rootname [file tail $dump]]_annotation.rpt
+  report_activity_annotation -report_unannotated > $report
+  set channel [open $report]
+  set text [read $channel]
+  close $channel
+  if {![regexp -line {^vcd\s+(\d+)$} $text -> annotated]
+      || ![regexp -line {^unannotated\s+(\d+)$} $text -> unannotated]} {
+    error "no annotation counts in $report"
+  }
+  if {$annotated == 0 || $unannotated != 0} {
+    error "$dump annotated $annotated pins and left $unannotated, see $report"
+  }
+  puts "$dump: $annotated pins annotated"
+}
+
 proc report_power_step {} {
   load_corners {typ}
   apply_constraints 5.0
   report_clock_to_output clk_to_out_typ_ns typ
 
-  foreach {name period} {power_20_mw 5.0 power_5_mw 20.0} {
+  # 28 MS/s is asked for at typical only
+  apply_constraints 3.57
+  report_checks -path_delay max -fields {fanout cap slew} > $::reports/setup_357_typ.rpt
+  figure slack_357_typ_ns [format %.3f [sta::worst_slack -max]]
+
+  foreach {speed period} {20 5.0 5 20.0} {
     apply_constraints $period
-    set_power_activity -input -activity 0.2
-    set report $::reports/$name.rpt
+    read_activity $::env(DUMP_$speed)
+    set report $::reports/power_${speed}_mw.rpt
     report_power > $report
     set channel [open $report]
     set text [read $channel]
@@ -141,7 +177,8 @@ proc report_power_step {} {
     if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> total]} {
       error "no total in $report"
     }
-    figure $name [format %.4f [expr {$total * 1e3}]]
+    figure power_${speed}_mw [format %.4f [expr {$total * 1e3}]]
+    figure charge_${speed}_pc [format %.3f [expr {$total * $period * 1e-9 / 1.2 * 1e12}]]
   }
 }
 

@@ -5,7 +5,11 @@
 
 module ctrl_tb;
 
-  localparam real PERIOD       = 5.0;   // 200 MHz bench clock
+  // The flow runs this bench on the routed netlist at each speed with lp
+  // held, and reads its activity dump for the power report.
+  parameter  real PERIOD       = 5.0;   // 200 MHz bench clock
+  parameter  bit  LP_CHANGES   = 1'b1;
+  parameter  bit  LP_LEVEL     = 1'b0;  // lp while LP_CHANGES is clear
   localparam int  SWEEP        = 256;   // one conversion in each code bin
   localparam int  RANDOM       = 768;   // random inputs, overrange and lp changes
   localparam int  CONVERSIONS  = SWEEP + RANDOM;
@@ -17,7 +21,7 @@ module ctrl_tb;
   // ------------------------------------------------------------------------
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
-  logic       lp    = 1'b0;
+  logic       lp    = LP_LEVEL;
   logic [5:0] th    = 6'd0;
   logic       fine  = 1'b0;
 
@@ -182,6 +186,16 @@ module ctrl_tb;
   int         late_changes = 0;
   int         missing;
 
+  // activity dump from the first counted conversion to the end
+  string dump_file;
+
+  initial
+    if ($value$plusargs("dump=%s", dump_file)) begin
+      wait (conversion == 3);
+      $dumpfile(dump_file);
+      $dumpvars(2, dut);
+    end
+
   initial begin
     // reset held over three edges, released mid-cycle
     repeat (3) @(negedge clk);
@@ -237,8 +251,10 @@ module ctrl_tb;
       end
 
       // ---------------------------------------------- comparator outputs
+      // The sweep repeats the bins of the two wake-up conversions, whose
+      // codes carry no valid.
       if (cycle == 1) begin
-        if (conversion <= SWEEP)
+        if (conversion <= SWEEP + 2)
           x = ((conversion - 1) * 97 % 256) - 128 + uniform(0.05, 0.95);
         else
           x = uniform(-140.0, 140.0);
@@ -257,7 +273,7 @@ module ctrl_tb;
       // synchroniser output at c8 change lp_q twice. A change in c9 comes
       // before the next sample but after the last c8, so that conversion is
       // sampled in the old mode.
-      if (conversion > SWEEP && cycle == 1 && conversion % 61 == 0) begin
+      if (LP_CHANGES && conversion > SWEEP + 2 && cycle == 1 && conversion % 61 == 0) begin
         lp_toggle_cycle = (conversion % 2 == 0) ? 9 : 2 + $unsigned($random(seed)) % 4;
         lp_return_cycle = (conversion % 3 == 0) ? lp_toggle_cycle + 2 : -1;
       end
@@ -281,7 +297,7 @@ module ctrl_tb;
 
     $display("mismatches = %0d", mismatches);
     $display("codes_checked = %0d", codes_checked);
-    if (missing != 0 || bubbles == 0 || late_changes == 0)
+    if (missing != 0 || bubbles == 0 || (LP_CHANGES && late_changes == 0))
       $fatal(1, "stimulus left %0d codes or k values uncovered, %0d bubbles, %0d late lp changes",
              missing, bubbles, late_changes);
     $finish;
