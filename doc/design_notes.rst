@@ -67,6 +67,71 @@ a cell of the sign-off configuration, because the project root is
 substituted only in decks and the files they include. The benches now
 include the controller's netlist instead of listing it.
 
+2.3 Valid on the wake-up conversions
+------------------------------------
+
+The stale flag was set at c1 from the lp guard and the pin alone, so the two
+wake-up conversions after reset, whose bias settle still forces, came out
+with valid high. The flag now also takes the wake-up count. valid first
+rises at the 31st rising clock edge after rst_n rises, the c9 of the third
+conversion, and d keeps its reset value of 0 until then. The reset test
+prints that edge, 31 in ``signoff sim signoff/sopsar.toml logic`` on commit
+8d9dcef and 11 with the wake-up count left out of the flag (the planted
+fault ``ctrl_valid_wakeup``).
+
+2.4 Mode pins without synchronisers
+-----------------------------------
+
+lp was read raw at the c8 edge by lp_reg and by the lp change that starts
+the guard and settle, and at c1 by the stale flag, and rst_n was released
+asynchronously. An lp edge in the setup window of c8 could load lp_reg while
+the change went unseen, which leaves settle low and valid high while the
+tail current moves. Both pins now pass two flip-flops. rst_n clears its
+chain at once, and the other registers leave reset on the second rising edge
+after the pin rises. Every mode decision reads the synchronised lp. The check
+for a conversion sampled while the pin differs from lp_q moved from c1 to
+c3, where the synchronised copy shows the pin of the sampling edge. The
+counter now resets to c0 instead of c8, so the first sample stays at the
+third rising edge after the release.
+
+The lp sweep of the logic bench moves lp steps of both directions, and
+two-period pulses of both polarities, across the c8 edge from 2.5 periods
+before it to one period after it in tenths of a period. In the run of
+section 2.3 it counted no code with valid high inside the guard
+(lp_guard_valid) and 985 outside it, and with lp_reg loaded from the raw
+pin (the planted fault ``ctrl_lp_reg_raw``) it counted 160. Icarus has no
+path delays, so the sweep cannot show the setup-window race of a raw pin
+itself. The previous controller (commit f2ee4ae) gave 2 on the same bench,
+its two wake-up codes. The sweep shows that every decision takes the one
+synchronised copy.
+
+2.5 Reset without a clock in co-simulation
+------------------------------------------
+
+On the fine-loop bench the first conversion after reset sampled earlier than
+the bench assumed (``ctrl_first_sample`` in the pending list). That bench
+holds rst_n low from time 0 and releases it 2.5 ns before the first clock
+edge. Verilator then sees neither a falling edge of rst_n nor a clock edge
+during reset, so the asynchronous reset never acts and the registers keep
+their zero start values (cycle 0, smp, hold and settle low). The first
+rising edge then went straight to c1. A copy of ``tb/blocks/ctrl.sp`` with
+the clock started at 700 ns and rst_n released at 697.5 ns (run outside the
+project) showed hold rising at 700.9 ns with the controller of f2ee4ae. With
+the reset chain the registers are reset on the two edges that release it,
+and the same copy sampled at the third edge (hold rising at 710.9 ns). Until
+the first clock edge the co-simulated outputs still hold the zero state, so
+a transistor bench must run the clock during reset to see the reset state.
+
+2.6 Clock fanout of nine gates
+------------------------------
+
+A ninth clock gate for the synchronisers gave the clk pin a fanout of nine
+against the Liberty limit of eight, and the route counted one electrical
+violation (``bash tools/flow.sh`` on commit 9474038). valid is now clocked
+with the strobes, whose gate opens at c9 and c0 as well, and the
+always-open count gate drives the counter and both synchronisers, eight
+registers. The route then had no violation (section 6.6).
+
 3. Comparators and bias
 =======================
 
@@ -1209,6 +1274,42 @@ the clock-to-output to 1.125, 0.713 and 0.461 ns at slow, typical and fast
 ``cells/sopsar_ctrl.spice`` takes these figures. The route follows its
 constraints closely: the window of the shortened pair of section 3.9.3 (0.37
 to 1.63 ns) gave 1.075, 0.684 and 0.443 ns.
+
+6.6 Power from simulated activity
+---------------------------------
+
+The vectorless power of section 6.4 set the clock activity of each gate from
+OpenSTA's propagation through the latch. On the present route it gave the
+always-open count gate 2.2e8 transitions a second at 200 MHz where the clock
+makes 4e8, the upper fine-switch gate none where it makes 1.2e8, and the
+code gate 1.6e8 where it makes 4e7. The flow bench now runs the
+self-checking logic bench on the routed netlist with the kit's cell models,
+at 200 MHz with lp low and at 50 MHz with lp high. The routed netlist passes
+it with no mismatch at both speeds, and the power step reads its value
+change dumps from the first counted conversion on, with all 1114 pins
+annotated. The cell models have no delays, so glitch power is left out.
+
+The following table gives the figures of ``signoff sim signoff/sopsar.toml
+flow`` on commit 8d9dcef. The vectorless column is the previous power step
+run on the same route (outside the project).
+
+=====================  ============  ============
+Figure                 Vectorless    Simulated
+=====================  ============  ============
+power_20_mw            0.332         0.446
+power_5_mw             0.0993        0.113
+charge_20_pc                         1.858
+charge_5_pc                          1.883
+=====================  ============  ============
+
+The same run gave 0.173 ns of setup slack, 0.138 ns of hold slack, no
+violation, and a clock-to-output of 1.098, 0.697 and 0.449 ns at slow,
+typical and fast, which the d_cosim delay of ``cells/sopsar_ctrl.spice``
+now takes. At 3.57 ns the slack is -0.542 ns at slow, -0.213 ns at typical
+and -0.106 ns at fast, so 28 MS/s is not closed at any corner. The slow path
+runs from a coarse decision to tn. The typical and fast paths run from the
+fine decision, which the constraints take to arrive up to 1.68 ns after the
+falling edge at every corner, although that is a slow-corner arrival.
 
 7. Runs outside CI
 ==================
