@@ -8,7 +8,7 @@ Sopsar clock duty-cycle bench, 20 MS/s
 .param amp     = 0.8913
 .param offset  = 0
 .param phase   = 20
-.param trst    = 50n
+.param trst    = 47.5n
 .param ripple  = 0
 .param tripple = 0
 .param lpin    = 0

@@ -33,6 +33,8 @@ Rinp src_p vinp 50
 Vinn src_n 0 sin({0.5 - offset / 2} {-amp / 2} {fin} 0 0 {phase})
 Rinn src_n vinn 50
 
+* trst lies between rising clock edges, because the reset synchroniser would
+* otherwise race the clock
 Vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 100p} {vdd})
 Rrst rst_s rst_n 50
 

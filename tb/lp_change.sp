@@ -4,21 +4,23 @@ Sopsar low-power change bench
 * ==========================================================================
 * lp rises during the fourth conversion and the clock drops to 50 MHz at the
 * next conversion, as a user would switch it. Four conversions later lp falls
-* just after the c8 edge that registers it, so the first conversion at
-* 200 MHz is still sampled in low power and must come out stale. Both clocks
+* just after a c8 edge, too late for its synchroniser, so the first conversion
+* at 200 MHz is still sampled in low power and must come out stale. Both clocks
 * rise together at each switch. The held input of 0.3445 V gave code 173
 * at slow and fast and 172 at typ.
 .param fin     = 1e6
 .param amp     = 0
 .param offset  = 0.3445
 .param phase   = 0
-.param trst    = 50n
+.param trst    = 47.5n
 .param ripple  = 0
 .param tripple = 0
 .param tslow   = 260n
 .param tfast   = 1060n
 .param lprise  = 230n
 .param lpfall  = 1025n
+.csparam lp_rise_s = {lprise}
+.csparam lp_fall_s = {lpfall}
 .include $ROOT/tb/harness.spice
 
 * --------------------------------------------------------------------------
@@ -40,8 +42,8 @@ rusage all
 
 let vdd_mean = mean(v(vdd_b))
 echo "vdd = $&vdd_mean" > params.txt
-echo "lp_rise = 230e-9" >> params.txt
-echo "lp_fall = 1025e-9" >> params.txt
+echo "lp_rise = $&lp_rise_s" >> params.txt
+echo "lp_fall = $&lp_fall_s" >> params.txt
 echo "latency_min = 42.5e-9" >> params.txt
 echo "after_change = 2" >> params.txt
 

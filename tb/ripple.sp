@@ -12,7 +12,7 @@ Sopsar supply ripple bench
 .param amp     = 0
 .param offset  = {0.5 * 2 / 256}
 .param phase   = 0
-.param trst    = 50n
+.param trst    = 47.5n
 .param ripple  = 30m
 .param tripple = 305n
 .param lpin    = 0

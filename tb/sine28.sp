@@ -8,7 +8,7 @@ Sopsar sine bench, 28 MS/s
 .param amp     = 0.8913
 .param offset  = 0
 .param phase   = 20
-.param trst    = 50n
+.param trst    = 48.2n
 .param ripple  = 0
 .param tripple = 0
 .param lpin    = 0

@@ -8,7 +8,7 @@ Sopsar sine bench, 5 MS/s low-power speed
 .param amp     = 0.8913
 .param offset  = 0
 .param phase   = 20
-.param trst    = 100n
+.param trst    = 95n
 .param ripple  = 0
 .param tripple = 0
 .param lpin    = 1

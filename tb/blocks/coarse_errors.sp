@@ -4,7 +4,7 @@ coarse flash against the DAC sample, three ramps at the sine's slopes
 * ==========================================================================
 
 .param tcyc       = 5n
-.param ctrl_delay = {vdd < 1.14 ? 1.125n : vdd < 1.26 ? 0.713n : 0.461n}
+.include $ROOT/cells/sopsar_ctrl.spice
 .param tedge      = {ctrl_delay + 0.1n}
 .param slope      = 4.9e7
 

@@ -15,7 +15,7 @@ Xclk clk clk_in vdd 0 sg13g2_buf_2
 * reset and speed pins
 Vrst rst_src 0 PWL(0 0 4n 0 4.1n {vdd})
 Rrst rst_src rst_n 50
-Vlp lp_src 0 PWL(0 0 200n 0 200.1n {vdd})
+Vlp lp_src 0 PWL(0 0 190n 0 190.1n {vdd})
 Rlp lp_src lp 50
 
 * comparator decisions, each set half a cycle before the edge that samples it
@@ -106,11 +106,12 @@ let flags  = (v(o_valid) + 2*v(o_lp_q)) / v(vdd)
 * ---------------------------------------------------------------------------
 * Expected values
 * ---------------------------------------------------------------------------
-* Codes are 96 + 32k + F. The valid and lp_q word is valid + 2 lp_q. lp rises
-* before the c8 edge of conversion 3, so conversions 4 and 5 (83 and 181)
-* report no valid and d keeps 129.
-compose exp_code   values 138 255 0 129 129 129 101
-compose exp_flags  values 1 1 1 3 2 2 3
+* Codes are 96 + 32k + F. The valid and lp_q word is valid + 2 lp_q. The two
+* wake-up conversions (138 and 255) report no valid and d stays 0. lp rises
+* two edges before the c8 edge of conversion 3, which the synchroniser needs,
+* so conversions 4 and 5 (83 and 181) report no valid and d keeps 129.
+compose exp_code   values 0 0 0 129 129 129 101
+compose exp_flags  values 0 0 1 3 2 2 3
 compose exp_thermo values 9 7 56 11 24 3 25
 compose exp_binary values 341 31 992 992 217 682 434
 compose exp_phase  values 3 3 12 20 20 20 20 20 20 3 3

@@ -4,7 +4,7 @@ top-plate load of both DAC sides, T1 and binary steps
 * ==========================================================================
 
 .param tcyc       = 5n
-.param ctrl_delay = {vdd < 1.14 ? 1.125n : vdd < 1.26 ? 0.713n : 0.461n}
+.include $ROOT/cells/sopsar_ctrl.spice
 .param tedge      = {ctrl_delay + 0.1n}
 .param vdiff      = 4m
 
