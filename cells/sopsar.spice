@@ -1,36 +1,23 @@
 * ==========================================================================
-* sopsar.spice: converter top level, blocks, buffers and decoupling
+* sopsar.spice: converter top level, fine loop, buffers and decoupling
 * ==========================================================================
 
 .subckt sopsar vinp vinn vrefp vrefn vdd vss clk rst_n lp
 + d0 d1 d2 d3 d4 d5 d6 d7 valid
 
 * --------------------------------------------------------------------------
-* Clock, reset and mode inputs
+* Fine loop with the controller
 * --------------------------------------------------------------------------
-Xclk_in   clk_mid  clk      vdd vss sg13g2_buf_2
-Xclk_tree clk_buf  clk_mid  vdd vss sg13g2_buf_8   $ about 60 fF of gates and wire, 39 ps at wn 4 um into 50 fF (typ delay table)
-Xrst_in   rst_buf  rst_n    vdd vss sg13g2_buf_1
-Xlp_in    lp_buf   lp       vdd vss sg13g2_buf_1
-Cw_clk    clk_buf  vss      15f
+Xloop vinp vinn vrefp vrefn vdd vss clk rst_n lp th0 th1 th2 th3 th4 th5
++ clk_buf smp smpe_c hold_c coarse_clk lp_q topp topn fine_clk fine_p fine_n
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c fine_loop
 
 * --------------------------------------------------------------------------
-* Controller
-* --------------------------------------------------------------------------
-Xctrl clk_buf rst_buf lp_buf th0 th1 th2 th3 th4 th5 fine
-+ smp_c smpe_c hold_c coarse_en fine_en tp0 tp1 tp2 tn0 tn1 tn2
-+ bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
-+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c lp_q settle vdd vss sopsar_ctrl
-
-* --------------------------------------------------------------------------
-* Sampling phases
+* Coarse sampling phases
 * --------------------------------------------------------------------------
 * smpe opens the coarse top plates one buffer ahead of the bootstrapped switches
 Xsmpe_buf  smpe       smpe_c   vdd vss sg13g2_buf_4
-Xsmp_pre   smp_mid    smp_c    vdd vss sg13g2_buf_4   $ keeps smp within 100 ps of smpe at slow
-Xsmp_buf   smp        smp_mid  vdd vss sg13g2_buf_8   $ two bootstraps and the coarse input gates, near 150 fF, 57 ps at wn 4 um into 100 fF (typ delay table)
 Cw_smpe    smpe       vss      10f
-Cw_smp     smp        vss      15f
 
 * hold waits the long delay cell so that the coarse input switches, which open
 * one short delay cell after smp, are open before the taps close
@@ -39,22 +26,9 @@ Xhold_buf  hold       hold_mid vdd vss sg13g2_buf_4
 Cw_hold    hold       vss      10f
 
 * --------------------------------------------------------------------------
-* Comparator clocks, evaluate while clk is low and enabled
-* --------------------------------------------------------------------------
-Xcoarse_gate coarse_mid clk_buf coarse_en vdd vss sg13g2_nor2b_1
-Xcoarse_buf  coarse_clk coarse_mid        vdd vss sg13g2_buf_8   $ six StrongARM clocks and 15 fF, under 60 ps at wn 4 um into 100 fF (typ delay table)
-Xfine_gate   fine_mid   clk_buf fine_en   vdd vss sg13g2_nor2b_1
-Xfine_buf    fine_clk   fine_mid          vdd vss sg13g2_buf_4   $ one comparator clock, 20 fF, 37 ps at wn 2 um (typ delay table)
-Cw_coarse    coarse_clk vss               15f
-Cw_fine      fine_clk   vss               5f
-
-* --------------------------------------------------------------------------
-* References and bias
+* Reference ladder
 * --------------------------------------------------------------------------
 Xladder vrefp vrefn lp_q vdd vss t3 t5 t7 t9 t11 t12 t13 ladder
-Xbias   lp_q settle vbp vdd vss bias
-Xdecap_ref vrefp vrefn decap_ref
-Xdecap_vdd vdd   vss   decap_vdd
 
 * --------------------------------------------------------------------------
 * Coarse flash
@@ -82,6 +56,73 @@ Xth4_set th4 sa_n4 th4_b vdd vss sg13g2_nor2_1
 Xth4_rst th4_b sa_p4 th4 vdd vss sg13g2_nor2_1
 Xth5_set th5 sa_n5 th5_b vdd vss sg13g2_nor2_1
 Xth5_rst th5_b sa_p5 th5 vdd vss sg13g2_nor2_1
+
+* --------------------------------------------------------------------------
+* Outputs
+* --------------------------------------------------------------------------
+Xd0    d0    dc0     vdd vss sg13g2_buf_2
+Xd1    d1    dc1     vdd vss sg13g2_buf_2
+Xd2    d2    dc2     vdd vss sg13g2_buf_2
+Xd3    d3    dc3     vdd vss sg13g2_buf_2
+Xd4    d4    dc4     vdd vss sg13g2_buf_2
+Xd5    d5    dc5     vdd vss sg13g2_buf_2
+Xd6    d6    dc6     vdd vss sg13g2_buf_2
+Xd7    d7    dc7     vdd vss sg13g2_buf_2
+Xvalid valid valid_c vdd vss sg13g2_buf_2
+
+.ends sopsar
+
+
+* ==========================================================================
+* Fine loop
+* ==========================================================================
+* The fine-loop bench instantiates this subcircuit as it stands, so a change
+* here reaches that bench too. topp, topn, fine_clk, fine_p and fine_n are
+* ports only because the converter benches probe them as nets of sopsar.
+.subckt fine_loop vinp vinn vrefp vrefn vdd vss clk rst_n lp th0 th1 th2 th3 th4 th5
++ clk_buf smp smpe_c hold_c coarse_clk lp_q topp topn fine_clk fine_p fine_n
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c
+
+* --------------------------------------------------------------------------
+* Clock, reset and mode inputs
+* --------------------------------------------------------------------------
+Xclk_in   clk_mid  clk      vdd vss sg13g2_buf_2
+Xclk_tree clk_buf  clk_mid  vdd vss sg13g2_buf_8   $ about 60 fF of gates and wire, 39 ps at wn 4 um into 50 fF (typ delay table)
+Xrst_in   rst_buf  rst_n    vdd vss sg13g2_buf_1
+Xlp_in    lp_buf   lp       vdd vss sg13g2_buf_1
+Cw_clk    clk_buf  vss      15f
+
+* --------------------------------------------------------------------------
+* Controller
+* --------------------------------------------------------------------------
+Xctrl clk_buf rst_buf lp_buf th0 th1 th2 th3 th4 th5 fine
++ smp_c smpe_c hold_c coarse_en fine_en tp0 tp1 tp2 tn0 tn1 tn2
++ bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c lp_q settle vdd vss sopsar_ctrl
+
+* --------------------------------------------------------------------------
+* Sampling phase
+* --------------------------------------------------------------------------
+Xsmp_pre   smp_mid    smp_c    vdd vss sg13g2_buf_4   $ keeps smp within 100 ps of smpe at slow
+Xsmp_buf   smp        smp_mid  vdd vss sg13g2_buf_8   $ two bootstraps and the coarse input gates, near 150 fF, 57 ps at wn 4 um into 100 fF (typ delay table)
+Cw_smp     smp        vss      15f
+
+* --------------------------------------------------------------------------
+* Comparator clocks, evaluate while clk is low and enabled
+* --------------------------------------------------------------------------
+Xcoarse_gate coarse_mid clk_buf coarse_en vdd vss sg13g2_nor2b_1
+Xcoarse_buf  coarse_clk coarse_mid        vdd vss sg13g2_buf_8   $ six StrongARM clocks and 15 fF, under 60 ps at wn 4 um into 100 fF (typ delay table)
+Xfine_gate   fine_mid   clk_buf fine_en   vdd vss sg13g2_nor2b_1
+Xfine_buf    fine_clk   fine_mid          vdd vss sg13g2_buf_4   $ one comparator clock, 20 fF, 37 ps at wn 2 um (typ delay table)
+Cw_coarse    coarse_clk vss               15f
+Cw_fine      fine_clk   vss               5f
+
+* --------------------------------------------------------------------------
+* Bias and decoupling
+* --------------------------------------------------------------------------
+Xbias   lp_q settle vbp vdd vss bias
+Xdecap_ref vrefp vrefn decap_ref
+Xdecap_vdd vdd   vss   decap_vdd
 
 * --------------------------------------------------------------------------
 * Sampling switches and DAC
@@ -122,17 +163,4 @@ Xfine topp topn fine_clk vbp fine_p fine_n vdd vss finecmp
 Xfine_set fine   fine_n fine_b vdd vss sg13g2_nor2_1
 Xfine_rst fine_b fine_p fine   vdd vss sg13g2_nor2_1
 
-* --------------------------------------------------------------------------
-* Outputs
-* --------------------------------------------------------------------------
-Xd0    d0    dc0     vdd vss sg13g2_buf_2
-Xd1    d1    dc1     vdd vss sg13g2_buf_2
-Xd2    d2    dc2     vdd vss sg13g2_buf_2
-Xd3    d3    dc3     vdd vss sg13g2_buf_2
-Xd4    d4    dc4     vdd vss sg13g2_buf_2
-Xd5    d5    dc5     vdd vss sg13g2_buf_2
-Xd6    d6    dc6     vdd vss sg13g2_buf_2
-Xd7    d7    dc7     vdd vss sg13g2_buf_2
-Xvalid valid valid_c vdd vss sg13g2_buf_2
-
-.ends sopsar
+.ends fine_loop

@@ -6,6 +6,7 @@ fineloop: fine comparator in its loop, offset search on floating top plates
 .option method=gear reltol=1e-4
 
 .include $ROOT/cells/sopsar_ctrl.spice
+.include $ROOT/cells/sopsar.spice
 
 * The clock starts at tclk0, once the vbp filter of the bias (about 140 ns)
 * has settled, because a tail current still moving would show as drift.
@@ -32,9 +33,6 @@ vvrefn vrefn_b 0       {vrefn}
 rp_rn  vrefn_b vrefn_l 0.2
 lp_rn  vrefn_l vrefn   2n
 
-xdecap_ref vrefp vrefn decap_ref
-xdecap_vdd vdd   vss   decap_vdd
-
 * --------------------------------------------------------------------------
 * Clock, reset, mode and a fixed thermometer code (k = 0)
 * --------------------------------------------------------------------------
@@ -54,39 +52,16 @@ rth3   th_off_s th3 50
 rth4   th_off_s th4 50
 rth5   th_off_s th5 50
 
-xclk_in   clk_mid  clk      vdd vss sg13g2_buf_2
-xclk_tree clk_buf  clk_mid  vdd vss sg13g2_buf_8
-xrst_in   rst_buf  rst_n    vdd vss sg13g2_buf_1
-xlp_in    lp_buf   lp       vdd vss sg13g2_buf_1
-cw_clk    clk_buf  vss      15f
-
 * --------------------------------------------------------------------------
-* Controller and sampling phase
+* Fine loop of the converter
 * --------------------------------------------------------------------------
-xctrl clk_buf rst_buf lp_buf th0 th1 th2 th3 th4 th5 fine
-+ smp_c smpe_c hold_c coarse_en fine_en tp0 tp1 tp2 tn0 tn1 tn2
-+ bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
-+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c lp_q settle vdd vss sopsar_ctrl
+xloop vinp vinn vrefp vrefn vdd vss clk rst_n lp th0 th1 th2 th3 th4 th5
++ clk_buf smp smpe_c hold_c coarse_clk lp_q topp topn fine_clk fine_p fine_n
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c fine_loop
 
-xsmp_pre  smp_mid  smp_c    vdd vss sg13g2_buf_4
-xsmp_buf  smp      smp_mid  vdd vss sg13g2_buf_8
-cw_smp    smp      vss      15f
-* coarse input gates on smp, left out with the coarse flash
-cl_smp    smp      vss      40f
-
-* --------------------------------------------------------------------------
-* Comparator clocks
-* --------------------------------------------------------------------------
-xcoarse_gate coarse_mid clk_buf coarse_en vdd vss sg13g2_nor2b_1
-xcoarse_buf  coarse_clk coarse_mid        vdd vss sg13g2_buf_8
-cw_coarse    coarse_clk vss               15f
-* six StrongARM clock inputs, estimated
-cl_coarse    coarse_clk vss               60f
-xfine_gate   fine_mid   clk_buf fine_en   vdd vss sg13g2_nor2b_1
-xfine_buf    fine_clk   fine_mid          vdd vss sg13g2_buf_4
-cw_fine      fine_clk   vss               5f
-
-xbias lp_q settle vbp vdd vss bias
+* coarse input gates on smp and six StrongARM clocks, estimated
+cl_smp    smp        vss 40f
+cl_coarse coarse_clk vss 60f
 
 * --------------------------------------------------------------------------
 * Input with the threshold search
@@ -116,7 +91,7 @@ vstep  stp     0       pwl(0 0
 + {tclk0 + 15*tconv + 25n}     {step0/16}   {tclk0 + 15*tconv + 26n}     {step0/32}
 + {tclk0 + 16*tconv + 25n}     {step0/32}   {tclk0 + 16*tconv + 26n}     {step0/64}
 + {tclk0 + 17*tconv + 25n}     {step0/64}   {tclk0 + 17*tconv + 26n}     0)
-bacc   0       acc     i = 1p*v(stp)/4n*v(win)*(v(bp4) > {vdd/2} ? -1 : 1)
+bacc   0       acc     i = 1p*v(stp)/4n*v(win)*(v(xloop.bp4) > {vdd/2} ? -1 : 1)
 
 * The searches run dbase off centre, so that a symmetric comparator never
 * meets an input of exactly zero, which would leave it metastable.
@@ -132,47 +107,10 @@ bsrcn  srcn    0       v = v(cm) - (v(acc) + v(tst))/2
 rinp   srcp    vinp    50
 rinn   srcn    vinn    50
 
-* --------------------------------------------------------------------------
-* Sampling switches, DAC and drivers
-* --------------------------------------------------------------------------
-xboot_p vinp topp smp vdd vss bootstrap
-xboot_n vinn topn smp vdd vss bootstrap
-
-xdac_p topp bt1_p bt2_p bt3_p b16_p b8_p b4_p b2_p b1_p vrefp cdac
-xdac_n topn bt1_n bt2_n bt3_n b16_n b8_n b4_n b2_n b1_n vrefp cdac
-
-xdrv_p in_t1p in_t2p in_t3p in_16p in_8p in_4p in_2p in_1p
-+ bt1_p bt2_p bt3_p b16_p b8_p b4_p b2_p b1_p vrefp vrefn vss cdac_drv
-xdrv_n in_t1n in_t2n in_t3n in_16n in_8n in_4n in_2n in_1n
-+ bt1_n bt2_n bt3_n b16_n b8_n b4_n b2_n b1_n vrefp vrefn vss cdac_drv
-
-xtp0 in_t1p tp0 vdd vss sg13g2_buf_2
-xtp1 in_t2p tp1 vdd vss sg13g2_buf_2
-xtp2 in_t3p tp2 vdd vss sg13g2_buf_2
-xbp4 in_16p bp4 vdd vss sg13g2_buf_2
-xbp3 in_8p  bp3 vdd vss sg13g2_buf_2
-xbp2 in_4p  bp2 vdd vss sg13g2_buf_2
-xbp1 in_2p  bp1 vdd vss sg13g2_buf_2
-xbp0 in_1p  bp0 vdd vss sg13g2_buf_2
-xtn0 in_t1n tn0 vdd vss sg13g2_buf_2
-xtn1 in_t2n tn1 vdd vss sg13g2_buf_2
-xtn2 in_t3n tn2 vdd vss sg13g2_buf_2
-xbn4 in_16n bn4 vdd vss sg13g2_buf_2
-xbn3 in_8n  bn3 vdd vss sg13g2_buf_2
-xbn2 in_4n  bn2 vdd vss sg13g2_buf_2
-xbn1 in_2n  bn1 vdd vss sg13g2_buf_2
-xbn0 in_1n  bn0 vdd vss sg13g2_buf_2
-
-* --------------------------------------------------------------------------
-* Fine comparator, its latch and the controller input
-* --------------------------------------------------------------------------
-xfine     topp   topn   fine_clk vbp fine_p fine_n vdd vss finecmp
-xfine_set fine   fine_n fine_b vdd vss sg13g2_nor2_1
-xfine_rst fine_b fine_p fine   vdd vss sg13g2_nor2_1
-
 .control
 set num_threads=1
-save vdd clk_buf smp fine_clk fine fine_p fine_n topp topn bp4 acc vbp xfine.d1 xfine.d2
+save vdd clk_buf smp fine_clk fine_p fine_n topp topn acc
++ v(xloop.fine) v(xloop.bp4) v(xloop.vbp) v(xloop.xfine.d1) v(xloop.xfine.d2)
 tran 10p 1.74u 0 100p
 
 meas tran vsupply avg v(vdd) from=600n to=700n
@@ -182,7 +120,7 @@ let failed = 0
 let vdiff = v(topp) - v(topn)
 let vcom = (v(topp) + v(topn))/2
 let win = v(fine_p) + v(fine_n)
-let drains = (v(xfine.d1) + v(xfine.d2))/2
+let drains = (v(xloop.xfine.d1) + v(xloop.xfine.d2))/2
 
 * The first conversion samples one period after the clock starts, so
 * conversion j starts where smp falls for the jth time. Its decision i
@@ -232,7 +170,7 @@ while j < 21
     meas tran v1 find vdiff at=$&t1
     meas tran c0 find vcom at=$&t0
     meas tran c1 find vcom at=$&t1
-    meas tran q find v(fine) at=$&tq
+    meas tran q find v(xloop.fine) at=$&tq
     if v0 < -5 or v1 < -5 or c0 < -5 or c1 < -5 or q < -0.5
       let failed = failed + 1
     end
@@ -326,15 +264,15 @@ let kickfc = ctop*kickmax/2*1e15
 let kickcmmv = kickcm*1e3
 let odminmv = odmin*1e3
 
-meas tran vbias0 avg v(vbp) from=700n to=750n
-meas tran vbias1 avg v(vbp) from=1.69u to=1.74u
+meas tran vbias0 avg v(xloop.vbp) from=700n to=750n
+meas tran vbias1 avg v(xloop.vbp) from=1.69u to=1.74u
 let vbp_drift = abs(vbias1 - vbias0)*1e3
 
 * tail bias during each search, so a drift is not read as a common-mode change
 let vbphi = -10
 let vbplo = -10
-meas tran vbphi avg v(vbp) from=750n to=1.15u
-meas tran vbplo avg v(vbp) from=1.25u to=1.65u
+meas tran vbphi avg v(xloop.vbp) from=750n to=1.15u
+meas tran vbplo avg v(xloop.vbp) from=1.25u to=1.65u
 if vbphi < -5 or vbplo < -5
   let failed = failed + 1
 end
