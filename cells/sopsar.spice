@@ -98,7 +98,15 @@ Cw_clk    clk_buf  vss      15f
 Xctrl clk_buf rst_buf lp_buf th0 th1 th2 th3 th4 th5 fine
 + smp_c smpe_c hold_c coarse_en fine_en tp0 tp1 tp2 tn0 tn1 tn2
 + bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4
-+ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c lp_q settle vdd vss sopsar_ctrl
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 valid_c lp_c settle_c vdd vss sopsar_ctrl
+
+* --------------------------------------------------------------------------
+* Mode outputs
+* --------------------------------------------------------------------------
+Xlp_buf     lp_q       lp_c     vdd vss sg13g2_buf_2   $ 35 um of ladder and bias gates, near 60 fF with wire, 103 ps at wn 1 um into 50 fF (typ delay table)
+Xsettle_buf settle     settle_c vdd vss sg13g2_buf_1   $ 9.5 um of bias gates, near 20 fF with wire, 91 ps at wn 0.5 um into 20 fF (typ delay table)
+Cw_lp       lp_q       vss      10f
+Cw_settle   settle     vss      5f
 
 * --------------------------------------------------------------------------
 * Sampling phase

@@ -84,3 +84,54 @@ def test_nets_that_converter_benches_probe_are_sopsar_nets():
     probed = {name.lower() for path in sources for name in re.findall(r"\bxadc\.(\w+)\b", path.read_text())}
     assert probed, "no converter bench probes a net of the sopsar instance"
     assert probed <= nets, f"not nets of sopsar: {sorted(probed - nets)}"
+
+
+# --------------------------------------------------------------------------
+# Controller outputs through kit cells
+# --------------------------------------------------------------------------
+def ports(text, name):
+    header = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)$", "\n".join(joined(text)))
+    assert header, f"no subcircuit {name}"
+    return header[1].lower().split()
+
+
+def readers(lines, net, skip):
+    """Cells (or 'c' for a capacitor) on a net, other than the instances in skip."""
+    found = [cell for name, cell, nodes in instances(lines) if net in nodes and name not in skip]
+    for line in lines:
+        words = line.split("$")[0].lower().split()
+        if words and words[0].startswith("c") and net in words[1:3]:
+            found.append("c")
+    return found
+
+
+def analog_readers_of_controller(top_text, ctrl_text):
+    """Controller output nets that reach anything but a kit cell or a wire capacitor."""
+    ctrl_ports = ports(ctrl_text, "sopsar_ctrl")
+    outputs = ctrl_ports[ctrl_ports.index("fine") + 1:]
+    outputs = [port for port in outputs if port not in ("vdd", "vss")]
+    loop_lines = body(top_text, "fine_loop")
+    loop_ports = ports(top_text, "fine_loop")
+    top_lines = body(top_text, "sopsar")
+    (ctrl,) = [nodes for _, cell, nodes in instances(loop_lines) if cell == "sopsar_ctrl"]
+    (loop,) = [nodes for _, cell, nodes in instances(top_lines) if cell == "fine_loop"]
+    wired = dict(zip(ctrl_ports, ctrl))
+    bad = []
+    for port in outputs:
+        net = wired[port]
+        found = readers(loop_lines, net, {"xctrl"})
+        if net in loop_ports:
+            found += readers(top_lines, loop[loop_ports.index(net)], {"xloop"})
+        bad += [f"{port}: {cell}" for cell in found if cell != "c" and not cell.startswith("sg13g2_")]
+    return bad
+
+
+def test_every_controller_output_meets_kit_cells_first():
+    ctrl = (ROOT / "cells" / "sopsar_ctrl.spice").read_text()
+    assert analog_readers_of_controller(TOP.read_text(), ctrl) == []
+
+
+def test_a_controller_output_straight_into_an_analog_block_is_found():
+    ctrl = (ROOT / "cells" / "sopsar_ctrl.spice").read_text()
+    text = TOP.read_text().replace("lp_c settle_c vdd vss sopsar_ctrl", "lp_q settle vdd vss sopsar_ctrl")
+    assert sorted(analog_readers_of_controller(text, ctrl)) == ["lp_q: bias", "lp_q: ladder", "settle: bias"]
