@@ -58,6 +58,11 @@ Xth5_set th5 sa_n5 th5_b vdd vss sg13g2_nor2_1
 Xth5_rst th5_b sa_p5 th5 vdd vss sg13g2_nor2_1
 
 * --------------------------------------------------------------------------
+* Controller supply load
+* --------------------------------------------------------------------------
+Xctrl_load clk_buf vdd vss ctrl_load
+
+* --------------------------------------------------------------------------
 * Outputs
 * --------------------------------------------------------------------------
 Xd0    d0    dc0     vdd vss sg13g2_buf_2
@@ -86,11 +91,9 @@ Xvalid valid valid_c vdd vss sg13g2_buf_2
 * --------------------------------------------------------------------------
 * Clock, reset and mode inputs
 * --------------------------------------------------------------------------
-Xclk_in   clk_mid  clk      vdd vss sg13g2_buf_2
-Xclk_tree clk_buf  clk_mid  vdd vss sg13g2_buf_8   $ about 60 fF of gates and wire, 39 ps at wn 4 um into 50 fF (typ delay table)
+Xclock    clk      clk_buf  vdd vss clock_tree
 Xrst_in   rst_buf  rst_n    vdd vss sg13g2_buf_1
 Xlp_in    lp_buf   lp       vdd vss sg13g2_buf_1
-Cw_clk    clk_buf  vss      15f
 
 * --------------------------------------------------------------------------
 * Controller
@@ -172,3 +175,13 @@ Xfine_set fine   fine_n fine_b vdd vss sg13g2_nor2_1
 Xfine_rst fine_b fine_p fine   vdd vss sg13g2_nor2_1
 
 .ends fine_loop
+
+
+* ==========================================================================
+* Clock input
+* ==========================================================================
+.subckt clock_tree clk clk_buf vdd vss
+Xclk_in   clk_mid  clk      vdd vss sg13g2_buf_2
+Xclk_tree clk_buf  clk_mid  vdd vss sg13g2_buf_8   $ about 60 fF of gates and wire, 39 ps at wn 4 um into 50 fF (typ delay table)
+Cw_clk    clk_buf  vss      15f
+.ends clock_tree
