@@ -8,8 +8,12 @@ fineloop: fine comparator in its loop, offset search on floating top plates
 .include $ROOT/cells/sopsar_ctrl.spice
 .include $ROOT/cells/sopsar.spice
 
-* The clock starts at tclk0, once the vbp filter of the bias (about 140 ns)
-* has settled, because a tail current still moving would show as drift.
+* The controller starts at tclk0, once the vbp filter of the bias (about
+* 140 ns) has settled, because a tail current still moving would show as
+* drift. The clock runs for four edges before reset is released, so the
+* reset synchroniser sees rst_n low on clock edges as in the converter, and
+* rst_n rises between edges at tclk0 + 37.5 ns; the third rising edge after
+* it, at tclk0 + 50 ns = tclk0 + tconv, is the first sample.
 .param tclk0   = 700n
 .param tconv   = 50n
 .param vcmhi   = 0.565
@@ -36,9 +40,9 @@ lp_rn  vrefn_l vrefn   2n
 * --------------------------------------------------------------------------
 * Clock, reset, mode and a fixed thermometer code (k = 0)
 * --------------------------------------------------------------------------
-vclk   clk_s   0       pulse(0 {vdd} {tclk0} 100p 100p 2.4n 5n)
+vclk   clk_s   0       pulse(0 {vdd} {tclk0 + 20n} 100p 100p 2.4n 5n)
 rclk   clk_s   clk     50
-vrst   rst_s   0       pwl(0 0 {tclk0 - 2.5n} 0 {tclk0 - 2.4n} {vdd})
+vrst   rst_s   0       pwl(0 0 {tclk0 + 37.5n} 0 {tclk0 + 37.6n} {vdd})
 rrst   rst_s   rst_n   50
 vlp    lp_s    0       0
 rlp    lp_s    lp      50
@@ -122,8 +126,9 @@ let vcom = (v(topp) + v(topn))/2
 let win = v(fine_p) + v(fine_n)
 let drains = (v(xloop.xfine.d1) + v(xloop.xfine.d2))/2
 
-* The first conversion samples one period after the clock starts, so
-* conversion j starts where smp falls for the jth time. Its decision i
+* The first conversion samples at the third rising edge after reset, one
+* conversion after tclk0, so conversion j starts where smp falls for the
+* jth time. Its decision i
 * (0..5) evaluates after the falling edge of clk_buf in cycle c(2 + i) and
 * is registered at the next rising edge. The search sources assume the
 * sampling times, so a conversion out of place fails the run.
