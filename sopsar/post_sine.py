@@ -56,6 +56,39 @@ def decision_margin(waves, vdd, decisions):
     return min(margins)
 
 
+def pin_delays(waves, vdd, start, stop):
+    """Largest delay from the clock pin's rising edge to valid's rise and to a change of d.
+
+    Each rise of valid between start and stop is timed from the last rising
+    edge of the clock pin before it, and every crossing of d0..d7 in the
+    period after that edge from the same edge. A run without a valid pulse or
+    a valid rise with no clock edge within a period before it fails.
+    """
+    time = column(waves, "time")
+    clock = crossings(time, column(waves, "clk_pin"), vdd / 2, +1)
+    if clock.size < 2:
+        raise BenchDataError("the clock pin has no rising edges")
+    period = float(np.median(np.diff(clock)))
+    rises = crossings(time, column(waves, "valid"), vdd / 2, +1)
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size == 0:
+        raise BenchDataError("valid never rose")
+    changes = np.sort(np.concatenate([crossings(time, column(waves, f"d{bit}"), vdd / 2, direction)
+                                      for bit in range(8) for direction in (+1, -1)]))
+    to_valid, to_d = [], []
+    for rise in rises:
+        before = clock[clock < rise]
+        if before.size == 0 or rise - before[-1] > period:
+            raise BenchDataError(f"valid rose at {rise * 1e9:.2f} ns with no clock edge in the period before")
+        edge = before[-1]
+        to_valid.append(rise - edge)
+        moved = changes[(changes > edge) & (changes < edge + period)]
+        to_d.extend(moved - edge)
+    if not to_d:
+        raise BenchDataError("d never changed after a valid clock edge")
+    return max(to_valid), max(to_d)
+
+
 def sine_conversions(folder):
     """Parameters, waves, sampling edges, codes and endpoint fit of a sine run."""
     folder = Path(folder)
@@ -208,6 +241,7 @@ def figures(folder):
     time = column(waves, "time")
     fired = crossings(time, column(waves, "fine_clk"), vdd / 2, +1)
     fired = fired[(fired > start) & (fired < stop)]
+    clk_to_valid, clk_to_d = pin_delays(waves, vdd, start, stop + period)
     values = {
         "code_err_lsb": result.code_error_lsb,
         "code_dist_lsb": result.distance_lsb,
@@ -219,6 +253,8 @@ def figures(folder):
         "ref_dev_mv": reference_deviation(waves, sampled, fired) * 1e3,
         "decision_margin_ps": decision_margin(waves, vdd, fired) * 1e12,
         "codes_counted": len(codes),
+        "clk_to_valid_ns": clk_to_valid * 1e9,
+        "clk_to_d_ns": clk_to_d * 1e9,
     }
     if predicted is not None:
         values.update({

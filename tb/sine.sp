@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd_b) v(vrefp_b) i(vvdd) i(vvrefp) v(vrefp) v(vrefn) v(xadc.smp) v(valid)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xadc.clk_buf) v(xadc.fine_clk)
-+ v(xadc.fine_p) v(xadc.fine_n) v(xadc.topp) v(xadc.topn) v(xadc.smpe)
++ v(xadc.fine_p) v(xadc.fine_n) v(xadc.topp) v(xadc.topn) v(xadc.smpe) v(clk)
 tran 10p 975n 0 100p
 rusage all
 
@@ -51,6 +51,7 @@ let fine_clk = v(xadc.fine_clk)
 let fine_p   = v(xadc.fine_p)
 let fine_n   = v(xadc.fine_n)
 let top      = v(xadc.topp) - v(xadc.topn)
-wrdata waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7 i_vdd i_vrefp vref clk fine_clk fine_p fine_n top
+let clk_pin  = v(clk)
+wrdata waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7 i_vdd i_vrefp vref clk fine_clk fine_p fine_n top clk_pin
 .endc
 .end

@@ -64,6 +64,7 @@ def unloaded_top_plates(monkeypatch):
 
 KICK = 0.05
 WAKE = 2
+PIN_LEAD = 0.7e-9
 
 
 def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None, glitches=(),
@@ -107,12 +108,14 @@ def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None
         top[(time > last_fall - PERIOD / 2) & (time < last_fall + 15e-12)] = residues[index]
         top[(time > last_fall + 15e-12) & (time < last_fall + PERIOD / 2)] = residues[index] + KICK
     clk = (np.mod(time, PERIOD) < PERIOD / 2).astype(float)
+    clk_pin = (np.mod(time + PIN_LEAD, PERIOD) < PERIOD / 2).astype(float)
     columns = {
         "time": time, "smp": VDD * smp, "valid": VDD * valid,
         **{f"d{bit}": VDD * bits[bit] for bit in range(8)},
         "i_vdd": np.full_like(time, currents[0]), "i_vrefp": np.full_like(time, currents[1]),
         "vref": np.ones_like(time), "clk": VDD * clk, "fine_clk": VDD * fine_clk,
         "fine_p": VDD * fine_p, "fine_n": np.zeros_like(time), "top": top,
+        "clk_pin": VDD * clk_pin,
     }
     if drop:
         columns.pop(drop)
@@ -170,7 +173,29 @@ def test_a_wrong_code_is_scored(tmp_path):
     assert values["code_err_lsb"] == 2
 
 
-@pytest.mark.parametrize("drop", ["valid", "d3", "i_vdd", "top"])
+def test_pin_delays_from_the_clock_pin(tmp_path):
+    # The clock pin leads the valid and d edges of write_bench by PIN_LEAD;
+    # valid crosses mid-rail half its 50 ps edge later, and d steps between
+    # two 10 ps samples.
+    write_bench(tmp_path, ideal_codes())
+    values, _, _, _ = post_sine.figures(tmp_path)
+    assert values["clk_to_valid_ns"] == pytest.approx((PIN_LEAD + 25e-12) * 1e9, abs=0.011)
+    assert values["clk_to_d_ns"] == pytest.approx(PIN_LEAD * 1e9, abs=0.011)
+
+
+def test_pin_delays_need_valid_near_a_clock_edge(tmp_path):
+    time = np.arange(0, 60e-9, 10e-12)
+    clock = VDD * (np.mod(time, PERIOD) < PERIOD / 2)
+    table = {"time": time, "clk_pin": clock, "valid": np.zeros_like(time),
+             **{f"d{bit}": np.zeros_like(time) for bit in range(8)}}
+    with pytest.raises(waves.BenchDataError, match="valid never rose"):
+        post_sine.pin_delays(table, VDD, 0, 60e-9)
+    table["clk_pin"] = np.zeros_like(time)
+    with pytest.raises(waves.BenchDataError, match="no rising edges"):
+        post_sine.pin_delays(table, VDD, 0, 60e-9)
+
+
+@pytest.mark.parametrize("drop", ["valid", "d3", "i_vdd", "top", "clk_pin"])
 def test_missing_vector_fails(tmp_path, drop):
     write_bench(tmp_path, ideal_codes(), drop=drop)
     with pytest.raises(waves.BenchDataError):
