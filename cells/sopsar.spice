@@ -58,11 +58,6 @@ Xth5_set th5 sa_n5 th5_b vdd vss sg13g2_nor2_1
 Xth5_rst th5_b sa_p5 th5 vdd vss sg13g2_nor2_1
 
 * --------------------------------------------------------------------------
-* Controller supply load
-* --------------------------------------------------------------------------
-Xctrl_load clk_buf vdd vss ctrl_load
-
-* --------------------------------------------------------------------------
 * Outputs
 * --------------------------------------------------------------------------
 Xd0    d0    dc0     vdd vss sg13g2_buf_2

@@ -235,7 +235,12 @@ def figures(folder):
     count = int(params["count"])
     start = sampled[0]
     stop = start + count * cycles * period
-    supply = average_power(waves, {"i_vdd": vdd}, start, stop)
+    # The controller's stand-in load (tb/harness.spice) draws from the same
+    # vdd; the power rows leave the controller out, so its current, measured
+    # on its own, is taken off vdd's and reported apart with its charge per
+    # clock cycle.
+    controller = -average_power(waves, {"i_ctrl": vdd}, start, stop)
+    supply = average_power(waves, {"i_vdd": vdd}, start, stop) - controller
     reference = average_power(waves, {"i_vrefp": params["vrefp"]}, start, stop)
 
     time = column(waves, "time")
@@ -250,6 +255,8 @@ def figures(folder):
         "power_mw": (supply + reference) * 1e3,
         "power_vdd_mw": supply * 1e3,
         "power_vrefp_mw": reference * 1e3,
+        "ctrl_load_mw": controller * 1e3,
+        "ctrl_charge_pc": controller / vdd * period * 1e12,
         "ref_dev_mv": reference_deviation(waves, sampled, fired) * 1e3,
         "decision_margin_ps": decision_margin(waves, vdd, fired) * 1e12,
         "codes_counted": len(codes),

@@ -56,3 +56,14 @@ Cd5 d5 0 20f
 Cd6 d6 0 20f
 Cd7 d7 0 20f
 Cvl valid 0 20f
+
+* --------------------------------------------------------------------------
+* Controller supply load
+* --------------------------------------------------------------------------
+* The co-simulated controller draws nothing from vdd, so a clocked bank of kit
+* cells (cells/ctrl_load.spice) draws the routed controller's charge per cycle
+* from the macro's vdd and vss behind the package. Vctrl only measures its
+* current, so that the posts can keep the controller out of the converter's
+* power, as the power rows require, and print the charge per cycle.
+Vctrl vdd vdd_ctrl 0
+Xctrl_load clk vdd_ctrl vss ctrl_load

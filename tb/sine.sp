@@ -18,7 +18,7 @@ Sopsar sine bench, 20 MS/s
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd_b) v(vrefp_b) i(vvdd) i(vvrefp) v(vrefp) v(vrefn) v(xadc.smp) v(valid)
+save v(vdd_b) v(vrefp_b) i(vvdd) i(vvrefp) i(vctrl) v(vrefp) v(vrefn) v(xadc.smp) v(valid)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xadc.clk_buf) v(xadc.fine_clk)
 + v(xadc.fine_p) v(xadc.fine_n) v(xadc.topp) v(xadc.topn) v(xadc.smpe) v(clk)
 tran 10p 975n 0 100p
@@ -45,6 +45,7 @@ echo "smp_lag_ps = $&smp_lag_ps"
 let smp      = v(xadc.smp)
 let i_vdd    = i(vvdd)
 let i_vrefp  = i(vvrefp)
+let i_ctrl   = i(vctrl)
 let vref     = v(vrefp) - v(vrefn)
 let clk      = v(xadc.clk_buf)
 let fine_clk = v(xadc.fine_clk)
@@ -52,6 +53,6 @@ let fine_p   = v(xadc.fine_p)
 let fine_n   = v(xadc.fine_n)
 let top      = v(xadc.topp) - v(xadc.topn)
 let clk_pin  = v(clk)
-wrdata waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7 i_vdd i_vrefp vref clk fine_clk fine_p fine_n top clk_pin
+wrdata waves.txt smp valid d0 d1 d2 d3 d4 d5 d6 d7 i_vdd i_vrefp i_ctrl vref clk fine_clk fine_p fine_n top clk_pin
 .endc
 .end

@@ -67,7 +67,7 @@ WAKE = 2
 PIN_LEAD = 0.7e-9
 
 
-def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None, glitches=(),
+def write_bench(folder, codes, currents=(-1e-3, -0.2e-3, 0.0), params=None, drop=None, glitches=(),
                 residues=None, extra_decision=None):
     """A converter run: smp falls at c1, valid is high in c9, d changes at valid's rise.
 
@@ -113,6 +113,7 @@ def write_bench(folder, codes, currents=(-1e-3, -0.2e-3), params=None, drop=None
         "time": time, "smp": VDD * smp, "valid": VDD * valid,
         **{f"d{bit}": VDD * bits[bit] for bit in range(8)},
         "i_vdd": np.full_like(time, currents[0]), "i_vrefp": np.full_like(time, currents[1]),
+        "i_ctrl": np.full_like(time, currents[2]),
         "vref": np.ones_like(time), "clk": VDD * clk, "fine_clk": VDD * fine_clk,
         "fine_p": VDD * fine_p, "fine_n": np.zeros_like(time), "top": top,
         "clk_pin": VDD * clk_pin,
@@ -148,11 +149,22 @@ def test_sine_figures_of_an_ideal_converter(tmp_path):
 
 
 def test_power_takes_each_supply_at_its_own_voltage(tmp_path):
-    write_bench(tmp_path, ideal_codes(), currents=(-0.2e-3, -1e-3))
+    write_bench(tmp_path, ideal_codes(), currents=(-0.2e-3, -1e-3, 0.0))
     values, _, _, _ = post_sine.figures(tmp_path)
     assert values["power_mw"] == pytest.approx(0.24 + 1.0, rel=1e-3)
     assert values["power_vdd_mw"] == pytest.approx(0.24, rel=1e-3)
     assert values["power_vrefp_mw"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_controller_load_is_kept_out_of_the_power(tmp_path):
+    # vdd delivers 1.3 mA, of which the controller's stand-in load takes
+    # 0.3 mA (into Vctrl's + terminal): 1.5 pC in each 5 ns clock period.
+    write_bench(tmp_path, ideal_codes(), currents=(-1.3e-3, -0.2e-3, 0.3e-3))
+    values, _, _, _ = post_sine.figures(tmp_path)
+    assert values["power_vdd_mw"] == pytest.approx(1.2, rel=1e-3)
+    assert values["ctrl_load_mw"] == pytest.approx(0.36, rel=1e-3)
+    assert values["ctrl_charge_pc"] == pytest.approx(1.5, rel=1e-3)
+    assert values["power_mw"] == pytest.approx(1.2 + 0.2, rel=1e-3)
 
 
 def test_codes_are_read_after_they_settle(tmp_path):
@@ -195,7 +207,7 @@ def test_pin_delays_need_valid_near_a_clock_edge(tmp_path):
         post_sine.pin_delays(table, VDD, 0, 60e-9)
 
 
-@pytest.mark.parametrize("drop", ["valid", "d3", "i_vdd", "top", "clk_pin"])
+@pytest.mark.parametrize("drop", ["valid", "d3", "i_vdd", "i_ctrl", "top", "clk_pin"])
 def test_missing_vector_fails(tmp_path, drop):
     write_bench(tmp_path, ideal_codes(), drop=drop)
     with pytest.raises(waves.BenchDataError):

@@ -3,16 +3,14 @@ ctrl_load: charge per clock cycle of the controller supply load
 * ctrl_load.sp: charge that the controller load draws at both speeds
 * ==========================================================================
 
-.include $ROOT/cells/sopsar.spice
+* The load is driven from the clock pin through 50 ohm, as in the converter
+* benches (tb/harness.spice).
 
 * --------------------------------------------------------------------------
 * Supplies through the package
 * --------------------------------------------------------------------------
-* Each load has a supply of its own, apart from the clock trees, so that its
-* source carries the load's charge alone.
-vvdd    vdd_b    0       {vdd}
-rp_vdd  vdd_b    vdd_l   0.2
-lp_vdd  vdd_l    vdd     2n
+* Each load has a supply of its own, so that its source carries the load's
+* charge alone.
 vload20 vdd20_b  0       {vdd}
 rp_20   vdd20_b  vdd20_l 0.2
 lp_20   vdd20_l  vdd20   2n
@@ -27,20 +25,18 @@ lp_vss  vss_l    0       2n
 * --------------------------------------------------------------------------
 vclk20  clk20_s  0       pulse(0 {vdd} 5n 100p 100p 2.4n 5n)
 rclk20  clk20_s  clk20   50
-xclock20 clk20 clk20_buf vdd vss clock_tree
-xload20  clk20_buf vdd20 vss ctrl_load
+xload20  clk20 vdd20 vss ctrl_load
 
 * --------------------------------------------------------------------------
 * 5 MS/s: 50 MHz clock
 * --------------------------------------------------------------------------
 vclk5   clk5_s   0       pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk5   clk5_s   clk5    50
-xclock5  clk5 clk5_buf vdd vss clock_tree
-xload5   clk5_buf vdd5 vss ctrl_load
+xload5   clk5 vdd5 vss ctrl_load
 
 .control
 set num_threads=1
-save i(vload20) i(vload5) clk20_buf clk5_buf
+save i(vload20) i(vload5) clk20 clk5
 tran 10p 165n
 rusage all
 
