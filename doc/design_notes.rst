@@ -121,6 +121,10 @@ the reset chain the registers are reset on the two edges that release it,
 and the same copy sampled at the third edge (hold rising at 710.9 ns). Until
 the first clock edge the co-simulated outputs still hold the zero state, so
 a transistor bench must run the clock during reset to see the reset state.
+The fine-loop bench now starts the clock 20 ns after tclk0 and releases rst_n
+between edges at tclk0 + 37.5 ns, so the first sample falls at the third
+edge after the release, tclk0 + 50 ns, where its search sources expect it
+(section 3.9.2 gives the rerun).
 
 2.6 Clock fanout of nine gates
 ------------------------------
@@ -131,6 +135,33 @@ violation (``bash tools/flow.sh`` on commit 9474038). valid is now clocked
 with the strobes, whose gate opens at c9 and c0 as well, and the
 always-open count gate drives the counter and both synchronisers, eight
 registers. The route then had no violation (section 6.6).
+
+2.7 Controller outputs and supply load
+--------------------------------------
+
+lp_q and settle left the co-simulation bridge straight into the ladder
+switches (32 um of gate) and the bias, and the controller's vdd and vss
+connected to nothing, so its charge never flowed through the package. Both
+outputs now pass kit buffers inside the fine loop (sg13g2_buf_2 on lp_q,
+sg13g2_buf_1 on settle), and ``tests/test_fine_loop.py`` checks that every
+controller output meets kit cells first.
+
+The converter benches carry a clocked load of kit cells in place of the
+controller's current (``cells/ctrl_load.spice``). The flow's charge per
+cycle from simulated activity is 1.858 pC at 20 MS/s and 1.883 pC at 5 MS/s
+(section 6.6), 1.3 % apart, so one bank serves both speeds: an sg13g2_buf_8
+clocked from the clk pin into a cap_cmim. A first bank of 33 x 20 um drew
+1.27 pC a cycle at typ, so the capacitor became 33 x 30 um (1.47 pF), which
+draws 1.838 / 1.839 pC at typ, 1.761 / 1.815 pC at slow and 1.831 /
+1.829 pC at fast at 20 / 5 MS/s (``signoff sim tb/controller.toml ctrl_load``
+on commit 4cd8838). A first version placed the load inside the ``sopsar``
+subcircuit, where the sine posts could not tell its current from the
+converter's, while the power rows leave the controller out. It now sits in
+``tb/harness.spice`` on the macro's vdd and vss behind the package, with a
+0 V source that measures it: the sine posts take its power off vdd's and
+print it with its charge per cycle (``ctrl_load_mw``, ``ctrl_charge_pc``).
+The load draws the same charge every cycle, so the controller's
+code-dependent current is not in the benches.
 
 3. Comparators and bias
 =======================
@@ -1149,6 +1180,43 @@ previous setting (133564 against 186292 at typ), against 20 % in the runs of
 this section. An earlier run of 686149c, with the same circuit but the
 earlier start-up bench, took 1510 s.
 
+5.8 Converter rows with the controller load
+-------------------------------------------
+
+The sine, sine5, ripple and lp change rows, and the duty bench of the pins,
+were rerun with the controller's clocked load (section 2.7), the
+synchronised controller and valid-counted codes, one corner each, with
+``signoff sim CONFIG BENCH --corner C --samples 0`` in a clean clone of
+commit aa7b7eb, where the load sat inside the ``sopsar`` subcircuit and was
+clocked from the buffered clock. signoff extracted the DAC array and drivers
+and simulated them from their extraction, as in CI. The sine post of that
+commit took the load's current into ``power_mw``. The
+following table gives the figures and the CPU time (user and system, from
+``/usr/bin/time``, with up to ten runs sharing the eight cores).
+
+=====================  ======  ==============================================  =======
+Bench                  Corner  Figures                                         CPU (s)
+=====================  ======  ==============================================  =======
+sine                   typ     code error 0 LSB, 2 codes differ from the       508
+                               model (``model_agreement_count`` met), held
+                               inputs within 0.071 LSB, 0.792 mW with the
+                               load
+sine5                  typ     code error 0 LSB, 0 codes differ, 0.203 mW      988
+                               with the load
+ripple                 typ     code deviation 0 LSB                            330
+lp_change              slow    code deviation 0 LSB, 4 codes after the         471
+                               changes
+duty, 40 and 60 %      slow    code error 0 and 0 LSB                          986
+=====================  ======  ==============================================  =======
+
+No row moved. The load then moved into ``tb/harness.spice`` behind a
+measuring source, clocked from the clk pin (commit 4cd8838). The nominal
+sine at typ of the ``make`` tries on commit 0ad2e6a (README, section 2)
+gave code error 0 LSB, 2 codes that differ from the model, 0.348 mW for the
+converter and 0.440 mW, 1.849 pC a cycle, for the load, and 0.817 ns from
+the clk pin to valid and 0.823 ns to d. The sign-off run of the README
+gives every corner with the extracted DAC.
+
 6. Controller flow
 ==================
 
@@ -1389,6 +1457,8 @@ residue_lsb, drawn array             0.0224    0.0329    0.0195    0.1
 ratio group_error_lsb, drawn array   0.0476    0.0523    0.0437    0.1
 decap_ref_pf                         300.1     290.4     300.0     280
 decap_vdd_pf                         114.0     108.3     115.5     100
+ctrl_load charge_20_pc               1.657     1.483     2.223     (stand-in)
+ctrl_load charge_5_pc                1.657     1.494     2.221     (stand-in)
 ===================================  ========  ========  ========  ============
 
 The finecmp rows are those of the present cell of section 3.9.2 (``signoff
@@ -1415,6 +1485,13 @@ budgets already listed for the bootstrap and the fine comparator. At
 slow_bcs the operating points of coarse_codes, coarse_fs, ladder and
 bootstrap converged only through ngspice's transient fallback, as at the
 locked slow corner.
+
+The controller's stand-in load (section 2.7) was run at the crossings on
+commit 0ad2e6a (``signoff sim tb/crossings.toml ctrl_load --corner C``). Its
+charge follows its capacitor and its supply, 0.9 and 1.1 times the typical
+at 1.08 and 1.32 V, as the charge of the controller's own CMOS logic does.
+The routed controller's charge is known at the typical corner only (section
+6.6), so the stand-in at the crossings is an estimate and has no budget.
 
 8. Error and noise model
 ========================

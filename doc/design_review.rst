@@ -318,35 +318,35 @@ and where each stands.
    * - D5
      - valid is high on the two wake-up conversions after reset.
      - High
-     - The stale flag through wake-up.
-     - Pending: ``valid_wakeup``.
+     - The stale flag takes the wake-up count (design notes, 2.3).
+     - ``logic_first_valid`` and the planted ``ctrl_valid_wakeup``; P1.
    * - D6
      - lp and the release of rst_n are sampled raw.
      - Medium
-     - Two-flop synchronisers.
-     - Pending: ``mode_pin_sync``.
+     - Two-flop synchronisers (design notes, 2.4).
+     - ``logic_lp_guard`` and the planted ``ctrl_lp_reg_raw``; P2.
    * - D7
      - lp_q and settle reach the analog blocks without kit buffers, and the
        controller's charge per cycle never flows through the package.
      - Medium
      - Kit buffers on every controller output and a clocked load of kit
-       cells on vdd.
-     - Pending: ``ctrl_load``.
+       cells on vdd (design notes, 2.7).
+     - ``tests/test_fine_loop.py``; the converter benches; P3.
    * - D8
      - The fine-loop bench's sampling buffer was sg13g2_buf_2 where the top
        level has sg13g2_buf_4.
      - Medium
-     - The bench uses the top level's buffer and drops the loads that the
-       top level lacks.
-     - ``tests/test_fineloop_copy.py`` compares every instance that the
-       bench copies with ``cells/sopsar.spice``.
+     - The fine loop is one subcircuit that the converter and the bench
+       both instantiate.
+     - ``tests/test_fine_loop.py``; P6.
    * - D9
      - Datasheet tables do not render, and some statements do not hold.
      - Medium
      - A parse test of every document, and the statements on the
        redundancy, the first sample and the 28 MS/s figure restated from
        runs.
-     - ``tests/test_docs.py``. Pending: ``ctrl_delay_row``.
+     - ``tests/test_docs.py``; ``ctrl_delay_match`` and the planted
+       ``ctrl_delay_swapped``; P4.
 
 5. Review of the model at yield
 ===============================
@@ -434,3 +434,112 @@ the parameter functions of ``sopsar/blockruns.py`` and ``sopsar/post_sine.py``
 that the table names, and the decks they run for units and signs. It did not
 read the controller, and it ran no simulation; M8 came from the agreement
 runs of design notes section 8.4.
+
+6. The macro at its pins
+========================
+
+The macro was read as an integrator meets it: its pins, its timing, the
+controller's connection to the analog blocks, the benches that judge them
+and the set-up. The following table gives each case with its fix and the
+test or run that covers it. The reruns named in the last column are listed
+in the design notes (section 5.8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - ``stale`` never saw the wake-up state, so valid was high on the two
+       wake-up codes after every reset, which the README said were not to be
+       used.
+     - High
+     - The stale flag takes the wake-up count; valid stays low and d keeps 0
+       through the wake-up conversions (design notes, 2.3). The converter
+       posts count codes by valid alone.
+     - ``logic_first_valid`` (edge 31 after the release) with the planted
+       ``ctrl_valid_wakeup`` (edge 11); ``tb/blocks/ctrl.sp`` expects no
+       valid on the wake-up codes; ``tests/test_post.py`` writes runs
+       whose first two conversions leave valid low; the macro bench.
+   * - P2
+     - lp was read raw into ``lp_reg``, the lp change and ``stale`` at the
+       same edge, so an lp edge in the setup window of c8 could load the
+       mode unseen by the guard, and rst_n was released asynchronously.
+     - High
+     - Two-flop synchronisers on lp and on the release of rst_n; every mode
+       decision reads the synchronised copy; the flow takes both pins as
+       asynchronous (design notes, 2.4).
+     - ``logic_lp_guard`` (no valid code inside the guard over the sweep
+       across c8 in tenths of a period, 985 outside it) with the planted
+       ``ctrl_lp_reg_raw`` (160). Icarus has no path delays, so the sweep
+       shows that one synchronised copy decides, not the race itself.
+   * - P3
+     - lp_q and settle left the co-simulation bridge straight into the
+       ladder switches and the bias, and the controller's charge never
+       flowed through the package.
+     - High
+     - Kit buffers on lp_q and settle inside the fine loop; a clocked bank
+       of kit cells (``cells/ctrl_load.spice``) on the macro's vdd and vss
+       behind the package in every converter bench, sized to the routed
+       controller's charge per cycle from simulated activity (design notes,
+       2.7 and 6.6).
+     - ``tests/test_fine_loop.py`` (every controller output meets kit cells
+       first); ``tb/blocks/ctrl_load.sp`` at three corners; the sine posts'
+       ``ctrl_charge_pc``; sine, sine5, ripple, lp_change and duty rerun
+       with the load.
+   * - P4
+     - The datasheet gave the first sample at the second edge, the
+       co-simulation delay was typed from one flow run, and the 28 MS/s
+       figure came from co-simulation while the route had negative slack at
+       3.57 ns.
+     - Medium
+     - One delay parameter in ``cells/sopsar_ctrl.spice``, which the block
+       benches include; the flow prints its clock-to-output at each corner
+       against it; the datasheet gives the first sample edge, the latency,
+       the clock-to-output at the pins from the sine runs, and the 28 MS/s
+       slack at each corner.
+     - ``ctrl_delay_match`` with the planted ``ctrl_delay_swapped``; the
+       sine posts' ``clk_to_d_ns`` and ``clk_to_valid_ns`` with
+       ``tests/test_post.py``.
+   * - P5
+     - The baseband's digital simulation had no model of the macro.
+     - Medium
+     - ``rtl/sopsar_macro.sv``: the controller itself with the nominal
+       converter's thresholds and capacitances from the Python model
+       (``tools/macro_codes.py``).
+     - ``macro_mismatches`` and ``macro_codes`` with the planted
+       ``macro_late_sample``; ``tests/test_macro.py``.
+   * - P6
+     - The fine-loop bench was a hand copy of the top level that had
+       drifted, and the sine decks wrote their parameters more than once.
+     - Medium
+     - The fine loop is one subcircuit that the converter and the bench
+       instantiate; each stimulus parameter is written once and echoed by
+       ``.csparam``. The bench runs the clock through reset (design notes,
+       2.5).
+     - ``tests/test_fine_loop.py``; the fine-loop bench rerun at typ and
+       slow (design notes, 3.9.2).
+   * - P7
+     - The datasheet lacked the input capacitance, the source impedance, the
+       clock duty range, the allowed aperture jitter, power away from typ,
+       the area and one defined supply rejection.
+     - Medium
+     - Each figure from a named run, the electrical characteristics in one
+       table with min, typ and max over the corners.
+     - ``tb/blocks/input_cap.sp``, ``tb/duty.sp``, ``tb/blocks/bias.sp``,
+       ``tools/area_estimate.py``; ``tests/test_docs.py`` parses the
+       datasheet.
+   * - P8
+     - ``make`` stopped at once with the system's Python 3.13, which is
+       marked externally managed and refuses pip.
+     - Low
+     - The Python packages go into a virtual environment under ``build/``,
+       which the Makefile puts first on PATH, and ``.ci/run`` installs
+       python3-venv.
+     - ``make`` in clean clones with an empty HOME under each Python, and
+       the final ``.ci/run`` with the system's Python first (README,
+       section 2).

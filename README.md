@@ -126,18 +126,37 @@ the built `build/gds/cdac_side.gds` (`make layout` first).
 
 ![DAC unit array and drivers](doc/cdac_layout.png)
 
-### 1.2 Wake-up and lp change
+### 1.2 Reset, wake-up and lp change
 
-The converter wakes up in two conversions after `rst_n` is released. During
-reset and those two conversions the controller's `settle` output shorts the
-bias filter, and codes of the two wake-up conversions carry `valid` but are
-not to be used. After `lp` changes, `valid` stays low for the two conversions
-sampled after the c8 edge that registers it, and also for a conversion sampled
-while `lp` already differs from the registered mode, so the clock may be
-changed at the next conversion boundary. The `lp_change` row checks every code
-with `valid` high around both changes at the slow corner.
+`rst_n` and `lp` pass two flip-flops each. The controller leaves reset at the
+second rising clock edge after `rst_n` rises and samples at the third. The
+converter wakes up in two conversions, during which the controller's
+`settle` output shorts the bias filter, `valid` stays low and `d` holds 0;
+the first `valid` pulse comes at the 31st rising edge after `rst_n` rises
+(`logic_first_valid`). After the synchronised `lp` changes the mode at a c8
+edge, `valid` stays low for the two conversions sampled after it, and also for
+a conversion sampled while the synchronised pin differs from the mode, so the
+clock may be changed at the next conversion boundary. The lp sweep of the
+logic bench moves lp edges across c8 in tenths of a period and finds no code
+with `valid` high inside that guard (`logic_lp_guard`), and the `lp_change`
+row checks every code with `valid` high around both changes at the slow
+corner. The converter benches count their codes by `valid`.
 
-### 1.3 Run time
+### 1.3 SystemVerilog model of the macro
+
+`rtl/sopsar_macro.sv` models the macro at its pins (`clk`, `rst_n`, `lp`, the
+differential input as a real value, `d[7:0]`, `valid`) for a digital
+simulation: the controller is its own RTL and the codes come from the
+nominal converter of the Python model. Icarus reads it:
+
+```
+iverilog -g2012 -I rtl rtl/sg13g2_lgcp_1.sv rtl/sopsar_ctrl.sv rtl/sopsar_macro.sv your_tb.sv
+```
+
+The datasheet (section 10) gives what it leaves out. Its self-checking bench
+runs in CI (`macro_mismatches`, `macro_codes`).
+
+### 1.4 Run time
 
 `.ci/run` took 2537 s (42 minutes) in the CI run named above, with nothing
 else running on the machine: 120 s of pytest, under a minute for
@@ -189,14 +208,24 @@ On a fresh machine of the kind this project runs on (IHP SG13G2 under
 `$PYTHON_EXE`, and the `signoff` command):
 
 ```
-make            # installs the Python requirements, builds the tables, the controller and the layout, runs the nominal sine at typical
+make            # Python packages into build/venv, the tables, the controller and the layout, then the nominal sine at typical
 make test       # pytest, then signoff run on every configuration in signoff/
 make plots      # the datasheet's plots from the run folders of the last make test
 ```
 
-`make test` is the CI run of section 1. `make` was last run in a clean clone
-of commit 7d056cb with an empty HOME, where it ended with exit status 0 after
-21 minutes.
+The Python packages go into a virtual environment under `build/venv`, made
+from the `python3` first on PATH (or `make HOST_PYTHON=...`), because a
+system Python may be marked externally managed and refuse pip. Every recipe,
+and every bench post that signoff starts, runs on that environment. Debian's
+Python needs the `python3-venv` package, which `.ci/run` installs.
+
+Both commands were tried as a new user would, in a clean clone with an empty
+HOME, with each Python of this machine first on PATH. `make` on commit
+0ad2e6a ended with exit status 0 in 10 minutes 16 s with the system's
+Python 3.13 (`/usr/bin/python3`, externally managed) and in 10 minutes 14 s
+with pyenv's Python 3.11. `make test` is the CI run of section 1, which ran
+with the system's Python first on PATH; it was not run with pyenv's Python
+first.
 
 `signoff` is the sign-off tool this project needs. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
@@ -210,10 +239,10 @@ The project is laid out as follows.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `sopsar` |
 | layout/ | the gdstk script of the DAC array and drivers, and the kit device generator |
-| rtl/ | the conversion controller and its co-simulation wrapper |
+| rtl/ | the conversion controller, its co-simulation wrapper and the SystemVerilog model of the macro |
 | tb/ | converter benches; tb/blocks/ holds the block benches, run with the development configurations tb/*.toml (tb/crossings.toml for the corner crossings) |
 | sopsar/ | Python measurement code used as bench post-processing (the sine post also prints the model agreement), and the error and noise model with its command bench |
-| tools/ | the gm/ID, switch and delay table sweep, the cdac netlist generator, the layout picture, the datasheet plots, the flow and logic bench scripts |
+| tools/ | the gm/ID, switch and delay table sweep, the cdac netlist generator, the macro model's generator, the area estimate, the layout picture, the datasheet plots, the flow, logic and macro bench scripts |
 | tests/ | pytest cases and planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet with its plots, design review record, design notes and the layout picture |
