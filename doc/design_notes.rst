@@ -453,65 +453,69 @@ change grows (attempt 6). The 25 uA tail was chosen for the slow decision.
 3.9.2 Results on the fine-loop bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The fine-loop bench now copies the converter's sampling buffer
-(``sg13g2_buf_4``), and its extra load on the fine latch output was removed.
-``tests/test_fineloop_copy.py`` compares each instance that the bench copies
-with ``cells/sopsar.spice``. Ten mismatch samples were run at typ:
+The fine-loop bench instantiates the converter's own fine loop
+(``fine_loop`` in ``cells/sopsar.spice``, which ``sopsar`` uses too), so it
+samples through the same buffers as the converter, and
+``tests/test_fine_loop.py`` checks that it does. It runs the clock through
+reset (section 2.5). Ten mismatch samples were run at typ on commit aa7b7eb:
 ``signoff sim tb/fineloop.toml fineloop --corner typ --samples 4 -j 2 --out
 build/fl_s1`` (seeds 1 to 4), the same with ``--seed 1`` (seeds 10001 to
 10004) and ``--samples 2 --seed 2 -j 2`` (seeds 20001 and 20002). The nominal
-rows come from ``--samples 0`` at typ and at slow. The draws differ from those
-of section 3.8 because the cell's devices changed. The following table gives
-the figures per run.
+rows come from ``--samples 0`` at typ and at slow, and the statistics from
+``python3 tools/fineloop_stats.py`` on the sample folders. The seeds are
+those of the earlier runs on the bench's hand copy, whose offsets differed by
+up to 1.2 mV a sample (seed 1 gave -6.24 and -6.57 mV there), because the
+copy sampled through another buffer. The following table gives the figures
+per run.
 
 ==============  ==========  ==========  ==========  ========  ========  ==========
 Run             Offset at   Offset at   Change      Kick      Kick      Decision
                 0.30 V      -0.02 V                                     at 1 mV
                 (mV)        (mV)        (mV)        (mV)      (fC)      (ns)
 ==============  ==========  ==========  ==========  ========  ========  ==========
-seed 1          -6.24       -6.57       0.33        0.118     0.040     0.652
-seed 2          4.08        3.88        0.20        0.117     0.040     0.607
-seed 3          1.78        1.87        -0.09       0.118     0.040     0.596
-seed 4          7.25        7.43        -0.18       0.120     0.041     0.696
-seed 10001      -2.34       -2.52       0.18        0.110     0.037     0.596
-seed 10002      2.52        2.64        -0.12       0.134     0.046     0.625
-seed 10003      3.16        3.34        -0.19       0.104     0.035     0.577
-seed 10004      2.52        2.70        -0.18       0.123     0.042     0.550
-seed 20001      -5.40       -5.34       -0.06       0.113     0.038     0.639
-seed 20002      -4.69       -4.65       -0.03       0.095     0.032     0.565
-nominal, typ    0.03        0.03        0.00        0.103     0.035     0.600
-nominal, slow   0.03        0.03        0.00        0.418     0.142     1.120
+seed 1          -6.90       -6.89       -0.02       0.144     0.049     0.572
+seed 2          2.06        2.10        -0.04       0.106     0.036     0.647
+seed 3          -4.97       -4.77       -0.20       0.110     0.037     0.544
+seed 4          -2.50       -2.60       0.11        0.119     0.041     0.632
+seed 10001      -1.22       -1.24       0.03        0.118     0.040     0.673
+seed 10002      7.48        7.75        -0.27       0.128     0.044     0.568
+seed 10003      5.49        5.75        -0.26       0.132     0.045     0.556
+seed 10004      1.92        1.93        -0.01       0.140     0.048     0.623
+seed 20001      1.08        0.91        0.17        0.105     0.036     0.623
+seed 20002      -3.58       -3.70       0.11        0.102     0.035     0.657
+nominal, typ    0.03        0.03        0.00        0.104     0.035     0.598
+nominal, slow   0.03        0.03        0.00        0.437     0.149     1.109
 ==============  ==========  ==========  ==========  ========  ========  ==========
 
 The slow_bcs decision, the gate capacitance and the power come from
 ``tb/blocks/finecmp.sp``, the noise from ``tb/blocks/finecmp_noise.sp`` at typ
-and fast, and the model's sigma from ``signoff sim signoff/sopsar.toml model
---corner typ``, which still finds all four offsets with the new cell. The
+and fast, and the model's sigma from the twenty trip points of the model
+bench at typ over the three common modes (sign-off run of e1be1c5). The
 following table sets the cell against the budgets.
 
 ====================================  =====================  ==========
 Figure                                This cell              Budget
 ====================================  =====================  ==========
-offset mean at 0.30 V                 0.26 mV
-offset sigma at 0.30 V                4.59 mV                3.5 mV
-offset mean at -0.02 V                0.28 mV
-offset sigma at -0.02 V               4.69 mV                3.5 mV
-offset change, largest                0.33 mV                0.5 mV
-offset change, sigma                  0.19 mV
-kick per decision, largest            0.13 mV, 0.046 fC
-common-mode kick, largest             1.07 mV
-decision at 1 mV, typ (samples)       0.696 ns               1.0 ns
-decision at 1 mV, slow (nominal)      1.120 ns               1.2 ns
+offset mean at 0.30 V                 -0.11 mV
+offset sigma at 0.30 V                4.57 mV                3.5 mV
+offset mean at -0.02 V                -0.08 mV
+offset sigma at -0.02 V               4.65 mV                3.5 mV
+offset change, largest                0.27 mV                0.5 mV
+offset change, sigma                  0.16 mV
+kick per decision, largest            0.14 mV, 0.049 fC
+common-mode kick, largest             1.33 mV
+decision at 1 mV, typ (samples)       0.673 ns               1.0 ns
+decision at 1 mV, slow (nominal)      1.109 ns               1.2 ns
 decision at 1 mV, slow_bcs, 0.30 V    1.062 ns               1.2 ns
 noise, typ and fast                   0.65 and 0.78 mV       0.8 mV
 gate capacitance, reset, decided      5.3 and 11.6 fF        8 fF
 clocked power, typ and slow_bcs       73.5 and 52.3 uW
 tail current, all the time            37.5 uA
-offset sigma, model bench, typ        4.20 mV (4 draws)      3.5 mV
+offset sigma, model bench, typ        3.41 to 3.56 mV        3.5 mV
 ====================================  =====================  ==========
 
 The offset no longer follows the common mode. Its change is within the
-0.5 mV budget in every sample, and its sigma is 4.6 and 4.7 mV at the two
+0.5 mV budget in every sample, and its sigma is 4.6 and 4.6 mV at the two
 ends against 4.4 and 8.9 mV before, but still above 3.5 mV. The kick fell to a
 fifth, because the common source no longer jumps at the clock edge. The
 noise estimate is now within its budget, because the window is longer and
@@ -545,16 +549,17 @@ and bias line of the datasheet's power table was not measured again.
 
 The following table gives the CPU time of each run, with user and system
 time together, taken with ``/usr/bin/time`` around ``signoff sim``. The
-fine-loop runs shared the machine with up to five other simulations.
+fine-loop runs of aa7b7eb shared the machine with up to seven other
+simulations.
 
 ==========================================================  ============
 Run                                                         CPU (s)
 ==========================================================  ============
-fine loop, typ, seeds 1 to 4 (``-j 2``)                     3994
-fine loop, typ, seeds 10001 to 10004 (``-j 2``)             3841
-fine loop, typ, seeds 20001 and 20002 (``-j 2``)            1938
-fine loop, typ, nominal                                     1014
-fine loop, slow, nominal                                    945
+fine loop, typ, seeds 1 to 4 (``-j 2``), aa7b7eb            4075
+fine loop, typ, seeds 10001 to 10004 (``-j 2``), aa7b7eb    4088
+fine loop, typ, seeds 20001 and 20002 (``-j 2``), aa7b7eb   2010
+fine loop, typ, nominal, aa7b7eb                            1101
+fine loop, slow, nominal, aa7b7eb                           1077
 fine loop, typ, nominal, attempt 13                         975
 fine loop, slow, nominal, attempt 13                        919
 ``finecmp``, typ                                            192
@@ -612,7 +617,7 @@ offset mean at 0.30 V                 0.29 mV
 offset sigma at 0.30 V                4.64 mV                3.5 mV
 offset mean at -0.02 V                0.29 mV
 offset sigma at -0.02 V               4.73 mV                3.5 mV
-offset change, largest                0.33 mV                0.5 mV
+offset change, largest                0.27 mV                0.5 mV
 offset change, sigma                  0.18 mV
 kick per decision, largest            0.13 mV, 0.045 fC
 common-mode kick, largest             1.05 mV
@@ -1214,8 +1219,15 @@ measuring source, clocked from the clk pin (commit 4cd8838). The nominal
 sine at typ of the ``make`` tries on commit 0ad2e6a (README, section 2)
 gave code error 0 LSB, 2 codes that differ from the model, 0.348 mW for the
 converter and 0.440 mW, 1.849 pC a cycle, for the load, and 0.817 ns from
-the clk pin to valid and 0.823 ns to d. The sign-off run of the README
-gives every corner with the extracted DAC.
+the clk pin to valid and 0.823 ns to d. The same sine on commit a03bf26
+gave 0 LSB at slow and 1 LSB at fast (0 LSB in the sign-off run of
+e1be1c5), with 0 and 2 codes that differ from the model. The fast code
+error of 1 LSB comes from one sample 0.019 LSB outside its bin
+(``code_dist_lsb``), within the 1.5 LSB of ``code_error``; its residue error
+is 0.24 LSB against 0.25 LSB before, so the held inputs lie as close to
+their fitted line as before, and the cause of the moved code was not
+traced further. The
+sign-off run of the README gives every corner.
 
 6. Controller flow
 ==================
@@ -1696,8 +1708,13 @@ Its held inputs then lie within 0.071, 0.046 and 0.084 LSB of the run's
 that still differ belong to inputs held within 0.09 LSB of a transition, and
 two of them lie on the other side of it than their own code, so there the
 comparator's last decision and the residue disagree by less than 0.1 LSB.
-The count stays on the pending list, and ``model_held_agreement`` (at most
-0.25 LSB) holds the held-input figure.
+``model_held_agreement`` (at most 0.25 LSB) holds the held-input figure.
+With the controller's stand-in load on vdd and the synchronised controller
+(sections 2.7 and 5.8), 2 of the 16 typical codes differ (``signoff sim
+signoff/sopsar.toml sine --corner typ --samples 0`` on aa7b7eb and on
+0ad2e6a), which meets ``model_agreement_count``, and the row left the
+pending list. The codes that differ still belong to inputs held within a
+tenth of an LSB of a transition, so the count has no margin.
 
 An earlier agreement bench took the sine bench's codes from signoff's run
 folder. It was removed, because benches share no results.
