@@ -5,37 +5,37 @@
 // cap_typ cap_cmim; edit the generator, not this file.
 
 // reference and input
-localparam real VREF               = 1.0;                     // V
-localparam real INPUT_CM           = 0.5;                     // V
-localparam real HELD_GAIN          = 1.0;
-localparam real FINE_TRIP          = 0.0;                     // V
+localparam real VREF               = 1.000000000000e+00;      // V
+localparam real INPUT_CM           = 5.000000000000e-01;      // V
+localparam real HELD_GAIN          = 1.000000000000e+00;
+localparam real FINE_TRIP          = 0.000000000000e+00;      // V
 
 // coarse thresholds at the converter input
-localparam real COARSE_THRESHOLD_0 = -0.625;                  // V
-localparam real COARSE_THRESHOLD_1 = -0.375;                  // V
-localparam real COARSE_THRESHOLD_2 = -0.125;                  // V
-localparam real COARSE_THRESHOLD_3 = 0.125;                   // V
-localparam real COARSE_THRESHOLD_4 = 0.375;                   // V
-localparam real COARSE_THRESHOLD_5 = 0.625;                   // V
+localparam real COARSE_THRESHOLD_0 = -6.250000000000e-01;     // V
+localparam real COARSE_THRESHOLD_1 = -3.750000000000e-01;     // V
+localparam real COARSE_THRESHOLD_2 = -1.250000000000e-01;     // V
+localparam real COARSE_THRESHOLD_3 = 1.250000000000e-01;      // V
+localparam real COARSE_THRESHOLD_4 = 3.750000000000e-01;      // V
+localparam real COARSE_THRESHOLD_5 = 6.250000000000e-01;      // V
 
 // positive side, total with dummy and top-plate parasitic
-localparam real C_P_B_T1           = 1.647359999999999e-13;   // F
-localparam real C_P_B_T2           = 1.647359999999999e-13;   // F
-localparam real C_P_B_T3           = 1.647359999999999e-13;   // F
-localparam real C_P_B16            = 8.236799999999998e-14;   // F
-localparam real C_P_B8             = 4.118399999999998e-14;   // F
-localparam real C_P_B4             = 2.0591999999999994e-14;  // F
-localparam real C_P_B2             = 1.0295999999999997e-14;  // F
-localparam real C_P_B1             = 5.1479999999999985e-15;  // F
-localparam real C_P_TOTAL          = 6.589439999999996e-13;   // F
+localparam real C_P_B_T1           = 1.647360000000e-13;      // F
+localparam real C_P_B_T2           = 1.647360000000e-13;      // F
+localparam real C_P_B_T3           = 1.647360000000e-13;      // F
+localparam real C_P_B16            = 8.236800000000e-14;      // F
+localparam real C_P_B8             = 4.118400000000e-14;      // F
+localparam real C_P_B4             = 2.059200000000e-14;      // F
+localparam real C_P_B2             = 1.029600000000e-14;      // F
+localparam real C_P_B1             = 5.148000000000e-15;      // F
+localparam real C_P_TOTAL          = 6.589440000000e-13;      // F
 
 // negative side, total with dummy and top-plate parasitic
-localparam real C_N_B_T1           = 1.647359999999999e-13;   // F
-localparam real C_N_B_T2           = 1.647359999999999e-13;   // F
-localparam real C_N_B_T3           = 1.647359999999999e-13;   // F
-localparam real C_N_B16            = 8.236799999999998e-14;   // F
-localparam real C_N_B8             = 4.118399999999998e-14;   // F
-localparam real C_N_B4             = 2.0591999999999994e-14;  // F
-localparam real C_N_B2             = 1.0295999999999997e-14;  // F
-localparam real C_N_B1             = 5.1479999999999985e-15;  // F
-localparam real C_N_TOTAL          = 6.589439999999996e-13;   // F
+localparam real C_N_B_T1           = 1.647360000000e-13;      // F
+localparam real C_N_B_T2           = 1.647360000000e-13;      // F
+localparam real C_N_B_T3           = 1.647360000000e-13;      // F
+localparam real C_N_B16            = 8.236800000000e-14;      // F
+localparam real C_N_B8             = 4.118400000000e-14;      // F
+localparam real C_N_B4             = 2.059200000000e-14;      // F
+localparam real C_N_B2             = 1.029600000000e-14;      // F
+localparam real C_N_B1             = 5.148000000000e-15;      // F
+localparam real C_N_TOTAL          = 6.589440000000e-13;      // F

@@ -224,8 +224,15 @@ HOME, with each Python of this machine first on PATH. `make` on commit
 0ad2e6a ended with exit status 0 in 10 minutes 16 s with the system's
 Python 3.13 (`/usr/bin/python3`, externally managed) and in 10 minutes 14 s
 with pyenv's Python 3.11. `make test` is the CI run of section 1, which ran
-with the system's Python first on PATH; it was not run with pyenv's Python
-first.
+with pyenv's folders left off PATH, so that the system's Python came first
+and the image's tools in `/usr/local/bin` before the distribution's in
+`/usr/bin`; it was not run with pyenv's Python first. The logic benches need
+Icarus Verilog 13 or later (the image's, in `/usr/local/bin`): the
+distribution's Icarus 12 in `/usr/bin` stops on the macro bench, and
+`.ci/run` refuses it. A first CI try with `/usr/bin` ahead of everything
+failed there, and on the macro generator's last digits, which differ between
+the numpy builds of the two Pythons; the generator now writes twelve
+significant digits.
 
 `signoff` is the sign-off tool this project needs. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
