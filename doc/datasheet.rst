@@ -81,22 +81,30 @@ temperature                    -40 to 85 C
 Vrefp, Vrefn                   1.0 V, 0 V
 input common mode              0.5 V
 input range, nominal           2 Vpp differential   1 LSB = 7.8125 mV
+input source impedance         50 ohm a side        the source of every converter bench
 clock, 20 MS/s                 200 MHz              lp low
 clock, 5 MS/s                  50 MHz               lp high
+clock duty cycle               40 to 60 %           20 MS/s sine at slow, section 5
 process corners                tt, ss, ff           ss at 1.08 V and -40 C, ff at 1.32 V and 85 C
 =============================  ===================  =================================================
 
 The measured input range is narrower than the nominal one. The top-plate
 parasitic gives the codes a gain G over the input, so the codes clamp at 0 and
 255 for a differential input beyond +-1 V / G. The following table gives G
-from the endpoint fits of the 20 MS/s sine (extracted DAC).
+from the endpoint fits of the 20 MS/s sine (extracted DAC, ``sine.gain``).
 
 =============  ===========  ===========  ===========
 figure         typ          slow         fast
 =============  ===========  ===========  ===========
-code gain G    1.028        1.021        1.035
-clamp input    +-0.973 V    +-0.979 V    +-0.966 V
+code gain G    1.029        1.028        1.034
+clamp input    +-0.972 V    +-0.973 V    +-0.967 V
 =============  ===========  ===========  ===========
+
+Each input pin loads its source with about 1 pF while the converter tracks
+(section 6): the DAC array, the bootstrapped switch and the coarse sampling
+capacitors. The figures of this datasheet assume a 50 ohm source on each
+pin, as the benches drive it; a source of higher impedance adds track error
+at the near-Nyquist input.
 
 5. Timing
 =========
@@ -122,59 +130,254 @@ c9 rise    d[7:0] is updated and valid goes high for one clock period
 The comparator decisions reach the controller 0.42 to 1.26 ns (coarse, 2 mV
 and larger) and 0.48 to 1.58 ns (fine, 1 mV and larger) after the falling
 edge over the three corners (``tb/blocks/arrival.sp``, schematic), so at
-least 0.92 ns of the low half is left at 20 MS/s. The controller's
-clock-to-output is 1.125 ns (slow), 0.713 ns (typical) and 0.461 ns (fast)
-from the routed flow.
+least 0.92 ns of the low half is left at 20 MS/s.
 
-The code of the input sampled at a c1 rising edge appears on d at the c9
-rising edge of the same conversion, eight clock periods later (40 ns at
-20 MS/s), and stays until the next valid pulse. The benches read d at the
-falling edge of valid.
+Reset and wake-up. rst_n resets the controller at once and is released
+through two flip-flops: the controller leaves reset at the second rising
+clock edge after rst_n rises, and the first conversion samples at the third.
+rst_n may rise at any time; if it rises inside the setup window of a clock
+edge, the release, and every edge below, may come one period later. The
+first two conversions wake the converter up, with the bias filter bypassed,
+and give no code: valid stays low and d holds 0. valid first rises at the
+31st rising edge after rst_n rises, the c9 of the third conversion
+(``logic.first_valid_edge``, Icarus; the converter benches count their codes
+by valid).
 
-In the benches rst_n rises at 50 ns, together with a clock edge, and the
-first conversion samples at the clock edge of 60 ns (``tb/sine.sp`` at typ).
-The bias filter is bypassed through the first two conversions, and the
-benches count codes from the third conversion on.
+Latency. The code of the input sampled at a c1 rising edge appears on d at
+the c9 rising edge of the same conversion, eight clock periods later (40 ns
+at 20 MS/s, 160 ns at 5 MS/s), and stays until the next valid pulse. d and
+valid change after the rising edge of the clk pin by the delays in the
+following table, the largest over the sixteen codes of the 20 MS/s sine
+(extracted DAC, 20 fF on each output pin), with the routed controller's own
+clock-to-output, which the co-simulation delay follows (``flow``). Capture d
+with the falling edge of valid or with the clock edge after valid rises.
 
-lp is taken at the c8 rising edge. The two conversions that follow a change
-of lp, and any conversion sampled while the pin differs from the registered
-value, keep valid low and leave d unchanged, while the bias and the ladder
-settle. The clock should be changed together with lp.
+===================================  ===========  ===========  ===========
+delay (ns)                           typ          slow         fast
+===================================  ===========  ===========  ===========
+clk rise to valid rise               0.817        1.259        0.544
+clk rise to d[7:0]                   0.823        1.268        0.545
+routed controller clock-to-output    0.697        1.098        0.449
+===================================  ===========  ===========  ===========
+
+Mode pin. lp passes two flip-flops and is taken as the mode at a c8 rising
+edge; a change of the pin before the c6 edge takes effect at that c8. The two
+conversions that follow a change of the mode, and any conversion sampled
+while the synchronised pin differs from the mode, keep valid low and leave d
+unchanged, while the bias and the ladder settle. The clock should be changed
+together with lp.
+
+28 MS/s. The routed controller has -0.542 ns (slow), -0.213 ns (typical)
+and -0.106 ns (fast) of setup slack at the 3.57 ns period of 28 MS/s
+(``flow``), so 28 MS/s is not closed by timing at any corner. The 28 MS/s
+sine of section 6 uses the co-simulated controller, which has no setup
+check, and is not backed by timing.
+
+Clock duty cycle. The 20 MS/s sine at the slow corner with a clock duty of
+40 % and of 60 % gave a peak code error of 0 and 0 LSB
+(``signoff sim tb/pins.toml duty --corner slow`` on commit aa7b7eb); the comparators decide in the low
+half, so a short low half is the tighter case.
 
 6. Electrical characteristics
 =============================
 
-The following table gives the characteristics at the three corners: typ (tt,
-1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast (ff,
-1.32 V, 85 C, best-case passives). Every figure comes from one sign-off run,
-``.ci/run`` in a clean clone of commit e1be1c5 with an empty HOME. Transistor
-figures simulate every block as its transistor schematic, except the DAC
-array and its drivers, which are extracted from their layout. The sine is
-16 points at 7/16 of the sample rate and -1 dBFS, and the code error is taken
-after an endpoint fit.
+The following table gives the characteristics over the three corners: typ
+(tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and fast
+(ff, 1.32 V, 85 C, best-case passives). Min and max are the least and the
+greatest over the three corners, with the corner that gives each (s, t or
+f), and over the five mismatch samples where a row says so. Unless a row
+names another run, every figure comes from one sign-off run, ``.ci/run`` in a
+clean clone of commit 2bf7e49 with an empty HOME. Transistor figures
+simulate every block as its transistor schematic, except the DAC array and
+its drivers, which are extracted from their layout, with the controller's
+stand-in load on vdd (section 7). The sine is 16 points at 7/16 of the
+sample rate and -1 dBFS from 50 ohm, and the code error is taken after an
+endpoint fit.
 
-==========================================  ==========  ===============  ========  ========  ===========
-characteristic                              source      typ              slow      fast      limit
-==========================================  ==========  ===============  ========  ========  ===========
-resolution (bits)                                       8
-peak code error, 20 MS/s (LSB)              extr. DAC   0                0         0         1.5 (1 typ)
-peak code error, five samples at typ (LSB)  extr. DAC   0, 0, 0, 0, 0                        1.5
-peak code error, 5 MS/s (LSB)               extr. DAC   0                0         1         1.5
-peak code error, 28 MS/s (LSB)              extr. DAC   0                                    1 (stretch)
-residue error, 20 MS/s (LSB)                extr. DAC   0.20             0.08      0.25
-code deviation, 30 mV at 7 MHz (LSB)        extr. DAC   0                0         0         1
-the same, five samples at typ (LSB)         extr. DAC   0, 0, 0, 0, 0                        1
-aperture delay, held inputs (ps)            extr. DAC   51               50        44
-ENOB near Nyquist, -1 dBFS (bits)           model       7.75             7.75      7.69      7.3
-DNL, capacitors, 95th percentile (LSB)      model       0.230            0.218     0.227     0.5
-DNL, whole converter, 95th pct. (LSB)       model       0.208            0.189     0.325     0.5
-INL, whole converter, 95th pct. (LSB)       model       0.330            0.280     0.422
-yield (share of 500 draws)                  model       1.000            1.000     1.000     0.99
-held inputs, model to transistors (LSB)     model       0.071            0.046     0.084     0.25
-model codes against transistors (LSB)       model       1 (3 codes)      0         0         1 (2 codes)
-missing codes, trip points at 4 sigma       model       0                0         0         0
-bias current after a 1 us ramp (ratio)      schematic   0.9997           0.9994    0.9999    0.9 to 1.1
-==========================================  ==========  ===============  ========  ========  ===========
+.. list-table::
+   :header-rows: 1
+   :widths: 40 11 13 13 13 14
+
+   * - characteristic
+     - source
+     - min
+     - typ
+     - max
+     - limit
+   * - resolution (bits)
+     - 
+     - 
+     - 8
+     - 
+     - 
+   * - peak code error, 20 MS/s (LSB)
+     - extr. DAC
+     - 0 (s, t)
+     - 0
+     - 1 (f)
+     - 1.5 (1 at typ)
+   * - the same, five mismatch samples at typ (LSB)
+     - extr. DAC
+     - 0
+     - 
+     - 1
+     - 1.5
+   * - peak code error, 5 MS/s (LSB)
+     - extr. DAC
+     - 0 (s, t)
+     - 0
+     - 1 (f)
+     - 1.5
+   * - peak code error, 28 MS/s, typ only (LSB)
+     - extr. DAC
+     - 
+     - 0
+     - 
+     - 1 (stretch)
+   * - residue error, 20 MS/s (LSB)
+     - extr. DAC
+     - 0.09 (s)
+     - 0.20
+     - 0.24 (f)
+     - 
+   * - code deviation, 30 mV at 7 MHz on vdd (LSB)
+     - extr. DAC
+     - 0
+     - 0
+     - 0
+     - 1
+   * - the same, five mismatch samples at typ (LSB)
+     - extr. DAC
+     - 0
+     - 
+     - 0
+     - 1
+   * - code deviation around lp changes, slow (LSB)
+     - extr. DAC
+     - 
+     - 
+     - 0 (s)
+     - 1
+   * - aperture delay, held inputs (ps)
+     - extr. DAC
+     - 44 (f)
+     - 51
+     - 51 (s)
+     - 
+   * - ENOB near Nyquist, -1 dBFS (bits)
+     - model
+     - 7.69 (f)
+     - 7.75
+     - 7.75 (s)
+     - 7.3 (7.6 stretch)
+   * - DNL, capacitors, 95th percentile (LSB)
+     - model
+     - 0.218 (s)
+     - 0.230
+     - 0.230 (t)
+     - 0.5
+   * - DNL, whole converter, 95th percentile (LSB)
+     - model
+     - 0.189 (s)
+     - 0.208
+     - 0.325 (f)
+     - 0.5
+   * - INL, whole converter, 95th percentile (LSB)
+     - model
+     - 0.278 (s)
+     - 0.330
+     - 0.422 (f)
+     - 
+   * - yield (share of 500 draws)
+     - model
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.99 min
+   * - held inputs, model to transistors (LSB)
+     - model
+     - 0.044 (s)
+     - 0.081
+     - 0.088 (f)
+     - 0.25
+   * - model codes against transistors (LSB)
+     - model
+     - 0 (s)
+     - 1
+     - 1 (t, f)
+     - 1
+   * - codes that differ from the model (of 16)
+     - model
+     - 0 (s)
+     - 2
+     - 2 (t, f)
+     - 2
+   * - missing codes, trip points at 4 sigma
+     - model
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bias current after a 1 us ramp (ratio)
+     - schematic
+     - 0.9994 (s)
+     - 0.9997
+     - 0.9999 (f)
+     - 0.9 to 1.1
+   * - input capacitance a pin, tracking (fF)
+     - schematic
+     - 973 (f)
+     - 1030
+     - 1077 (s)
+     - 
+   * - supply rejection at 7 MHz, 20 MS/s (dB)
+     - schematic
+     - 29.38 (s)
+     - 29.67
+     - 29.72 (f)
+     - 30 min
+   * - clk pin rise to d[7:0] (ns)
+     - extr. DAC
+     - 0.545 (f)
+     - 0.823
+     - 1.268 (s)
+     - 
+   * - clk pin rise to valid (ns)
+     - extr. DAC
+     - 0.544 (f)
+     - 0.817
+     - 1.259 (s)
+     - 
+   * - clock duty cycle, 20 MS/s, slow (%)
+     - extr. DAC
+     - 40
+     - 50
+     - 60
+     - 
+   * - aperture jitter for 7.3 bit at 8.755 MHz (ps rms)
+     - model
+     - 61 (f)
+     - 64
+     - 64 (s)
+     - 
+   * - power, 20 MS/s, vdd and vrefp (mW)
+     - extr. DAC
+     - 0.293 (s)
+     - 0.348
+     - 0.479 (f)
+     - 1.5 at typ
+   * - power, 5 MS/s, vdd and vrefp (mW)
+     - extr. DAC
+     - 0.070 (s)
+     - 0.098
+     - 0.171 (f)
+     - 0.5 at typ
+   * - controller power, 20 / 5 MS/s (mW)
+     - flow
+     - 
+     - 0.446 / 0.113
+     - 
+     - 1.5 / 0.5
 
 The code deviation is taken at mid-scale with 30 mV of ripple at 7 MHz on
 vdd through the package, and the bias current after the supply ramp is given
@@ -184,11 +387,24 @@ towards the yield when its peak code error is at most 1.5 LSB and its ramp
 hits every code. The residue error is the largest distance of a held
 input, placed in code space from the top plates at the last fine decision,
 from a straight line fitted to the sixteen held inputs, and the aperture delay
-is that of the same fit. The 28 MS/s figure uses the controller's
-clock-to-output of the 20 MS/s route. The route was not timed at 3.57 ns in
-the sign-off run, and the review of the converter as built reports
--0.535 ns of setup slack there, so the stretch figure is not backed by
-timing.
+is that of the same fit.
+
+The input capacitance is that of one pin while the converter tracks, taken
+from the difference of the two pins' currents under a small differential
+step (``signoff sim tb/pins.toml input_cap`` at each corner, schematic
+blocks with the drawn DAC from its schematic, on commit 49a5eb0). Supply
+rejection is defined once, as the fine comparator tail current's gain from
+its bias voltage vbp over its gain from the die supply behind the package,
+at 7 MHz: ``20 log10(abs(dI/dvbp) / abs(dI/dvdd))`` (``signoff sim
+tb/comparators.toml bias`` at each corner, schematic, on commit 49a5eb0). It
+is 31.1 to 32.9 dB at 5 MS/s.
+
+Aperture jitter. The near-Nyquist input (8.755 MHz, -1 dBFS) leaves the
+specification's 7.3 bit ENOB for a clock jitter of 61 ps rms at the
+worst corner, and the 7.6 bit stretch for 26 ps rms: the jitter noise
+(2 pi f sigma)^2 relative to the signal may fill the gap between the model's
+SINAD (48.07 dB at fast) and that of the target ENOB, SINAD = 6.02 ENOB +
+1.76 dB. The model itself includes no clock jitter.
 
 The model takes its parameters from block simulations that its bench runs at
 the same corner (Sopsar design notes, section 8): the top-plate load of both
@@ -206,42 +422,52 @@ have no redundancy of their own; 1 LSB of such a change gives about 0.38 LSB
 of DNL at mid-scale. The whole-converter figures above include the change as
 measured.
 
-The fine comparator's trip-point sigma over twenty draws is 3.41 to 3.56 mV at
-typ, 2.92 to 2.99 mV at slow and 4.14 to 4.95 mV at fast, against a 3.5 mV
-budget, and at fast its change over the common-mode walk reaches 2.2 mV. The
-nominal model places the held inputs within 0.08 LSB of the transistors'; the
-three typical codes that differ belong to inputs held within 0.09 LSB of a
-transition (Sopsar design notes, section 8.4).
+The fine comparator's trip-point sigma over twenty draws is 3.41 to 3.56 mV at typ, 2.92 to 2.99 mV at slow and 4.14 to 4.95 mV at fast, against a
+3.5 mV budget, and at fast its change over the common-mode walk reaches
+2.15 mV (``model`` at each corner).
 
 7. Power
 ========
 
-The following table gives the power at the typical corner. The supply and
-reference figures come from the sine runs of the sign-off of e1be1c5 (vdd
-0.189 mW, vrefp 0.158 mW at 20 MS/s), the ladder, tail
-and bias currents from ``signoff sim tb/frontend.toml ladder --corner typ``
-and ``signoff sim tb/comparators.toml bias --corner typ`` (schematic), and the
-controller from the routed flow. The flow's figure is OpenSTA's vectorless
-estimate, with 0.2 transitions a cycle at the inputs propagated through the
-logic and the clock gates.
+The following table gives the power at each corner. The converter's figures
+come from the sine runs of the sign-off run of section 6 (vdd less the
+controller's stand-in load, and vrefp). The controller's routed power comes
+from the flow at the typical corner only, from the switching activity of the
+self-checking logic bench on the routed netlist read by OpenSTA (1114 of
+1114 pins annotated; design notes, 6.6), and gives 1.858 pC a clock
+cycle at 20 MS/s and 1.883 pC at 5 MS/s.
 
-==============================================  ============  ============
-block                                           20 MS/s (mW)  5 MS/s (mW)
-==============================================  ============  ============
-ladder, from vrefp (143 uA at 20 MS/s)          0.143
-DAC switching, rest of vrefp                    0.015
-fine comparator tail and bias (64 uA)           0.077
-comparators, switches, drivers, buffers         0.112
-  (rest of vdd)
-vdd and vrefp together                          0.347         0.092
-controller, routed                              0.291         0.073
-total                                           0.638         0.165
-limit                                           1.5           0.5
-==============================================  ============  ============
+==============================================  ==========  ==========  ==========  ========
+power (mW)                                      typ         slow        fast        limit
+==============================================  ==========  ==========  ==========  ========
+converter, 20 MS/s (vdd and vrefp)              0.348       0.293       0.479       1.5 typ
+converter, 5 MS/s (vdd and vrefp)               0.098       0.070       0.171       0.5 typ
+controller, routed, 20 MS/s                     0.446                                        1.5
+controller, routed, 5 MS/s                      0.113                                        0.5
+total, 20 MS/s                                  0.794                                        1.5
+total, 5 MS/s                                   0.211                                        0.5
+controller stand-in in the sine runs, 20 MS/s   0.440       0.377       0.484
+==============================================  ==========  ==========  ==========  ========
 
-The fine comparator's tail draws 37.5 uA at all times, and the bias 27.0 uA.
-At 5 MS/s lp cuts the ladder to 31 uA and the tail to 7.6 uA (the same block
-runs).
+The co-simulated controller draws nothing, so every converter bench carries a
+clocked bank of kit cells (``cells/ctrl_load.spice``, a buf_8 into a 1.47 pF
+cap_cmim) on the macro's vdd and vss behind the package, sized to the routed
+controller's charge per cycle. Its bench draws 1.838 and 1.839 pC a cycle at
+typ, 1.761 and 1.815 pC at slow and 1.831 and 1.829 pC at fast at 20 and
+5 MS/s (``signoff sim tb/controller.toml ctrl_load`` at each corner), and the
+sine runs print its charge per cycle (``sine.ctrl_charge_pc``): 1.849,
+1.767 and 1.850 pC at typ, slow and fast. Its current is measured apart and
+kept out of the converter's rows, which the specification sets without the
+controller. It is code-independent: the controller's code-dependent part is
+not modelled.
+
+At the typical corner the converter's 20 MS/s power divides as follows (the
+ladder, tail and bias currents from ``signoff sim tb/frontend.toml ladder
+--corner typ`` and ``signoff sim tb/comparators.toml bias --corner typ``,
+schematic): the ladder draws 143 uA from vrefp (0.143 mW), the fine
+comparator's tail 37.5 uA and the bias 27.0 uA from vdd (0.077 mW), and the
+rest is DAC switching, comparators, switches, drivers and buffers. At 5 MS/s
+lp cuts the ladder to 31 uA and the tail to 7.6 uA (the same block runs).
 
 8. Linearity and spectrum
 =========================
@@ -276,42 +502,92 @@ drawn array and the thermometer load bring the segmented array to 0.218 LSB.
 
 .. image:: dnl_segmented_binary.png
 
-9. Layout
-=========
+9. Layout and area
+==================
 
 The DAC unit array and its bottom-plate drivers are drawn by ``layout/cdac.py``
 from the kit's own cap_cmim and MOS cells, in common centroid with a ring of
-dummy units. One side (array and drivers) measures 67.2 x 44.3 um, and the
-converter holds two. Every converter run above simulates both from their
+dummy units. One side measures 67.2 x 58.5 um (3934 um2, of which the array
+takes 67.2 x 45.0 um and the drivers 35.0 x 11.8 um, from the built GDS), and
+the converter holds two. Every converter run above simulates both from their
 extraction, and the array passes DRC and LVS (``signoff/cdac.toml``). The
 worst group lies 0.052 LSB from its share of the array and the top-plate
 parasitic is at most 2.25 % of the array. The routed controller occupies a
-core of 100 x 100 um. The other blocks are not drawn.
+core of 100 x 100 um in a 140 x 140 um die. The other blocks are not drawn.
+
+The following table gives the area of the drawn parts and an estimate for the
+rest from ``python3 tools/area_estimate.py`` (each device's footprint from its
+netlist with a factor for wells and wiring: 2.5 on analog MOS devices, 1.3 on
+the MOS decoupling arrays, 1.2 on capacitors and resistors, 1.4 on kit cells).
+
+=============================================  ===========  ==========
+part                                           area (um2)   source
+=============================================  ===========  ==========
+DAC arrays and drivers, two sides              7868         drawn
+controller core                                10000        routed
+ladder with its tap decoupling                 43191        estimate
+reference decoupling (296 pF, MOS)             43066        estimate
+vdd decoupling (112 pF, MOS)                   15880        estimate
+bootstraps, coarse sampling, comparators,      5328         estimate
+bias and kit cells of the top level
+total                                          125333       about 0.13 mm2
+=============================================  ===========  ==========
+
+The MIM capacitors of the ladder could sit over other circuits, which the
+estimate does not take.
 
 .. image:: cdac_layout.png
 
-10. Known limitations
+10. SystemVerilog model of the macro
+====================================
+
+``rtl/sopsar_macro.sv`` models the macro at its pins for the baseband's digital
+simulation: ``clk``, ``rst_n``, ``lp``, the differential input ``vin``
+(vinp - vinn) as a real value in volts, ``d[7:0]`` and ``valid``. It
+instantiates the controller's own RTL (``rtl/sopsar_ctrl.sv``), so latency,
+valid pulses, the lp guard, the wake-up and the synchronisers are the
+controller's, and converts the input with the nominal converter of the Python
+model: the coarse thresholds, the top-plate gain of the schematic array at
+the typical corner and the redundancy correction. ``tools/macro_codes.py``
+writes its constants (``rtl/sopsar_macro_nominal.svh``) and the expected
+codes of its bench (``tb/logic/macro_codes.txt``). Compile it in Icarus
+with::
+
+   iverilog -g2012 -I rtl rtl/sg13g2_lgcp_1.sv rtl/sopsar_ctrl.sv rtl/sopsar_macro.sv your_tb.sv
+
+Its self-checking bench (``tb/logic/macro_tb.sv``, ``bash
+tools/macro_bench.sh``) drives the sixteen sine inputs, a 294-point ramp and
+lp changes and checks 336 codes and their timing with no mismatches
+(rows ``macro_mismatches`` and ``macro_codes``). The model leaves out noise,
+mismatch, comparator offsets, the drawn array's wiring, corners, supply and
+analog timing: its codes are those of the nominal schematic converter, whose
+array gain is exactly 1 within the top-plate gain it models, and its d and
+valid change at the clock edge without the pin delays of section 5.
+
+11. Known limitations
 =====================
 
 The following items are open and listed in ``signoff/pending``.
 
-- The fine comparator misses its offset budget. On the fine-loop bench over
-  ten mismatch samples at typ its offset sigma is 4.6 mV at 0.30 V and 4.7 mV
-  at -0.02 V common mode against 3.5 mV, set mostly by its input pair. Its
-  offset moves by at most 0.33 mV over that range, within 0.5 mV. Its gate
-  capacitance (11.6 fF once decided) is over its 8 fF budget too. Its losing
-  output rises to 0.59 V at typ and 1.04 V at fast before the latch resolves,
-  so the NOR latch that holds the decision toggles twice in such a decision,
-  and at fast it gives the comparator a nominal offset of about -2 mV
-  (design notes, section 7.4).
-- The model leaves out StrongARM noise, which is estimated at 0.18 to 0.29 mV
-  rms at the comparator input (design notes, section 4.8).
+- The fine comparator misses its offset budget. On the fine-loop bench, which
+  instantiates the converter's own fine loop, over ten mismatch samples at
+  typ its offset sigma is 4.57 mV at 0.30 V and 4.65 mV at -0.02 V common
+  mode against 3.5 mV, set mostly by its input pair, and its offset moves by
+  at most 0.27 mV over that range, within 0.5 mV (Sopsar design notes,
+  section 3.9.2). Its gate capacitance (11.6 fF once decided) is over its
+  8 fF budget too. Its losing output rises to 0.59 V at typ and 1.04 V at
+  fast before the latch resolves, so the NOR latch that holds the decision
+  toggles twice in such a decision, and at fast it gives the comparator a
+  nominal offset of about -2 mV (design notes, section 7.4).
 - The coarse sample lies 20.2 mV from the DAC's at the slow corner against
   20 mV.
-- The bias tail current rejects supply ripple at 7 MHz by 25 to 32 dB against
-  30 dB, and the bootstrap puts up to 1.07 times vdd across a device for tens
-  of picoseconds at its edges.
+- The supply rejection of section 6 is 29.4 to 29.7 dB against 30 dB, and
+  the bootstrap puts up to 1.07 times vdd across a device for tens of
+  picoseconds at its edges.
 - At ss, 1.08 V and -40 C with best-case passives the ladder draws 209 uA
   against 200 uA.
+- 28 MS/s is not closed by timing at any corner (section 5).
+- The controller's stand-in load in the benches draws the same charge every
+  cycle, so the controller's code-dependent supply current is not simulated.
 - Only the DAC array and drivers and the controller are drawn.
 - The 9-bit version is not started.

@@ -276,10 +276,10 @@ and where each stands.
        through 80 fF capacitors from gates pre-biased just under an NMOS
        threshold, so it fires after 0.2 to 0.35 V of drain swing with the
        pair saturated (design notes, 3.9).
-     - ``tb/blocks/fineloop.sp``, ten samples at typ, outside CI: change at
-       most 0.33 mV (design notes, 3.9.2); ``code_error_mismatch`` and
-       ``supply_ripple_mismatch``. Pending: ``finecmp_offset_sigma`` (4.59
-       and 4.69 mV), ``finecmp_loser_glitch`` and ``crossing_finecmp`` (a
+     - ``tb/blocks/fineloop.sp`` on the converter's own fine loop, ten
+       samples at typ, outside CI: change at most 0.27 mV (design notes,
+       3.9.2); ``code_error_mismatch`` and ``supply_ripple_mismatch``.
+       Pending: ``finecmp_offset_sigma`` (4.57 and 4.65 mV), ``finecmp_loser_glitch`` and ``crossing_finecmp`` (a
        -2 mV nominal offset at fast), whose fix moved ``model_agreement`` to
        2 LSB at fast (design notes, 3.9.3 and 7.4).
    * - D2
@@ -306,9 +306,10 @@ and where each stands.
        more draws of each comparator (design notes, 8.2). The agreement runs
        found the coarse input switches in the DAC sample (design notes,
        4.9).
-     - ``model_agreement_count`` and ``model_agreement`` on the sine bench;
-       ``tests/test_parameter_runs.py`` and ``tests/test_trips.py``.
-       Pending: ``model_agreement_count`` (4 of 16 at typ).
+     - ``model_agreement_count`` (2, 0 and 2 of 16 codes at typ, slow and
+       fast in the sign-off run of 2bf7e49) and ``model_agreement`` on the
+       sine bench; ``tests/test_parameter_runs.py`` and
+       ``tests/test_trips.py``.
    * - D4
      - The agreement bench read the sine bench's run folder.
      - High

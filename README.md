@@ -25,44 +25,47 @@ converter run simulates them from their extraction.
 The following table gives every locked row and every row of the project's
 own with its result. Every figure was made by `.ci/run` (pytest, then
 `signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
-clone of commit e1be1c5 on this machine with an empty HOME. The
-whole-converter rows simulate the drawn `cdac` and `cdac_drv` from their
-extraction and every other block as its transistor schematic (marked
-"extracted DAC"). The coarse flash and start-up rows simulate schematics, the
-flow rows come from the routed controller, and the model rows come from the
-error and noise model with the extracted array and parameters from block runs
-at the same corner. The datasheet (`doc/datasheet.rst`) gives the same
-figures.
+clone of commit 2bf7e49 on this machine with an empty HOME and the system's
+Python first on PATH. It ended with exit status 0: `SIGNOFF PASS` for
+`cdac` and `SIGNOFF OPEN` for `sopsar`, whose one open row, `fine_trip_bend`
+at fast, is on the pending list. The whole-converter rows simulate the drawn
+`cdac` and `cdac_drv` from their extraction and every other block as its
+transistor schematic (marked "extracted DAC"), with the controller's
+stand-in load on vdd. The coarse flash and start-up rows simulate
+schematics, the flow rows come from the routed controller, the logic and
+macro rows from Icarus, and the model rows come from the error and noise
+model with the extracted array and parameters from block runs at the same
+corner. The datasheet (`doc/datasheet.rst`) gives the same figures.
 
 | row | figure | limit | source | result (typ / slow / fast) |
 |---|---|---|---|---|
 | code_error_typ | sine.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
-| code_error | sine.code_err_lsb | at most 1.5 LSB | extracted DAC | 0 / 0 / 0 LSB |
-| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 0, 0, 0, 0, 0 LSB |
+| code_error | sine.code_err_lsb | at most 1.5 LSB | extracted DAC | 0 / 0 / 1 LSB |
+| code_error_mismatch | sine.code_err_lsb | at most 1.5 LSB, 5 samples | extracted DAC | 0, 1, 1, 0, 1 LSB |
 | code_error_lp | sine5.code_err_lsb | at most 1.5 LSB | extracted DAC | 0 / 0 / 1 LSB |
 | supply_ripple | ripple.code_dev_lsb | at most 1 LSB | extracted DAC | 0 / 0 / 0 LSB |
 | supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 0, 0, 0, 0, 0 LSB |
 | bias_startup | startup.ibias_ratio | 0.9 to 1.1 | schematic | 0.9997 / 0.9994 / 0.9999 |
-| fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB |
-| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.347 mW |
-| power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.092 mW |
-| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller | 0.291 mW |
-| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller | 0.0727 mW |
-| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.638 mW |
-| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.165 mW |
+| fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB (co-simulated controller, see below) |
+| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.348 mW |
+| power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.098 mW |
+| ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller, simulated activity | 0.446 mW |
+| ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller, simulated activity | 0.113 mW |
+| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.794 mW |
+| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.211 mW |
 | model_enob | model.enob_bits | at least 7.3 bit | model | 7.75 / 7.75 / 7.69 bit |
 | model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.75 / 7.75 / 7.69 bit |
 | model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model | 0.230 / 0.218 / 0.227 LSB |
-| model_agreement | sine.code_diff_lsb | at most 1 LSB | model against extracted DAC, same run | 1 / 0 / 0 LSB |
+| model_agreement | sine.code_diff_lsb | at most 1 LSB | model against extracted DAC, same run | 1 / 0 / 1 LSB |
 | logic_mismatches | logic.mismatches | 0 | Icarus | 0 |
-| logic_codes | logic.codes_checked | at least 256 | Icarus | 998 |
+| logic_codes | logic.codes_checked | at least 256 | Icarus | 993 |
 | logic_reset | logic.reset_unknowns | 0 | Icarus | 0 |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | routed controller | 0.179 ns |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed controller | 0.148 ns |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | routed controller | 0.173 ns |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | routed controller | 0.138 ns |
 | flow_violations | flow.violations | 0 | routed controller | 0 |
 | flow_period | flow.period_ns | at most 5 ns | routed controller | 5.0 ns |
 | lp_change (own) | lp_change.code_dev_lsb | at most 1 LSB, slow | extracted DAC | 0 LSB at slow |
-| smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 49.5 / 78.7 / 33.4 ps |
+| smp_order (own) | sine.smp_lag_ps | 0 to 100 ps | extracted DAC | 49.8 / 78.0 / 34.0 ps |
 | coarse_decisions (own) | coarse_codes.wrong_decisions | 0 | schematic | 0 / 0 / 0 |
 | coarse_input_high (own) | coarse_codes.inputs_max_v | at most 1.08 V | schematic | 1.066 / 1.069 / 1.061 V |
 | coarse_input_low (own) | coarse_codes.inputs_min_v | at least 0 V | schematic | 0.275 / 0.327 / 0.220 V |
@@ -71,43 +74,68 @@ figures.
 | fine_trip_bend (own) | model.fine_bend_max_mv | at most 0.5 mV | model | 0.08 / 0.07 / 0.62 mV, pending at fast |
 | model_yield (own) | model.code_error_yield | at least 0.99 | model | 1.000 / 1.000 / 1.000 |
 | model_dnl_whole (own) | model.dnl_all_p95_lsb | at most 0.5 LSB | model | 0.208 / 0.189 / 0.325 LSB |
-| model_held_agreement (own) | sine.held_diff_lsb | at most 0.25 LSB | model against extracted DAC, same run | 0.071 / 0.046 / 0.084 LSB |
-| model_agreement_count (own) | sine.code_diff_count | at most 2 | model against extracted DAC, same run | 3 / 0 / 0, pending at typ |
+| model_held_agreement (own) | sine.held_diff_lsb | at most 0.25 LSB | model against extracted DAC, same run | 0.081 / 0.044 / 0.088 LSB |
+| model_agreement_count (own) | sine.code_diff_count | at most 2 | model against extracted DAC, same run | 2 / 0 / 2 |
+| logic_first_valid (own) | logic.first_valid_edge | 31 | Icarus | 31 |
+| logic_lp_guard (own) | logic.lp_guard_valid | 0 | Icarus | 0 (985 codes outside the guard) |
+| macro_mismatches (own) | macro.mismatches | 0 | Icarus, macro model | 0 |
+| macro_codes (own) | macro.codes_checked | at least 330 | Icarus, macro model | 336 |
+| ctrl_delay_match (own) | flow.clk_to_out_err_pct | at most 5 % | routed controller against the co-simulation delay | 0 % |
 | group_error (own, cdac) | ratio.group_error_lsb | at most 0.1 LSB | extracted array | at most 0.052 LSB |
 | top_parasitic (own, cdac) | ratio.cp_pct | at most 5 % | extracted array | at most 2.25 % |
 
-The five mismatch samples list their figures in sample order. The model
-agreement rows are taken by the sine bench's post from its own run: it reads
-the top plates at the last fine decision, which places each held input in
-code space, runs the top-plate block deck at the run's corner, and feeds the
-nominal model of the run's extracted array the run's sixteen inputs at the
-aperture of the held inputs. The typical sine's code error of 0 LSB comes
-with a residue error of 0.20 LSB (`sine.residue_err_lsb`, 0.08 and 0.25 LSB at
-slow and fast; the model gives 0.18, 0.10 and 0.23 LSB at the same inputs),
-the largest distance of a held input from a straight line through them, which
-shows the margin that the integer code error cannot. The flow's 15 whole-chip
-density findings are printed apart and not counted as violations, because
-only the chip's fill can meet them. All four planted faults were caught: the
-+48 LSB pair on the -48 LSB taps (failing `coarse_decisions` with 5 to 6 wrong
-bits), the correction constant 97 (failing `logic_mismatches`), the 31-unit
-b_t2 group in both the netlist generator and the layout script (failing
-`model_dnl` with 0.852 to 1 LSB) and a b_t3 unit on the b_t2 wire (failing
-LVS in `signoff/cdac.toml`).
+The five mismatch samples list their figures in sample order. The power rows
+leave the controller out, as their locked text says: the converter benches
+carry a clocked load of kit cells on vdd behind the package in the
+controller's place (`cells/ctrl_load.spice`), whose current is measured
+apart. It drew 1.849, 1.767 and 1.850 pC a clock cycle at typ, slow and fast
+at 20 MS/s (`sine.ctrl_charge_pc`, 0.440 mW at typ), against the routed
+controller's 1.858 pC from its simulated activity. The controller power rows
+come from the value change dumps of the self-checking logic bench run on
+the routed netlist at each speed, read by OpenSTA.
 
-The typical sine also printed a peak vrefp-vrefn deviation of 0.70 mV at the
-fine decisions (`sine.ref_dev_mv`); its code fit's aperture is 81 ps and that
-of its held inputs 51 ps. The routed controller's clock-to-output is 1.125 ns
-(slow), 0.713 ns (typical) and 0.461 ns (fast), which the co-simulated
-controller uses at each supply. The route was not timed at 3.57 ns, the
-28 MS/s period, in the sign-off run; the review of the converter as built
-reports -0.535 ns of setup slack there, and no row holds it. sine28 printed a
-margin of 0.96 ns from the fine decision to the register edge.
+The model agreement rows are taken by the sine bench's post from its own
+run: it reads the top plates at the last fine decision, which places each
+held input in code space, runs the top-plate block deck at the run's corner,
+and feeds the nominal model of the run's extracted array the run's sixteen
+inputs at the aperture of the held inputs. The typical sine's code error of
+0 LSB comes with a residue error of 0.20 LSB (`sine.residue_err_lsb`, 0.09
+and 0.24 LSB at slow and fast; the model gives 0.18, 0.10 and 0.23 LSB at
+the same inputs), the largest distance of a held input from a straight line
+through them, which shows the margin that the integer code error cannot.
+The fast sine's code error of 1 LSB (0 LSB in the sign-off run of e1be1c5)
+comes from one sample 0.019 LSB outside its bin (design notes, section 5.8).
+The flow's 15 whole-chip density findings are printed apart and not counted
+as violations, because only the chip's fill can meet them.
+
+All eight planted faults were caught: the +48 LSB pair on the -48 LSB taps
+(failing `coarse_decisions` with 5 to 6 wrong bits), the correction constant
+97 (failing `logic_mismatches` with 1953), the 31-unit b_t2 group in both
+the netlist generator and the layout script (failing `model_dnl` with 0.852
+to 1 LSB), a b_t3 unit on the b_t2 wire (failing LVS in `signoff/cdac.toml`),
+valid on the wake-up codes (failing `logic_first_valid` with edge 11), lp_reg
+loaded from the raw pin (failing `logic_lp_guard` with 160), the slow and
+fast co-simulation delays swapped (failing `ctrl_delay_match` with 55 %) and
+a macro model that samples one cycle late (failing `macro_mismatches` with
+297).
+
+The typical sine also printed a peak vrefp-vrefn deviation of 0.69 mV at the
+fine decisions (`sine.ref_dev_mv`); its code fit's aperture is 101 ps and
+that of its held inputs 51 ps. d and valid follow the rising edge of the clk
+pin by 0.823 and 0.817 ns at typ, 1.268 and 1.259 ns at slow and 0.545 and
+0.544 ns at fast (`sine.clk_to_d_ns`, `sine.clk_to_valid_ns`). The routed
+controller's clock-to-output is 1.098 ns (slow), 0.697 ns (typical) and
+0.449 ns (fast), which the co-simulation delay equals (`ctrl_delay_match`).
+At 3.57 ns, the 28 MS/s period, the route has -0.542, -0.213 and -0.106 ns of
+setup slack at slow, typ and fast, so the fast28 stretch row is met only by
+the co-simulated controller, which has no setup check (`fast28_timing` on the
+pending list). sine28 printed a margin of 0.95 ns from the fine decision to
+the register edge.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints, together with the block budgets that are still missed, the
 findings of the corner crossings (doc/design_notes.rst, section 7.4) and the
-open findings of the review of the converter as built
-(doc/design_review.rst, section 4).
+open findings of the reviews (doc/design_review.rst, sections 4 and 6).
 
 ### 1.1 Drawn array
 
@@ -158,44 +186,42 @@ runs in CI (`macro_mismatches`, `macro_codes`).
 
 ### 1.4 Run time
 
-`.ci/run` took 2537 s (42 minutes) in the CI run named above, with nothing
-else running on the machine: 120 s of pytest, under a minute for
-`signoff/cdac.toml`, 1882 s for the rows of `signoff/sopsar.toml` and 503 s
-for its three faults (the 31-unit fault reruns the model bench at every
-corner). The whole `.ci/run` used 13886 s of CPU (user and system time of all
-its processes, from `/usr/bin/time`). The benches ran eight at a time. The
-following table gives the time of each run, which for the decks is the span
-of the run folder (ngspice and the post, single-threaded, a core each), and
-for the command benches the span of their run folder.
+`.ci/run` took 2346 s (39 minutes) in the CI run named above, with nothing
+else running on the machine: 128 s for the Python environment, the build,
+pytest and `signoff/cdac.toml`, 1636 s for the rows of `signoff/sopsar.toml`
+and 581 s for its seven faults (the 31-unit fault reruns the model bench at
+every corner). The whole `.ci/run` used 12476 s of CPU (user and system time
+of all its processes, from `/usr/bin/time`). The benches ran eight at a time.
+The following table gives the time of each run, the span of its run folder
+(ngspice and the post, single-threaded, a core each; for the command benches
+the command).
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| sine | 8 | 448 to 561 | 3862 |
-| sine5 | 3 | 1130 to 1225 | 3512 |
-| ripple | 8 | 374 to 442 | 3222 |
-| sine28 | 1 | 566 | 566 |
-| lp_change | 1 | 584 | 584 |
-| model | 3 | 223 to 233 | 687 |
-| model, planted fault | 3 | 224 to 275 | 731 |
-| coarse_codes | 3 | 74 to 90 | 245 |
-| flow | 1 | 84 | 84 |
-| startup | 3 | 5 to 9 | 19 |
-| logic | 1 | 1 | 1 |
-| total | | | 13513 |
+| sine | 8 | 417 to 481 | 3553 |
+| sine5 | 3 | 1022 to 1127 | 3194 |
+| ripple | 8 | 334 to 362 | 2758 |
+| sine28 | 1 | 491 | 491 |
+| lp_change | 1 | 488 | 488 |
+| model | 3 | 207 to 226 | 650 |
+| model, planted fault | 3 | 194 to 381 | 949 |
+| coarse_codes | 3 | 68 to 76 | 213 |
+| coarse_codes, planted fault | 3 | 66 to 136 | 335 |
+| flow | 1 | 100 | 100 |
+| flow, planted fault | 1 | 81 | 81 |
+| startup | 3 | 4 to 6 | 14 |
+| logic, macro and their four planted faults | 6 | 0 to 1 | 4 |
+| total | | | 12830 |
 
-This is above the 10000 s of CPU and the 30 minutes that the project aims
-at, and it stands on the pending list as `ci_time`. Two things added to it.
-The model bench and the sine posts now simulate the top-plate load, the
-coarse path and 44 comparator trip points at every corner, which took the
-model bench from 93 to 106 s a run in the sign-off run of c7c2313 to 223 to
-233 s, and every nominal sine post runs the top-plate deck once (about 40 s).
-The machine also ran slower than on that run: the transient iterations of
-every deck are within 1 % of that run's, but an iteration took 20 to 70 %
-longer (3.48 against 2.89 ms for the typical sine, 4.26 against 2.83 ms for
-sine5), and the comparator offset deck of that run took 52.2 s on the idle
-machine after this run against 38.2 s earlier the same day. At that earlier
-speed the run would have used about 10100 s of CPU. A machine with 2 cores
-would need about 116 minutes of CI's two hours for the 13886 s of CPU.
+The spans add up to more than the CPU time, because the planted-fault runs
+shared the cores with each other and waited. The run is above the 10000 s
+of CPU and the 30 minutes that the project aims at, and it stands on the
+pending list as `ci_time`. The model bench and the sine posts simulate the
+top-plate load, the coarse path and 44 comparator trip points at every
+corner, and every nominal sine post runs the top-plate deck once (about
+40 s); the flow now simulates the routed netlist at both speeds for its
+power. A machine with 2 cores would need about 104 minutes of CI's two hours
+for the 12476 s of CPU.
 
 Every simulation with XSPICE devices runs at `xtrtol=2` except sine5, which
 keeps trtol 1, because at xtrtol 2 two of its codes moved from those of a
