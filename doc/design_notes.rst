@@ -1229,6 +1229,19 @@ their fitted line as before, and the cause of the moved code was not
 traced further. The
 sign-off run of the README gives every corner.
 
+5.9 Power on a fixed grid
+-------------------------
+
+The sine posts averaged each supply current on 20001 evenly spaced points of
+the counted conversions, 40 ps apart at 20 MS/s and 160 ps at 5 MS/s. The
+controller's stand-in load draws its charge in spikes of about 100 ps, so on
+the 160 ps grid the sine5 runs of the sign-off run of 2bf7e49 read 1.738 pC
+a cycle at typ where ``tb/blocks/ctrl_load.sp`` draws 1.839 pC, and a test
+of 20 fC spikes every 20 ns read 2.5 times their charge. ``average_power``
+now integrates on the simulator's own time points. On the 20 MS/s sines of
+section 5.8 it changes the converter's power by under 0.5 % (0.348 to
+0.346 mW at typ) and the load's charge from 1.849 to 1.856 pC at typ.
+
 6. Controller flow
 ==================
 

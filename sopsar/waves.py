@@ -159,7 +159,10 @@ def average_power(waves, sources, start, stop):
     time = column(waves, "time")
     if not time[0] <= start < stop <= time[-1]:
         raise BenchDataError(f"power window {start:.3e}..{stop:.3e} s lies outside the run")
-    grid = np.linspace(start, stop, 20001)
+    # The simulator's own time points, so that current spikes narrower than
+    # any fixed grid keep their charge.
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
     total = 0.0
     for name, volts in sources.items():
         current = np.interp(grid, time, column(waves, name))

@@ -167,6 +167,20 @@ def test_controller_load_is_kept_out_of_the_power(tmp_path):
     assert values["power_mw"] == pytest.approx(1.2 + 0.2, rel=1e-3)
 
 
+def test_power_keeps_the_charge_of_narrow_spikes():
+    # 1 mA spikes 40 ps wide (triangles, 20 fC each) every 20 ns on 10 ps
+    # points, as a clocked load draws them: 1 uA on average. A fixed grid of
+    # 160 ps, as 20001 points over this window, samples each spike at one
+    # point or none.
+    steps = np.arange(330000)
+    time = steps * 10e-12
+    phase = (steps % 2000) * 10e-12
+    current = np.clip(1e-3 * (1 - np.abs(phase - 1e-9) / 20e-12), 0, None)
+    table = {"time": time, "i_load": -current}
+    power = waves.average_power(table, {"i_load": 1.0}, 100e-9, 100e-9 + 150 * 20e-9)
+    assert power == pytest.approx(20e-15 / 20e-9, rel=1e-3)
+
+
 def test_codes_are_read_after_they_settle(tmp_path):
     codes = ideal_codes()
     codes[5] = 0b10101010
