@@ -187,7 +187,7 @@ The following table gives the characteristics over the three corners: typ
 greatest over the three corners, with the corner that gives each (s, t or
 f), and over the five mismatch samples where a row says so. Unless a row
 names another run, every figure comes from one sign-off run, ``.ci/run`` in a
-clean clone of commit 2bf7e49 with an empty HOME. Transistor figures
+clean clone of commit bfbf2ee with an empty HOME. Transistor figures
 simulate every block as its transistor schematic, except the DAC array and
 its drivers, which are extracted from their layout, with the controller's
 stand-in load on vdd (section 7). The sine is 16 points at 7/16 of the
@@ -363,14 +363,14 @@ endpoint fit.
    * - power, 20 MS/s, vdd and vrefp (mW)
      - extr. DAC
      - 0.293 (s)
-     - 0.348
-     - 0.479 (f)
+     - 0.346
+     - 0.478 (f)
      - 1.5 at typ
    * - power, 5 MS/s, vdd and vrefp (mW)
      - extr. DAC
-     - 0.070 (s)
-     - 0.098
-     - 0.171 (f)
+     - 0.072 (s)
+     - 0.093
+     - 0.166 (f)
      - 0.5 at typ
    * - controller power, 20 / 5 MS/s (mW)
      - flow
@@ -440,13 +440,13 @@ cycle at 20 MS/s and 1.883 pC at 5 MS/s.
 ==============================================  ==========  ==========  ==========  ========
 power (mW)                                      typ         slow        fast        limit
 ==============================================  ==========  ==========  ==========  ========
-converter, 20 MS/s (vdd and vrefp)              0.348       0.293       0.479       1.5 typ
-converter, 5 MS/s (vdd and vrefp)               0.098       0.070       0.171       0.5 typ
+converter, 20 MS/s (vdd and vrefp)              0.346       0.293       0.478       1.5 typ
+converter, 5 MS/s (vdd and vrefp)               0.093       0.072       0.166       0.5 typ
 controller, routed, 20 MS/s                     0.446                                        1.5
 controller, routed, 5 MS/s                      0.113                                        0.5
-total, 20 MS/s                                  0.794                                        1.5
-total, 5 MS/s                                   0.211                                        0.5
-controller stand-in in the sine runs, 20 MS/s   0.440       0.377       0.484
+total, 20 MS/s                                  0.792                                        1.5
+total, 5 MS/s                                   0.206                                        0.5
+controller stand-in in the sine runs, 20 MS/s   0.441       0.377       0.485
 ==============================================  ==========  ==========  ==========  ========
 
 The co-simulated controller draws nothing, so every converter bench carries a
@@ -455,8 +455,8 @@ cap_cmim) on the macro's vdd and vss behind the package, sized to the routed
 controller's charge per cycle. Its bench draws 1.838 and 1.839 pC a cycle at
 typ, 1.761 and 1.815 pC at slow and 1.831 and 1.829 pC at fast at 20 and
 5 MS/s (``signoff sim tb/controller.toml ctrl_load`` at each corner), and the
-sine runs print its charge per cycle (``sine.ctrl_charge_pc``): 1.849,
-1.767 and 1.850 pC at typ, slow and fast. Its current is measured apart and
+sine runs print its charge per cycle (``sine.ctrl_charge_pc``): 1.856,
+1.767 and 1.854 pC at typ, slow and fast. Its current is measured apart and
 kept out of the converter's rows, which the specification sets without the
 controller. It is code-independent: the controller's code-dependent part is
 not modelled.

@@ -1238,9 +1238,13 @@ controller's stand-in load draws its charge in spikes of about 100 ps, so on
 the 160 ps grid the sine5 runs of the sign-off run of 2bf7e49 read 1.738 pC
 a cycle at typ where ``tb/blocks/ctrl_load.sp`` draws 1.839 pC, and a test
 of 20 fC spikes every 20 ns read 2.5 times their charge. ``average_power``
-now integrates on the simulator's own time points. On the 20 MS/s sines of
-section 5.8 it changes the converter's power by under 0.5 % (0.348 to
-0.346 mW at typ) and the load's charge from 1.849 to 1.856 pC at typ.
+now integrates on the simulator's own time points. In the sign-off run of
+bfbf2ee, against that of 2bf7e49 on the same simulations, the 20 MS/s power
+moved by under 0.6 % (0.348 to 0.346 mW at typ) and the load's charge from
+1.849 to 1.856 pC at typ, while at 5 MS/s the converter's power moved from
+0.098 to 0.093 mW at typ (0.070 to 0.072 at slow, 0.171 to 0.166 at fast)
+and the load's charge from 1.738 to 1.843 pC at typ, within 0.3 % of its
+bench.
 
 6. Controller flow
 ==================

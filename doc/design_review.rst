@@ -307,7 +307,7 @@ and where each stands.
        found the coarse input switches in the DAC sample (design notes,
        4.9).
      - ``model_agreement_count`` (2, 0 and 2 of 16 codes at typ, slow and
-       fast in the sign-off run of 2bf7e49) and ``model_agreement`` on the
+       fast in the sign-off run of bfbf2ee) and ``model_agreement`` on the
        sine bench; ``tests/test_parameter_runs.py`` and
        ``tests/test_trips.py``.
    * - D4

@@ -25,7 +25,7 @@ converter run simulates them from their extraction.
 The following table gives every locked row and every row of the project's
 own with its result. Every figure was made by `.ci/run` (pytest, then
 `signoff run` on `signoff/cdac.toml` and `signoff/sopsar.toml`) in a clean
-clone of commit 2bf7e49 on this machine with an empty HOME and the system's
+clone of commit bfbf2ee on this machine with an empty HOME and the system's
 Python first on PATH. It ended with exit status 0: `SIGNOFF PASS` for
 `cdac` and `SIGNOFF OPEN` for `sopsar`, whose one open row, `fine_trip_bend`
 at fast, is on the pending list. The whole-converter rows simulate the drawn
@@ -47,12 +47,12 @@ corner. The datasheet (`doc/datasheet.rst`) gives the same figures.
 | supply_ripple_mismatch | ripple.code_dev_lsb | at most 1 LSB, 5 samples | extracted DAC | 0, 0, 0, 0, 0 LSB |
 | bias_startup | startup.ibias_ratio | 0.9 to 1.1 | schematic | 0.9997 / 0.9994 / 0.9999 |
 | fast28 (stretch) | sine28.code_err_lsb | at most 1 LSB, typ | extracted DAC | 0 LSB (co-simulated controller, see below) |
-| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.348 mW |
-| power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.098 mW |
+| power_20 | sine.power_mw | at most 1.5 mW, typ | extracted DAC | 0.346 mW |
+| power_5 | sine5.power_mw | at most 0.5 mW, typ | extracted DAC | 0.093 mW |
 | ctrl_power_20 | flow.power_20_mw | at most 1.5 mW | routed controller, simulated activity | 0.446 mW |
 | ctrl_power_5 | flow.power_5_mw | at most 0.5 mW | routed controller, simulated activity | 0.113 mW |
-| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.794 mW |
-| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.211 mW |
+| power_20_total_mw (goal) | sum | at most 1.5 mW | | 0.792 mW |
+| power_5_total_mw (goal) | sum | at most 0.5 mW | | 0.206 mW |
 | model_enob | model.enob_bits | at least 7.3 bit | model | 7.75 / 7.75 / 7.69 bit |
 | model_enob_stretch | model.enob_bits | at least 7.6 bit | model | 7.75 / 7.75 / 7.69 bit |
 | model_dnl | model.dnl_p95_lsb | at most 0.5 LSB, 500 draws | model | 0.230 / 0.218 / 0.227 LSB |
@@ -88,9 +88,10 @@ The five mismatch samples list their figures in sample order. The power rows
 leave the controller out, as their locked text says: the converter benches
 carry a clocked load of kit cells on vdd behind the package in the
 controller's place (`cells/ctrl_load.spice`), whose current is measured
-apart. It drew 1.849, 1.767 and 1.850 pC a clock cycle at typ, slow and fast
-at 20 MS/s (`sine.ctrl_charge_pc`, 0.440 mW at typ), against the routed
-controller's 1.858 pC from its simulated activity. The controller power rows
+apart. It drew 1.856, 1.767 and 1.854 pC a clock cycle at typ, slow and fast
+at 20 MS/s (`sine.ctrl_charge_pc`, 0.441 mW at typ) and 1.843, 1.816 and
+1.838 pC at 5 MS/s, against the routed controller's 1.858 and 1.883 pC from
+its simulated activity. The controller power rows
 come from the value change dumps of the self-checking logic bench run on
 the routed netlist at each speed, read by OpenSTA.
 
@@ -186,11 +187,11 @@ runs in CI (`macro_mismatches`, `macro_codes`).
 
 ### 1.4 Run time
 
-`.ci/run` took 2346 s (39 minutes) in the CI run named above, with nothing
-else running on the machine: 128 s for the Python environment, the build,
-pytest and `signoff/cdac.toml`, 1636 s for the rows of `signoff/sopsar.toml`
-and 581 s for its seven faults (the 31-unit fault reruns the model bench at
-every corner). The whole `.ci/run` used 12476 s of CPU (user and system time
+`.ci/run` took 2894 s (48 minutes) in the CI run named above, with nothing
+else running on the machine: 153 s for the Python environment, the build,
+pytest and `signoff/cdac.toml`, 2088 s for the rows of `signoff/sopsar.toml`
+and 652 s for its seven faults (the 31-unit fault reruns the model bench at
+every corner). The whole `.ci/run` used 15848 s of CPU (user and system time
 of all its processes, from `/usr/bin/time`). The benches ran eight at a time.
 The following table gives the time of each run, the span of its run folder
 (ngspice and the post, single-threaded, a core each; for the command benches
@@ -198,30 +199,35 @@ the command).
 
 | bench | runs | seconds a run | seconds in all |
 |---|---|---|---|
-| sine | 8 | 417 to 481 | 3553 |
-| sine5 | 3 | 1022 to 1127 | 3194 |
-| ripple | 8 | 334 to 362 | 2758 |
-| sine28 | 1 | 491 | 491 |
-| lp_change | 1 | 488 | 488 |
-| model | 3 | 207 to 226 | 650 |
-| model, planted fault | 3 | 194 to 381 | 949 |
-| coarse_codes | 3 | 68 to 76 | 213 |
-| coarse_codes, planted fault | 3 | 66 to 136 | 335 |
-| flow | 1 | 100 | 100 |
-| flow, planted fault | 1 | 81 | 81 |
-| startup | 3 | 4 to 6 | 14 |
+| sine | 8 | 578 to 685 | 4890 |
+| sine5 | 3 | 1247 to 1459 | 3984 |
+| ripple | 8 | 419 to 459 | 3491 |
+| sine28 | 1 | 595 | 595 |
+| lp_change | 1 | 593 | 593 |
+| model | 3 | 236 to 267 | 740 |
+| model, planted fault | 3 | 224 to 435 | 1079 |
+| coarse_codes | 3 | 75 to 92 | 248 |
+| coarse_codes, planted fault | 3 | 84 to 162 | 397 |
+| flow | 1 | 109 | 109 |
+| flow, planted fault | 1 | 102 | 102 |
+| startup | 3 | 6 to 8 | 21 |
 | logic, macro and their four planted faults | 6 | 0 to 1 | 4 |
-| total | | | 12830 |
+| total | | | 16253 |
 
 The spans add up to more than the CPU time, because the planted-fault runs
-shared the cores with each other and waited. The run is above the 10000 s
-of CPU and the 30 minutes that the project aims at, and it stands on the
-pending list as `ci_time`. The model bench and the sine posts simulate the
-top-plate load, the coarse path and 44 comparator trip points at every
-corner, and every nominal sine post runs the top-plate deck once (about
-40 s); the flow now simulates the routed netlist at both speeds for its
-power. A machine with 2 cores would need about 104 minutes of CI's two hours
-for the 12476 s of CPU.
+shared the cores with each other and waited. The same simulations ran
+faster an hour earlier: the clean-clone CI of commit 2bf7e49, whose
+circuits and decks are those of bfbf2ee and whose sine posts differ only in
+the power integral (design notes, section 5.9), took 2346 s and 12476 s of
+CPU, with the typical sine's 40052 time points in 427 s of analysis against
+576 s here. Either run is above the 10000 s of CPU and the 30 minutes that
+the project aims at, and it stands on the pending list as `ci_time`. The
+model bench and the sine posts simulate the top-plate load, the coarse path
+and 44 comparator trip points at every corner, and every nominal sine post
+runs the top-plate deck once (about 40 s); the flow simulates the routed
+netlist at both speeds for its power. A machine with 2 cores would need
+about 132 minutes for the 15848 s of CPU of this run, beyond CI's two hours,
+and about 104 minutes for the 12476 s of the earlier one.
 
 Every simulation with XSPICE devices runs at `xtrtol=2` except sine5, which
 keeps trtol 1, because at xtrtol 2 two of its codes moved from those of a
